@@ -1,0 +1,58 @@
+# ==============================================================================
+# Makefile  keaflash build, benches and tests
+# ==============================================================================
+
+PYTHON  ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := typical slow_cold fast_hot cross_fast cross_slow
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      ?= ihp-sg13g2
+
+.PHONY: all sizing typ hist test unit signoff pending clean
+
+all: encoder-cosim
+
+include mk/encoder.mk
+
+# ------------------------------------------------------------------------------
+# Sizing tables
+# ------------------------------------------------------------------------------
+
+sizing:
+	$(PYTHON) -m keaflash.sizing --out build/sizing $(CORNERS)
+
+# ------------------------------------------------------------------------------
+# Converter runs
+# ------------------------------------------------------------------------------
+
+typ: encoder-cosim
+	$(SIGNOFF) sim signoff/keaflash.toml ramp --corner typical --samples 0
+	$(PYTHON) -m keaflash.ramp --table build/signoff/keaflash.sim.ramp/spec/ramp/typical
+
+hist:
+	$(SIGNOFF) sim signoff/keaflash.toml thresholds --corner typical --samples 0
+	$(PYTHON) -m keaflash.thresholds --table build/signoff/keaflash.sim.thresholds/spec/thresholds/typical
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: unit signoff pending
+
+unit: encoder-cosim
+	$(PYTHON) -m pytest -q tests
+
+signoff: encoder-cosim
+	@set -e; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config; \
+	done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -vE '^\s*(#|$$)' signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,119 @@
+* cin: input capacitance of the preamplifier array at mid-scale
+* ==============================================================================
+* cin.sp  array input capacitance at mid-scale, 10 MHz
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supplies and references
+* ------------------------------------------------------------------------------
+
+vdda     VDDA   0      {vdd}
+
+* The ladder draws 250 uA, so each ohm here moves the end taps 0.25 mV toward
+* mid-scale. The design needs 10 ohm or less per reference, which costs
+* 1.25 % of gain. DNL and INL do not depend on it.
+vrefp    REFPS  0      1.04375
+rrefp    REFPS  VREFP  10
+vrefn    REFNS  0      0.64375
+rrefn    REFNS  VREFN  10
+
+* bias current, 50 uA sunk by the array
+ibias    VDDA   IBIAS  50u
+rbias    VDDA   IBIAS  1meg
+
+* ------------------------------------------------------------------------------
+* Input
+* ------------------------------------------------------------------------------
+
+* The admittance is taken at the VIN pin, so the source resistance drops out.
+vin      VINS   0      0.84375  ac 1
+rin      VINS   VIN    50
+
+* ------------------------------------------------------------------------------
+* Array and its latch loads
+* ------------------------------------------------------------------------------
+
+xdut  VDDA 0 VIN VREFP VREFN IBIAS
++ OP30 OP29 OP28 OP27 OP26 OP25 OP24 OP23 OP22 OP21 OP20 OP19 OP18 OP17 OP16 OP15
++ OP14 OP13 OP12 OP11 OP10 OP9 OP8 OP7 OP6 OP5 OP4 OP3 OP2 OP1 OP0
++ ON30 ON29 ON28 ON27 ON26 ON25 ON24 ON23 ON22 ON21 ON20 ON19 ON18 ON17 ON16 ON15
++ ON14 ON13 ON12 ON11 ON10 ON9 ON8 ON7 ON6 ON5 ON4 ON3 ON2 ON1 ON0
++ kf_array
+
+* 20 fF per output until the latch cell is available
+cloadp30  OP30  0  20f
+cloadp29  OP29  0  20f
+cloadp28  OP28  0  20f
+cloadp27  OP27  0  20f
+cloadp26  OP26  0  20f
+cloadp25  OP25  0  20f
+cloadp24  OP24  0  20f
+cloadp23  OP23  0  20f
+cloadp22  OP22  0  20f
+cloadp21  OP21  0  20f
+cloadp20  OP20  0  20f
+cloadp19  OP19  0  20f
+cloadp18  OP18  0  20f
+cloadp17  OP17  0  20f
+cloadp16  OP16  0  20f
+cloadp15  OP15  0  20f
+cloadp14  OP14  0  20f
+cloadp13  OP13  0  20f
+cloadp12  OP12  0  20f
+cloadp11  OP11  0  20f
+cloadp10  OP10  0  20f
+cloadp9   OP9   0  20f
+cloadp8   OP8   0  20f
+cloadp7   OP7   0  20f
+cloadp6   OP6   0  20f
+cloadp5   OP5   0  20f
+cloadp4   OP4   0  20f
+cloadp3   OP3   0  20f
+cloadp2   OP2   0  20f
+cloadp1   OP1   0  20f
+cloadp0   OP0   0  20f
+cloadn30  ON30  0  20f
+cloadn29  ON29  0  20f
+cloadn28  ON28  0  20f
+cloadn27  ON27  0  20f
+cloadn26  ON26  0  20f
+cloadn25  ON25  0  20f
+cloadn24  ON24  0  20f
+cloadn23  ON23  0  20f
+cloadn22  ON22  0  20f
+cloadn21  ON21  0  20f
+cloadn20  ON20  0  20f
+cloadn19  ON19  0  20f
+cloadn18  ON18  0  20f
+cloadn17  ON17  0  20f
+cloadn16  ON16  0  20f
+cloadn15  ON15  0  20f
+cloadn14  ON14  0  20f
+cloadn13  ON13  0  20f
+cloadn12  ON12  0  20f
+cloadn11  ON11  0  20f
+cloadn10  ON10  0  20f
+cloadn9   ON9   0  20f
+cloadn8   ON8   0  20f
+cloadn7   ON7   0  20f
+cloadn6   ON6   0  20f
+cloadn5   ON5   0  20f
+cloadn4   ON4   0  20f
+cloadn3   ON3   0  20f
+cloadn2   ON2   0  20f
+cloadn1   ON1   0  20f
+cloadn0   ON0   0  20f
+
+* ------------------------------------------------------------------------------
+* Admittance
+* ------------------------------------------------------------------------------
+
+.control
+save v(VINS) v(VIN)
+ac lin 1 10meg 10meg
+let admittance = (v(VINS) - v(VIN)) / 50 / v(VIN)
+let cin_pf = 1e12 * imag(admittance) / (2 * pi * real(frequency))
+echo "cin_pf = $&cin_pf"
+.endc
+
+.end

@@ -1,0 +1,220 @@
+* kf_array
+* ==============================================================================
+* kf_array.sp  ladder, preamplifiers and 2x interpolation strings
+* ==============================================================================
+
+.include kf_preamp.sp
+.include kf_ladder.sp
+
+.subckt kf_array VDDA VSSA VIN VREFP VREFN IBIAS
++ OP30 OP29 OP28 OP27 OP26 OP25 OP24 OP23 OP22 OP21 OP20 OP19 OP18 OP17 OP16 OP15
++ OP14 OP13 OP12 OP11 OP10 OP9 OP8 OP7 OP6 OP5 OP4 OP3 OP2 OP1 OP0
++ ON30 ON29 ON28 ON27 ON26 ON25 ON24 ON23 ON22 ON21 ON20 ON19 ON18 ON17 ON16 ON15
++ ON14 ON13 ON12 ON11 ON10 ON9 ON8 ON7 ON6 ON5 ON4 ON3 ON2 ON1 ON0
+
+* ------------------------------------------------------------------------------
+* Reference ladder
+* ------------------------------------------------------------------------------
+
+xladder  VREFP VREFN VREFP TAP15 TAP14 TAP13 TAP12 TAP11 TAP10 TAP9 TAP8
++        TAP7 TAP6 TAP5 TAP4 TAP3 TAP2 TAP1 VREFN VSSA  kf_ladder
+
+* ------------------------------------------------------------------------------
+* Bias master
+* ------------------------------------------------------------------------------
+
+* 50 uA in, four fingers against the tail's eleven. A tail carries 142 to
+* 151 uA at tt, more where the ladder lifts its drain.
+xmbias   IBIAS IBIAS VSSA  VSSA  sg13_lv_nmos  w=20u  l=0.5u  ng=4
+
+* ------------------------------------------------------------------------------
+* Preamplifiers
+* ------------------------------------------------------------------------------
+
+* P0 and P16 only terminate the strings and make no decision of their own.
+* Loads shrink by 0.895 per tap from P8 up, so every pair keeps vdss near its
+* own tap at ff, 1.08 V, 125 C with wcs rppd. Equal neighbour ratios keep the
+* interpolated thresholds within 0.06 LSB of their place.
+xp0    VDDA  VSSA  VIN  VREFN  PEND0   NEND0   IBIAS  kf_preamp
+xp1    VDDA  VSSA  VIN  TAP1   OP1     ON1     IBIAS  kf_preamp
+xp2    VDDA  VSSA  VIN  TAP2   OP3     ON3     IBIAS  kf_preamp
+xp3    VDDA  VSSA  VIN  TAP3   OP5     ON5     IBIAS  kf_preamp
+xp4    VDDA  VSSA  VIN  TAP4   OP7     ON7     IBIAS  kf_preamp
+xp5    VDDA  VSSA  VIN  TAP5   OP9     ON9     IBIAS  kf_preamp
+xp6    VDDA  VSSA  VIN  TAP6   OP11    ON11    IBIAS  kf_preamp
+xp7    VDDA  VSSA  VIN  TAP7   OP13    ON13    IBIAS  kf_preamp
+xp8    VDDA  VSSA  VIN  TAP8   OP15    ON15    IBIAS  kf_preamp  load=26.8u
+xp9    VDDA  VSSA  VIN  TAP9   OP17    ON17    IBIAS  kf_preamp  load=24u
+xp10   VDDA  VSSA  VIN  TAP10  OP19    ON19    IBIAS  kf_preamp  load=21.5u
+xp11   VDDA  VSSA  VIN  TAP11  OP21    ON21    IBIAS  kf_preamp  load=19.2u
+xp12   VDDA  VSSA  VIN  TAP12  OP23    ON23    IBIAS  kf_preamp  load=17.2u
+xp13   VDDA  VSSA  VIN  TAP13  OP25    ON25    IBIAS  kf_preamp  load=15.4u
+xp14   VDDA  VSSA  VIN  TAP14  OP27    ON27    IBIAS  kf_preamp  load=13.7u
+xp15   VDDA  VSSA  VIN  TAP15  OP29    ON29    IBIAS  kf_preamp  load=12.3u
+xp16   VDDA  VSSA  VIN  VREFP  PEND16  NEND16  IBIAS  kf_preamp  load=11u
+
+* ------------------------------------------------------------------------------
+* Interpolation strings
+* ------------------------------------------------------------------------------
+
+* 15.6 kohm per half, four times the 3.9 kohm load, so the one-sided ends move
+* T(1) and T(31) by about 0.1 LSB. Minimum width keeps the string's own
+* capacitance off the interpolated nodes.
+xsp0a    PEND0   OP0     VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp0b    OP0     OP1     VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp2a    OP1     OP2     VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp2b    OP2     OP3     VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp4a    OP3     OP4     VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp4b    OP4     OP5     VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp6a    OP5     OP6     VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp6b    OP6     OP7     VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp8a    OP7     OP8     VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp8b    OP8     OP9     VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp10a   OP9     OP10    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp10b   OP10    OP11    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp12a   OP11    OP12    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp12b   OP12    OP13    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp14a   OP13    OP14    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp14b   OP14    OP15    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp16a   OP15    OP16    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp16b   OP16    OP17    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp18a   OP17    OP18    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp18b   OP18    OP19    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp20a   OP19    OP20    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp20b   OP20    OP21    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp22a   OP21    OP22    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp22b   OP22    OP23    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp24a   OP23    OP24    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp24b   OP24    OP25    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp26a   OP25    OP26    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp26b   OP26    OP27    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp28a   OP27    OP28    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp28b   OP28    OP29    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp30a   OP29    OP30    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp30b   OP30    PEND16  VSSA  rppd  w=0.5u  l=30.5u  b=0
+
+xsn0a    NEND0   ON0     VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn0b    ON0     ON1     VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn2a    ON1     ON2     VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn2b    ON2     ON3     VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn4a    ON3     ON4     VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn4b    ON4     ON5     VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn6a    ON5     ON6     VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn6b    ON6     ON7     VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn8a    ON7     ON8     VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn8b    ON8     ON9     VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn10a   ON9     ON10    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn10b   ON10    ON11    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn12a   ON11    ON12    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn12b   ON12    ON13    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn14a   ON13    ON14    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn14b   ON14    ON15    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn16a   ON15    ON16    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn16b   ON16    ON17    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn18a   ON17    ON18    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn18b   ON18    ON19    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn20a   ON19    ON20    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn20b   ON20    ON21    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn22a   ON21    ON22    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn22b   ON22    ON23    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn24a   ON23    ON24    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn24b   ON24    ON25    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn26a   ON25    ON26    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn26b   ON26    ON27    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn28a   ON27    ON28    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn28b   ON28    ON29    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn30a   ON29    ON30    VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn30b   ON30    NEND16  VSSA  rppd  w=0.5u  l=30.5u  b=0
+
+* ------------------------------------------------------------------------------
+* Estimated wiring
+* ------------------------------------------------------------------------------
+
+* The array is not drawn yet. These loads stand in for its long nets and go
+* when the extracted netlist replaces this schematic.
+cwvin    VIN    VSSA  100f
+cwbias   IBIAS  VSSA  50f
+
+* tap lines
+cwt15    TAP15   VSSA  5f
+cwt14    TAP14   VSSA  5f
+cwt13    TAP13   VSSA  5f
+cwt12    TAP12   VSSA  5f
+cwt11    TAP11   VSSA  5f
+cwt10    TAP10   VSSA  5f
+cwt9     TAP9    VSSA  5f
+cwt8     TAP8    VSSA  5f
+cwt7     TAP7    VSSA  5f
+cwt6     TAP6    VSSA  5f
+cwt5     TAP5    VSSA  5f
+cwt4     TAP4    VSSA  5f
+cwt3     TAP3    VSSA  5f
+cwt2     TAP2    VSSA  5f
+cwt1     TAP1    VSSA  5f
+
+* outputs to the latches
+cwp30  OP30  VSSA  15f
+cwp29  OP29  VSSA  15f
+cwp28  OP28  VSSA  15f
+cwp27  OP27  VSSA  15f
+cwp26  OP26  VSSA  15f
+cwp25  OP25  VSSA  15f
+cwp24  OP24  VSSA  15f
+cwp23  OP23  VSSA  15f
+cwp22  OP22  VSSA  15f
+cwp21  OP21  VSSA  15f
+cwp20  OP20  VSSA  15f
+cwp19  OP19  VSSA  15f
+cwp18  OP18  VSSA  15f
+cwp17  OP17  VSSA  15f
+cwp16  OP16  VSSA  15f
+cwp15  OP15  VSSA  15f
+cwp14  OP14  VSSA  15f
+cwp13  OP13  VSSA  15f
+cwp12  OP12  VSSA  15f
+cwp11  OP11  VSSA  15f
+cwp10  OP10  VSSA  15f
+cwp9   OP9   VSSA  15f
+cwp8   OP8   VSSA  15f
+cwp7   OP7   VSSA  15f
+cwp6   OP6   VSSA  15f
+cwp5   OP5   VSSA  15f
+cwp4   OP4   VSSA  15f
+cwp3   OP3   VSSA  15f
+cwp2   OP2   VSSA  15f
+cwp1   OP1   VSSA  15f
+cwp0   OP0   VSSA  15f
+
+cwn30  ON30  VSSA  15f
+cwn29  ON29  VSSA  15f
+cwn28  ON28  VSSA  15f
+cwn27  ON27  VSSA  15f
+cwn26  ON26  VSSA  15f
+cwn25  ON25  VSSA  15f
+cwn24  ON24  VSSA  15f
+cwn23  ON23  VSSA  15f
+cwn22  ON22  VSSA  15f
+cwn21  ON21  VSSA  15f
+cwn20  ON20  VSSA  15f
+cwn19  ON19  VSSA  15f
+cwn18  ON18  VSSA  15f
+cwn17  ON17  VSSA  15f
+cwn16  ON16  VSSA  15f
+cwn15  ON15  VSSA  15f
+cwn14  ON14  VSSA  15f
+cwn13  ON13  VSSA  15f
+cwn12  ON12  VSSA  15f
+cwn11  ON11  VSSA  15f
+cwn10  ON10  VSSA  15f
+cwn9   ON9   VSSA  15f
+cwn8   ON8   VSSA  15f
+cwn7   ON7   VSSA  15f
+cwn6   ON6   VSSA  15f
+cwn5   ON5   VSSA  15f
+cwn4   ON4   VSSA  15f
+cwn3   ON3   VSSA  15f
+cwn2   ON2   VSSA  15f
+cwn1   ON1   VSSA  15f
+cwn0   ON0   VSSA  15f
+
+.ends kf_array

@@ -1,0 +1,135 @@
+.. ============================================================================
+.. design_review.rst  review findings and the runs that cover them
+.. ============================================================================
+
+=====================
+keaflash design review
+=====================
+
+1 Findings of the plan review
+=============================
+
+The plan was reviewed before design work by reviewers who had no part in it.
+Each finding below is kept with its failing case, its severity, the fix that
+the plan took, and the test or run that covers it now. A run named as
+pending has not been made yet and stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The end preamplifiers have string on one side only, so T(1) and T(31)
+       move by 0.44 LSB at R_S = R_L.
+     - serious
+     - R_S of at least 4 R_L (15 kohm against 3.7 kohm).
+     - thresholds bench, rows dnl and inl at every corner
+   * - R2
+     - The top pair leaves saturation at ff, 125 C, 1.08 V with wcs rppd and
+       VIN near tap 16.
+     - serious
+     - Corners cross_fast and cross_slow for the DC rows, and a load drop
+       graded down over the upper preamplifiers.
+     - headroom bench, row pair_headroom at every corner
+   * - R3
+     - Input capacitance of 1.05 pF to 1.3 pF with 250 uA tails.
+     - serious
+     - 150 uA tails, pairs of 8 um2, R_L near 3.3 kohm.
+     - cin bench, row cin
+   * - R4
+     - The slice offset budget has no statistical margin for 30 samples.
+     - serious
+     - Slice budget 2.0 mV, latch input pair L of 0.3 um or more.
+     - offset bench, row offset_sigma with 30 samples
+   * - R5
+     - A late latch decision reaches a single output register and gives a
+       sparkle of any size.
+     - serious
+     - THERM registered on the next CLKD edge, encoding in the following
+       period, two conversions of latency.
+     - encoder_tb, ramp bad_steps; the encoder flow's slack is pending
+   * - R6
+     - A model bench with a transistor ramp inside makes CI run 63 to 118
+       minutes.
+     - serious
+     - Model and agreement benches split, 1 mV threshold steps, offset by
+       bisection, 128 conversions in one ramp.
+     - the stage times that .ci/run prints
+   * - R7
+     - Ramps on a 1/8 LSB grid cannot resolve a 0.25 LSB agreement.
+     - serious
+     - Transitions interpolated between bracketing conversions at the VIN
+       node, latency removed.
+     - agreement bench (pending)
+   * - R8
+     - A slice with one latch and an unloaded clock buffer is optimistic.
+     - moderate
+     - Full clock load and two latches each side of the measured one.
+     - offset and decision benches
+   * - R9
+     - Latch kickback bends the ladder taps.
+     - moderate
+     - cmim decoupling on each tap, 0.05 LSB budget.
+     - ramp bench; tap kickback read in the decision run
+   * - R10
+     - The SINAD sine overran the quantiser span.
+     - moderate
+     - Sine centred at 0.84375 V.
+     - model bench (pending)
+   * - R11
+     - The preamplifier gain cannot be held to one value over corners.
+     - moderate
+     - Gain budget of 3 to 5.5, offset and decision sized at the extremes.
+     - offset and decision benches at slow_cold
+   * - R12
+     - Symmetric SR latches can power up at VDDA/2 and give unknown codes.
+     - moderate
+     - Reset held over three CLKD edges, codes counted after the pipeline
+       fills, an unknown code counted as a bad step.
+     - ramp bench, encoder_reset
+   * - R13
+     - Power closes with less margin than planned.
+     - moderate
+     - Power measured on the whole converter.
+     - ramp bench, row power
+   * - R14
+     - The block diagram gave P16 a direct output.
+     - minor
+     - Corrected.
+     - thresholds bench (31 outputs)
+
+2 Cases of the second review
+============================
+
+Two further cases were found by reading the plan, without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The encoder's hold constraint takes its shortest THERM delay from a
+       0.5 LSB overdrive at 125 C, while a full-scale step at ff, 1.32 V and
+       -40 C decides much sooner.
+     - serious
+     - The earliest THERM change after CLKD is measured with full-scale steps
+       at fast_hot at both temperature ends, and it sets the encoder's minimum
+       input delay.
+     - therm_delay bench; the encoder flow that uses it is pending
+   * - S2
+     - Source resistance at VREFP and VREFN moves every threshold, and the
+       endpoint figures hide it.
+     - serious
+     - The references may have at most 10 ohm of source resistance, and a
+       project row holds every threshold to its ideal place.
+     - thresholds bench, row threshold_error at every corner

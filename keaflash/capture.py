@@ -1,0 +1,45 @@
+# ==============================================================================
+# capture.py  readers for ngspice data files
+# ==============================================================================
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from keaflash.linearity import CaptureError
+
+
+def read_wrdata(path, names=None):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise CaptureError(f"{path}: file missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 4:
+        raise CaptureError(f"{path}: {max(len(lines) - 1, 0)} data rows, too short")
+    header = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise CaptureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise CaptureError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
+    data = np.array(rows)
+    columns = {name: data[:, index] for index, name in enumerate(header)}
+    columns["_scale"] = data[:, 0]
+    for name in names or []:
+        if name not in columns:
+            raise CaptureError(f"{path}: column {name} missing")
+    return columns
+
+
+def run_folder(argument=None):
+    """The bench run's folder: an argument, else the sign-off's SIGNOFF_DIR."""
+    folder = argument or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise CaptureError("no run folder given and SIGNOFF_DIR is not set")
+    return Path(folder)

@@ -1,0 +1,74 @@
+# ==============================================================================
+# encoder.mk  encoder benches, d_cosim build and checks
+# ==============================================================================
+
+ENCODER_RTL   := rtl/kf_encoder.sv
+ENCODER_BUILD := build/encoder
+ENCODER_VVP   := $(ENCODER_BUILD)/kf_encoder.vvp
+
+# A sign-off run gives each bench its own empty folder in SIGNOFF_DIR.
+# Without it every target starts from a fresh folder under build/encoder.
+encoder_dir = $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(ENCODER_BUILD)/$(1))
+
+define encoder_fresh
+	@command -v iverilog >/dev/null && command -v vvp >/dev/null \
+		|| { echo "$@: iverilog and vvp are needed" >&2; exit 1; }
+	@$(if $(SIGNOFF_DIR),mkdir -p $(1),rm -rf $(1) && mkdir -p $(1))
+endef
+
+# Runs iverilog into $(2) and prints the log only when it fails.
+define encoder_compile
+	@iverilog -g2012 -o $(2) $(3) > $(1)/iverilog.log 2>&1 \
+		|| { cat $(1)/iverilog.log >&2; exit 1; }
+endef
+
+# Prints the named figure lines and fails unless each appears once.
+define encoder_figures
+	@awk -v names="$(2)" ' \
+		BEGIN { wanted = split(names, list, " "); for (i in list) need[list[i]] = 1 } \
+		$$2 == "=" && ($$1 in need) && $$3 ~ /^[0-9]+$$/ { print; seen[$$1]++ } \
+		END { for (name in need) if (seen[name] != 1) { \
+			print FILENAME ": no single figure " name > "/dev/stderr"; bad = 1 } \
+			exit bad }' $(1)
+endef
+
+.PHONY: encoder-tb encoder-reset encoder-cosim encoder-check
+
+# ------------------------------------------------------------------------------
+# Icarus benches
+# ------------------------------------------------------------------------------
+
+encoder-tb: encoder_out = $(call encoder_dir,encoder_tb)
+encoder-tb:
+	$(call encoder_fresh,$(encoder_out))
+	@$(PYTHON) -m keaflash.encoder vectors $(encoder_out)/encoder_vectors.txt
+	$(call encoder_compile,$(encoder_out),$(encoder_out)/encoder_tb.vvp,tb/encoder_tb.sv $(ENCODER_RTL))
+	@vvp -n $(encoder_out)/encoder_tb.vvp +vectors=$(encoder_out)/encoder_vectors.txt > $(encoder_out)/encoder_tb.log 2>&1 \
+		|| { cat $(encoder_out)/encoder_tb.log >&2; exit 1; }
+	$(call encoder_figures,$(encoder_out)/encoder_tb.log,mismatches vectors)
+
+encoder-reset: encoder_out = $(call encoder_dir,encoder_reset)
+encoder-reset:
+	$(call encoder_fresh,$(encoder_out))
+	$(call encoder_compile,$(encoder_out),$(encoder_out)/encoder_reset_tb.vvp,tb/encoder_reset_tb.sv $(ENCODER_RTL))
+	@vvp -n $(encoder_out)/encoder_reset_tb.vvp > $(encoder_out)/encoder_reset_tb.log 2>&1 \
+		|| { cat $(encoder_out)/encoder_reset_tb.log >&2; exit 1; }
+	$(call encoder_figures,$(encoder_out)/encoder_reset_tb.log,unknown_bits)
+
+# ------------------------------------------------------------------------------
+# d_cosim image
+# ------------------------------------------------------------------------------
+# ngspice loads this file through ivlng, so kf_encoder must be its only root.
+
+encoder-cosim: $(ENCODER_VVP)
+
+$(ENCODER_VVP): $(ENCODER_RTL)
+	@mkdir -p $(@D)
+	@iverilog -g2012 -o $@ $(ENCODER_RTL)
+
+# ------------------------------------------------------------------------------
+# Model tests and d_cosim smoke run
+# ------------------------------------------------------------------------------
+
+encoder-check: $(ENCODER_VVP)
+	@$(PYTHON) -m pytest -q tests/test_encoder.py tests/test_cosim.py
