@@ -12,10 +12,10 @@ ramp: whole converter with the encoder, 128-conversion ramp
 
 .param period  = 2.5n
 .param first   = 0.5n
+* the transient runs to first + 133 periods, 333 ns
 .param step    = {0.45 / 128}
 .param vstart  = {0.65625 - 8.5 * step}
 .param tramp   = {first + 3 * period}
-.param tstop   = {first + 133 * period}
 
 * ------------------------------------------------------------------------------
 * Supplies and references
@@ -67,7 +67,7 @@ xencoder clkd rstn
 .control
 save v(clkd) v(rstn) v(vin) v(d4) v(d3) v(d2) v(d1) v(d0)
 +    v(vdda) v(vdda_pin) i(vmeas) v(vrefp) v(vrefn) i(vtop) i(vbottom) v(clk) i(vclock)
-tran 10p {tstop}
+tran 10p 333n
 
 * pin power over 100 whole periods, the bias counted at VDDA
 let pin_vdda   = v(vdda_pin) * i(vmeas)

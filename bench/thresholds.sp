@@ -39,69 +39,71 @@ xdut  VDDA 0 VIN VREFP VREFN IBIAS
 + ON14 ON13 ON12 ON11 ON10 ON9 ON8 ON7 ON6 ON5 ON4 ON3 ON2 ON1 ON0
 + kf_array
 
-* 20 fF per output until the latch cell is available
-cloadp30  OP30  0  20f
-cloadp29  OP29  0  20f
-cloadp28  OP28  0  20f
-cloadp27  OP27  0  20f
-cloadp26  OP26  0  20f
-cloadp25  OP25  0  20f
-cloadp24  OP24  0  20f
-cloadp23  OP23  0  20f
-cloadp22  OP22  0  20f
-cloadp21  OP21  0  20f
-cloadp20  OP20  0  20f
-cloadp19  OP19  0  20f
-cloadp18  OP18  0  20f
-cloadp17  OP17  0  20f
-cloadp16  OP16  0  20f
-cloadp15  OP15  0  20f
-cloadp14  OP14  0  20f
-cloadp13  OP13  0  20f
-cloadp12  OP12  0  20f
-cloadp11  OP11  0  20f
-cloadp10  OP10  0  20f
-cloadp9   OP9   0  20f
-cloadp8   OP8   0  20f
-cloadp7   OP7   0  20f
-cloadp6   OP6   0  20f
-cloadp5   OP5   0  20f
-cloadp4   OP4   0  20f
-cloadp3   OP3   0  20f
-cloadp2   OP2   0  20f
-cloadp1   OP1   0  20f
-cloadp0   OP0   0  20f
-cloadn30  ON30  0  20f
-cloadn29  ON29  0  20f
-cloadn28  ON28  0  20f
-cloadn27  ON27  0  20f
-cloadn26  ON26  0  20f
-cloadn25  ON25  0  20f
-cloadn24  ON24  0  20f
-cloadn23  ON23  0  20f
-cloadn22  ON22  0  20f
-cloadn21  ON21  0  20f
-cloadn20  ON20  0  20f
-cloadn19  ON19  0  20f
-cloadn18  ON18  0  20f
-cloadn17  ON17  0  20f
-cloadn16  ON16  0  20f
-cloadn15  ON15  0  20f
-cloadn14  ON14  0  20f
-cloadn13  ON13  0  20f
-cloadn12  ON12  0  20f
-cloadn11  ON11  0  20f
-cloadn10  ON10  0  20f
-cloadn9   ON9   0  20f
-cloadn8   ON8   0  20f
-cloadn7   ON7   0  20f
-cloadn6   ON6   0  20f
-cloadn5   ON5   0  20f
-cloadn4   ON4   0  20f
-cloadn3   ON3   0  20f
-cloadn2   ON2   0  20f
-cloadn1   ON1   0  20f
-cloadn0   ON0   0  20f
+* Each latch input is estimated at 40 fF, the gate of one 12 um, L 0.3 um
+* input device at 3.39 fF/um (cgg_w at vgs 0.85 V, tt) during evaluation.
+* The latch cell itself is left out while its sizes are still open.
+cloadp30  OP30  0  40f
+cloadp29  OP29  0  40f
+cloadp28  OP28  0  40f
+cloadp27  OP27  0  40f
+cloadp26  OP26  0  40f
+cloadp25  OP25  0  40f
+cloadp24  OP24  0  40f
+cloadp23  OP23  0  40f
+cloadp22  OP22  0  40f
+cloadp21  OP21  0  40f
+cloadp20  OP20  0  40f
+cloadp19  OP19  0  40f
+cloadp18  OP18  0  40f
+cloadp17  OP17  0  40f
+cloadp16  OP16  0  40f
+cloadp15  OP15  0  40f
+cloadp14  OP14  0  40f
+cloadp13  OP13  0  40f
+cloadp12  OP12  0  40f
+cloadp11  OP11  0  40f
+cloadp10  OP10  0  40f
+cloadp9   OP9   0  40f
+cloadp8   OP8   0  40f
+cloadp7   OP7   0  40f
+cloadp6   OP6   0  40f
+cloadp5   OP5   0  40f
+cloadp4   OP4   0  40f
+cloadp3   OP3   0  40f
+cloadp2   OP2   0  40f
+cloadp1   OP1   0  40f
+cloadp0   OP0   0  40f
+cloadn30  ON30  0  40f
+cloadn29  ON29  0  40f
+cloadn28  ON28  0  40f
+cloadn27  ON27  0  40f
+cloadn26  ON26  0  40f
+cloadn25  ON25  0  40f
+cloadn24  ON24  0  40f
+cloadn23  ON23  0  40f
+cloadn22  ON22  0  40f
+cloadn21  ON21  0  40f
+cloadn20  ON20  0  40f
+cloadn19  ON19  0  40f
+cloadn18  ON18  0  40f
+cloadn17  ON17  0  40f
+cloadn16  ON16  0  40f
+cloadn15  ON15  0  40f
+cloadn14  ON14  0  40f
+cloadn13  ON13  0  40f
+cloadn12  ON12  0  40f
+cloadn11  ON11  0  40f
+cloadn10  ON10  0  40f
+cloadn9   ON9   0  40f
+cloadn8   ON8   0  40f
+cloadn7   ON7   0  40f
+cloadn6   ON6   0  40f
+cloadn5   ON5   0  40f
+cloadn4   ON4   0  40f
+cloadn3   ON3   0  40f
+cloadn2   ON2   0  40f
+cloadn1   ON1   0  40f
+cloadn0   ON0   0  40f
 
 * ------------------------------------------------------------------------------
 * Sweep

@@ -23,8 +23,9 @@ xladder  VREFP VREFN VREFP TAP15 TAP14 TAP13 TAP12 TAP11 TAP10 TAP9 TAP8
 * Bias master
 * ------------------------------------------------------------------------------
 
-* 50 uA in, four fingers against the tail's eleven. A tail carries 142 to
-* 151 uA at tt, more where the ladder lifts its drain.
+* 50 uA in, four fingers against the tail's eleven for 137.5 uA. The tails
+* carry 132 uA (P0) to 168 uA (P16) at tt with VIN at their taps, because a
+* tail's drain follows its tap and the L 0.5 um mirror has gm/gds near 27.
 xmbias   IBIAS IBIAS VSSA  VSSA  sg13_lv_nmos  w=20u  l=0.5u  ng=4
 
 * ------------------------------------------------------------------------------
@@ -32,9 +33,12 @@ xmbias   IBIAS IBIAS VSSA  VSSA  sg13_lv_nmos  w=20u  l=0.5u  ng=4
 * ------------------------------------------------------------------------------
 
 * P0 and P16 only terminate the strings and make no decision of their own.
-* Loads shrink by 0.895 per tap from P8 up, so every pair keeps vdss near its
-* own tap at ff, 1.08 V, 125 C with wcs rppd. Equal neighbour ratios keep the
+* Loads shrink by 0.895 per tap from P8 up, so every pair stays 23 mV or more
+* above vdss within 0.5 LSB of its own tap at ff, 1.08 V, 125 C with wcs rppd
+* (P7, the last full load, is the closest). Equal neighbour ratios keep the
 * interpolated thresholds within 0.06 LSB of their place.
+* Note that the grading costs gain at the top, where P15 has 0.5 of the gain
+* of P0 to P7, so the upper slices refer more latch offset to the input.
 xp0    VDDA  VSSA  VIN  VREFN  PEND0   NEND0   IBIAS  kf_preamp
 xp1    VDDA  VSSA  VIN  TAP1   OP1     ON1     IBIAS  kf_preamp
 xp2    VDDA  VSSA  VIN  TAP2   OP3     ON3     IBIAS  kf_preamp

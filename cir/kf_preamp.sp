@@ -8,7 +8,7 @@
 .subckt kf_preamp VDDA VSSA INP INN OUTP OUTN NBIAS load=30u
 
 * loads
-* 3.9 kohm at 30 um for 0.28 V drop and gain 3.5 at tt, 2 um wide for matching
+* 3.9 kohm at 30 um for 0.27 V drop and gain 3.5 at tt, 2 um wide for matching
 xrloadp  VDDA  OUTP   VSSA  rppd  w=2u  l={load}  b=0
 xrloadn  VDDA  OUTN   VSSA  rppd  w=2u  l={load}  b=0
 

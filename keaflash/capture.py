@@ -43,3 +43,18 @@ def run_folder(argument=None):
     if not folder:
         raise CaptureError("no run folder given and SIGNOFF_DIR is not set")
     return Path(folder)
+
+
+def crossings(time, signal, level, direction=0):
+    """Times at which a signal passes a level, interpolated.
+
+    direction is +1 for rising, -1 for falling and 0 for both.
+    """
+    above = signal > level
+    index = np.flatnonzero(above[:-1] != above[1:])
+    if direction > 0:
+        index = index[above[index + 1]]
+    elif direction < 0:
+        index = index[~above[index + 1]]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])

@@ -15,20 +15,16 @@ import sys
 
 import numpy as np
 
-from keaflash.capture import read_wrdata, run_folder
+from keaflash.capture import crossings, read_wrdata, run_folder
 from keaflash.linearity import CaptureError
 
 BITS = 5
 LATENCY = 2
 UNKNOWN = -1
 
-
-def rising_edges(time, signal, level):
-    """Times at which a signal rises through a level, interpolated."""
-    above = signal > level
-    index = np.flatnonzero(~above[:-1] & above[1:])
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+# The latches kick VIN by several mV during the clock edge, so VIN is read a
+# tenth of a period before the sampling edge, where it has settled.
+SETTLED = 0.1
 
 
 def logic_level(value, vdd):
@@ -45,8 +41,8 @@ def sample_codes(columns, vdd):
     Returns the sampling edge of each conversion, VIN there, and the code.
     """
     time = columns["_scale"]
-    edges = rising_edges(time, columns["clkd"], vdd / 2)
-    release = rising_edges(time, columns["rstn"], vdd / 2)
+    edges = crossings(time, columns["clkd"], vdd / 2, +1)
+    release = crossings(time, columns["rstn"], vdd / 2, +1)
     if edges.size < LATENCY + 4:
         raise CaptureError(f"only {edges.size} CLKD edges in the capture")
     if release.size != 1:
@@ -62,7 +58,8 @@ def sample_codes(columns, vdd):
                 for bit in range(BITS - 1, -1, -1)]
         code = UNKNOWN if None in bits else int("".join(map(str, bits)), 2)
         sampled = edges[index - LATENCY]
-        results.append((sampled, float(np.interp(sampled, time, columns["vin"])), code))
+        settled = sampled - SETTLED * period
+        results.append((sampled, float(np.interp(settled, time, columns["vin"])), code))
     if len(results) < 2:
         raise CaptureError("fewer than two conversions after the pipeline filled")
     return results

@@ -84,3 +84,8 @@ def test_post_script_exits_non_zero(tmp_path):
     with pytest.raises(SystemExit) as stop:
         ramp.main([str(tmp_path)])
     assert stop.value.code != 0
+
+
+def test_vin_is_read_before_the_sampling_edge():
+    for edge, vin, _ in ramp.sample_codes(synthetic_capture([1, 2, 3, 4, 5]), VDD):
+        assert vin == pytest.approx(0.6 + (edge - ramp.SETTLED * PERIOD) * 1e6, abs=1e-6)
