@@ -10,7 +10,7 @@ CORNERS := typical slow_cold fast_hot cross_fast cross_slow
 export PDK_ROOT ?= /opt/pdk
 export PDK      ?= ihp-sg13g2
 
-.PHONY: all sizing typ hist test unit signoff pending clean
+.PHONY: all sizing typ hist therm-delay test unit signoff pending clean
 
 all: encoder-cosim
 
@@ -34,6 +34,9 @@ typ: encoder-cosim
 hist:
 	$(SIGNOFF) sim signoff/keaflash.toml thresholds --corner typical --samples 0
 	$(PYTHON) -m keaflash.thresholds --table build/signoff/keaflash.sim.thresholds/spec/thresholds/typical
+
+therm-delay:
+	$(SIGNOFF) sim signoff/keaflash.toml therm_delay --corner fast_hot --at temp=-40,125 --samples 0
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

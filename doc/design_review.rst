@@ -75,7 +75,8 @@ pending has not been made yet and stands on the pending list.
      - Latch kickback bends the ladder taps.
      - moderate
      - cmim decoupling on each tap, 0.05 LSB budget.
-     - ramp bench; tap kickback read in the decision run
+     - kickback bench, project row tap_kickback at the three process
+       corners; ramp bench
    * - R10
      - The SINAD sine overran the quantiser span.
      - moderate
