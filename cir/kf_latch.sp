@@ -34,6 +34,15 @@ xmrxp    XP     CLK    VDDA  VDDA  sg13_lv_pmos  w=1u   l=0.13u  ng=1
 xmron    OUTN   CLK    VDDA  VDDA  sg13_lv_pmos  w=1u   l=0.13u  ng=1
 xmrop    OUTP   CLK    VDDA  VDDA  sg13_lv_pmos  w=1u   l=0.13u  ng=1
 
+* input equalizer
+* The falling output turns its device on and shorts INP to INN once the
+* decision is made. The input pair then returns equal channel charge to both
+* inputs at the reset edge. Without it the higher input was kicked further
+* and the next sample after a full-scale step followed the old decision.
+* about 1.1 kohm on: id_w 103 uA/um, vdss 0.47 V at |vgs| 1.0 V, L 0.13, tt
+xmeqp    INP    OUTP   INN   VDDA  sg13_lv_pmos  w=2u   l=0.13u  ng=1
+xmeqn    INP    OUTN   INN   VDDA  sg13_lv_pmos  w=2u   l=0.13u  ng=1
+
 * ------------------------------------------------------------------------------
 * SR latch
 * ------------------------------------------------------------------------------

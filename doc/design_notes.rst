@@ -50,7 +50,89 @@ make the outputs known.
 The Icarus version on this machine refused break inside the bench's loops.
 The loops were rewritten with an exit flag.
 
-2 Sizing tables
+2 Latch and clock buffer
+=======================
+
+2.1 Tail too wide at fast_hot
+-----------------------------
+
+With a 6 um tail, XN and XP fell to about 0.09 V at ff, 1.32 V, 125 C before
+the outputs separated, so the input pair lost its gain during integration.
+Decisions at 18 mV came out wrong and the SR latch stayed in its old state.
+The tail was cut to 2 um, which keeps the pair near gm/ID 6 to 8 while it
+integrates.
+
+2.2 SR latch hysteresis
+-----------------------
+
+The first NAND SR latch took OUTN and OUTP on the top device of each NMOS
+stack. The gate charge of that device then followed the held state, and the
+latch ignored alternating inputs of 2 mV at every corner. OUTN and OUTP now
+drive the bottom devices, and the latch follows 0.25 mV.
+
+2.3 Latch offset from the cross-coupled pair
+--------------------------------------------
+
+With a minimum-length cross-coupled pair the latch offset was 6.25 mV
+sigma, and the NMOS pair gave 4.3 mV of it, because the integration phase
+divides it only by about 2. The cross-coupled devices moved to L 0.3 um and
+the input pair to 20 um by 0.3 um, which gave 3.2 mV sigma for the latch
+alone.
+
+2.4 Encoder clock against THERM
+-------------------------------
+
+CLKD is taken two inverters after CLKL, so the encoder clock rises about
+56 ps after the latch clock at fast_hot. The first THERM timing run counted
+the SR latches leaving their power-up state, which happens on the first
+clock edge, and reported 11 ps of margin. With the first conversion left
+out, the earliest THERM change after CLKD is 114 ps at fast_hot, -40 C.
+
+2.5 Control-section traps in the slice benches
+----------------------------------------------
+
+The bisection loops met three ngspice traps. The characters > and >= in let
+and if are read as output redirection, so gt and ge are used. A vector made
+by let after a tran is lost when the next tran becomes the current plot, so
+every loop variable is made once before the first tran. Measure names that
+match node names (op2, q1) break the measure, and transition is not
+accepted as a vector name.
+
+3 Converter
+===========
+
+3.1 Latch kickback on VIN
+-------------------------
+
+The first ramp reported VIN 8 mV low at every sampling edge. The latches
+kick VIN through the preamplifiers by about -8 mV as they evaluate and +8 mV
+as they reset, and the ramp script read VIN at the CLKD edge, inside the
+kick. VIN is now read a tenth of a period before the sampling edge. The
+ladder taps see the same kick, but it has decayed to 0.17 mV at the next
+sampling edge (kickback bench, typical).
+
+3.2 Memory after full-scale steps
+---------------------------------
+
+At each reset edge the latch input pair gives its channel charge back to its
+gates while the tail and the X nodes are precharged. After a full-scale
+sample the two gates sit about 0.5 V apart and the higher one takes the larger
+share, so the preamplifier outputs were pushed toward the previous decision
+(OP0 reached 1.85 V with VDDA at 1.32 V). The interpolated nodes recover in
+about 0.7 ns and had not settled 1.25 ns later. With VIN stepping between
+0.625 V and 1.075 V, THERM0 and THERM2 read 1 at the low samples, and the
+therm_delay bench counted 7, 4 and 8 wrong bits at typical, slow_cold and
+fast_hot (125 C). No slow ramp shows this, so the project row step_decisions
+was added.
+
+Two PMOS devices per latch, gated by OUTP and OUTN, now short INP to INN once
+the decision is made. The reset kick then reaches both inputs alike and is
+common mode. Every full-scale step is decided right at the three process
+corners. The preamplifier outputs still rise to about 1.7 V at the reset
+edge, so the latch input gates and the equalizer's drain junction see more
+than VDDA for a short time. Their reliability has not been assessed.
+
+4 Sizing tables
 ===============
 
 The first delay table at slow_cold ran its regeneration transient for
