@@ -44,7 +44,18 @@ so the output register would have read known data even without a reset.
 The test now holds the inputs unknown until release, so only the reset can
 make the outputs known.
 
-1.5 Icarus and break
+1.5 Compiled encoder not found from a clone
+-------------------------------------------
+
+The d_cosim smoke test passed in the working tree and failed in a fresh
+clone under a folder name with capitals. ngspice lowercases the whole
+netlist, sim_args included, so the compiled encoder was not found, and
+ngspice still ended without an error while the outputs stayed at zero. The
+test now reaches the compiled encoder through a lowercase link in its run
+folder, as the sign-off does for its decks, and fails on the message that
+the file could not be opened.
+
+1.6 Icarus and break
 --------------------
 
 The Icarus version on this machine refused break inside the bench's loops.

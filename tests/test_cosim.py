@@ -17,9 +17,7 @@ DECK        = ROOT / "tests" / "cases" / "cosim_smoke.sp"
 CONVERSIONS = 128
 VDD         = 1.2
 
-needs_tools = pytest.mark.skipif(
-    not (shutil.which("ngspice") and shutil.which("iverilog") and shutil.which("make")),
-    reason="ngspice, iverilog and make are needed")
+VVP         = ROOT / "build" / "encoder" / "kf_encoder.vvp"
 
 
 def expand(path):
@@ -43,14 +41,22 @@ def smoke_therms():
     return therms
 
 
-@needs_tools
 def test_cosim_smoke(tmp_path):
+    for tool in ("ngspice", "iverilog", "make"):
+        assert shutil.which(tool), f"{tool} is needed"
     subprocess.run(["make", "-s", "-f", "mk/encoder.mk", "encoder-cosim"],
                    cwd=ROOT, check=True)
-    (tmp_path / "run.sp").write_text("\n".join(expand(DECK)) + "\n")
+
+    # ngspice lowercases the netlist, sim_args included, so the compiled
+    # encoder is reached through a lowercase link in the run folder
+    (tmp_path / "encoder.vvp").symlink_to(VVP)
+    deck = "\n".join(expand(DECK)).replace(str(VVP), "encoder.vvp")
+    (tmp_path / "run.sp").write_text(deck + "\n")
     run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path,
                          capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    output = run.stdout[-2000:] + run.stderr[-2000:]
+    assert run.returncode == 0, output
+    assert "Unable to open" not in run.stdout + run.stderr, output
 
     # one row per multiple of 2.5 ns, time and level for each of d4 to d0
     levels = np.loadtxt(tmp_path / "cosim_smoke.txt")[:, 1::2]
