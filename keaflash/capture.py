@@ -9,6 +9,10 @@ import numpy as np
 
 from keaflash.linearity import CaptureError
 
+# The latches kick VIN by several mV during the clock edge, so VIN is read a
+# tenth of a period before a sampling edge, where it has settled.
+SETTLED = 0.1
+
 
 def read_wrdata(path, names=None):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
@@ -35,6 +39,16 @@ def read_wrdata(path, names=None):
         if name not in columns:
             raise CaptureError(f"{path}: column {name} missing")
     return columns
+
+
+def read_run(folder, filename, names, clock):
+    """A bench's capture in its run folder, and the supply it ran at.
+
+    The supply is the sign-off's SIGNOFF_VDD, else the clock's high level.
+    """
+    columns = read_wrdata(run_folder(folder) / filename, [clock, *names])
+    vdd = float(os.environ.get("SIGNOFF_VDD") or np.max(columns[clock]))
+    return columns, vdd
 
 
 def run_folder(argument=None):

@@ -11,12 +11,11 @@ taps settle from the operating point.
 """
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
-from keaflash.capture import crossings, read_wrdata, run_folder
+from keaflash.capture import crossings, read_run
 from keaflash.linearity import CaptureError
 
 TAPS = ("kick7", "kick8", "kick9")
@@ -40,9 +39,7 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?")
     args = parser.parse_args(argv)
     try:
-        folder = run_folder(args.folder)
-        columns = read_wrdata(folder / "kick.dat", ["clkl", *TAPS])
-        vdd = float(os.environ.get("SIGNOFF_VDD") or np.max(columns["clkl"]))
+        columns, vdd = read_run(args.folder, "kick.dat", TAPS, "clkl")
         kick = tap_kick(columns, vdd)
     except CaptureError as error:
         sys.exit(f"kickback: {error}")

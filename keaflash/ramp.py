@@ -10,21 +10,16 @@ The bench writes ramp.dat with the columns clkd, rstn, d4 to d0 and vin.
 """
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
-from keaflash.capture import crossings, read_wrdata, run_folder
+from keaflash.capture import SETTLED, crossings, read_run
 from keaflash.linearity import CaptureError
 
 BITS = 5
 LATENCY = 2
 UNKNOWN = -1
-
-# The latches kick VIN by several mV during the clock edge, so VIN is read a
-# tenth of a period before the sampling edge, where it has settled.
-SETTLED = 0.1
 
 
 def logic_level(value, vdd):
@@ -90,10 +85,8 @@ def main(argv=None):
     parser.add_argument("--table", action="store_true")
     args = parser.parse_args(argv)
     try:
-        folder = run_folder(args.folder)
-        columns = read_wrdata(folder / "ramp.dat",
-                              ["clkd", "rstn", "vin"] + [f"d{bit}" for bit in range(BITS)])
-        vdd = float(os.environ.get("SIGNOFF_VDD") or np.max(columns["clkd"]))
+        columns, vdd = read_run(args.folder, "ramp.dat",
+                                ["rstn", "vin"] + [f"d{bit}" for bit in range(BITS)], "clkd")
         conversions = sample_codes(columns, vdd)
     except CaptureError as error:
         sys.exit(f"ramp: {error}")

@@ -15,22 +15,17 @@ power-up state in it.
 """
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
-from keaflash.capture import crossings, read_wrdata, run_folder
+from keaflash.capture import SETTLED, crossings, read_run
 from keaflash.linearity import CaptureError
 from keaflash.thresholds import IDEAL
 
 LINES = 31
 SETTLING = 1
 LSB = IDEAL[1] - IDEAL[0]
-
-# VIN is read a tenth of a period before the sampling edge, after it has
-# settled from the step and before the latch kickback.
-SETTLED = 0.1
 
 
 def conversion_edges(columns, vdd):
@@ -85,10 +80,8 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?")
     args = parser.parse_args(argv)
     try:
-        folder = run_folder(args.folder)
-        columns = read_wrdata(folder / "therm.dat",
-                              ["clkl", "clkd", "vin"] + [f"t{line}" for line in range(LINES)])
-        vdd = float(os.environ.get("SIGNOFF_VDD") or np.max(columns["clkl"]))
+        columns, vdd = read_run(args.folder, "therm.dat",
+                                ["clkd", "vin"] + [f"t{line}" for line in range(LINES)], "clkl")
         delays = therm_delays(columns, vdd)
         wrong = wrong_bits(columns, vdd)
     except CaptureError as error:

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from keaflash import ramp
+from keaflash.capture import SETTLED
 from keaflash.linearity import CaptureError
 
 X = ramp.UNKNOWN
@@ -88,4 +89,4 @@ def test_post_script_exits_non_zero(tmp_path):
 
 def test_vin_is_read_before_the_sampling_edge():
     for edge, vin, _ in ramp.sample_codes(synthetic_capture([1, 2, 3, 4, 5]), VDD):
-        assert vin == pytest.approx(0.6 + (edge - ramp.SETTLED * PERIOD) * 1e6, abs=1e-6)
+        assert vin == pytest.approx(0.6 + (edge - SETTLED * PERIOD) * 1e6, abs=1e-6)
