@@ -6,6 +6,11 @@
 keaflash design notes
 =====================
 
+Each note gives a failure met while the first cut was built, its cause and
+its fix. Every circuit figure comes from a schematic simulation with
+estimated wire loads. A figure from a scratch run that the project does not
+keep is marked so, and the others name the bench and the run.
+
 1 Encoder
 =========
 
@@ -13,8 +18,9 @@ keaflash design notes
 --------------------------------------
 
 The first encoder counted the ones of the cleaned thermometer code with an
-adder tree. Synthesised against the slow standard-cell library, its path from
-the input register to the output register took about 4.0 ns, where the period
+adder tree. Synthesised in a scratch run against the slow standard-cell
+library (not kept, the encoder flow is still to come), its path from the
+input register to the output register took about 4.0 ns, where the period
 leaves 2.3 ns after clock-to-output and setup. The count was replaced by a
 window encoder: each output bit is an OR of count windows, and each window is
 the AND of one clean bit and the inverse of another. Its depth is a few gates.
@@ -67,7 +73,8 @@ The loops were rewritten with an exit flag.
 2.1 Tail too wide at fast_hot
 -----------------------------
 
-With a 6 um tail, XN and XP fell to about 0.09 V at ff, 1.32 V, 125 C before
+In scratch runs of the latch alone (not kept), with a 6 um tail, XN and XP
+fell to about 0.09 V at ff, 1.32 V, 125 C before
 the outputs separated, so the input pair lost its gain during integration.
 Decisions at 18 mV came out wrong and the SR latch stayed in its old state.
 The tail was cut to 2 um, which keeps the pair near gm/ID 6 to 8 while it
@@ -78,7 +85,8 @@ integrates.
 
 The first NAND SR latch took OUTN and OUTP on the top device of each NMOS
 stack. The gate charge of that device then followed the held state, and the
-latch ignored alternating inputs of 2 mV at every corner. OUTN and OUTP now
+latch ignored alternating inputs of 2 mV at every corner (scratch runs of
+the latch alone, not kept). OUTN and OUTP now
 drive the bottom devices, and the latch follows 0.25 mV.
 
 2.3 Latch offset from the cross-coupled pair
@@ -88,16 +96,21 @@ With a minimum-length cross-coupled pair the latch offset was 6.25 mV
 sigma, and the NMOS pair gave 4.3 mV of it, because the integration phase
 divides it only by about 2. The cross-coupled devices moved to L 0.3 um and
 the input pair to 20 um by 0.3 um, which gave 3.2 mV sigma for the latch
-alone.
+alone. These sigmas come from scratch runs of the latch alone at typical
+with 24 seeds (not kept). The slice offset of the offset bench is the
+figure that counts (2.38 mV at typical in the sign-off run of commit
+1ddc06b).
 
 2.4 Encoder clock against THERM
 -------------------------------
 
 CLKD is taken two inverters after CLKL, so the encoder clock rises about
-56 ps after the latch clock at fast_hot. The first THERM timing run counted
-the SR latches leaving their power-up state, which happens on the first
-clock edge, and reported 11 ps of margin. With the first conversion left
-out, the earliest THERM change after CLKD is 114 ps at fast_hot, -40 C.
+56 ps after the latch clock at fast_hot. The first THERM timing run
+(signoff sim therm_delay at fast_hot, -40 C) counted the SR latches leaving
+their power-up state, which happens on the first clock edge, and reported
+11 ps of margin. The first conversion is now left out. The earliest THERM
+change after CLKD is then 114 ps at fast_hot, -40 C, in the sign-off run of
+commit 1ddc06b.
 
 2.5 Control-section traps in the slice benches
 ----------------------------------------------
@@ -115,12 +128,14 @@ accepted as a vector name.
 3.1 Latch kickback on VIN
 -------------------------
 
-The first ramp reported VIN 8 mV low at every sampling edge. The latches
+The first ramp (signoff sim ramp at typical, before the latch was final)
+reported VIN 8 mV low at every sampling edge. The latches
 kick VIN through the preamplifiers by about -8 mV as they evaluate and +8 mV
 as they reset, and the ramp script read VIN at the CLKD edge, inside the
 kick. VIN is now read a tenth of a period before the sampling edge. The
 ladder taps see the same kick, but it has decayed to 0.17 mV at the next
-sampling edge (kickback bench, typical).
+sampling edge (signoff sim kickback at typical, before the latch input
+equalizer of 3.2), and to 0.13 mV in the sign-off run of commit 1ddc06b.
 
 3.2 Memory after full-scale steps
 ---------------------------------
@@ -129,19 +144,29 @@ At each reset edge the latch input pair gives its channel charge back to its
 gates while the tail and the X nodes are precharged. After a full-scale
 sample the two gates sit about 0.5 V apart and the higher one takes the larger
 share, so the preamplifier outputs were pushed toward the previous decision
-(OP0 reached 1.85 V with VDDA at 1.32 V). The interpolated nodes recover in
+(OP0 reached 1.85 V with VDDA at 1.32 V in a scratch run of the therm_delay
+deck at fast_hot, 125 C, not kept). The interpolated nodes recover in
 about 0.7 ns and had not settled 1.25 ns later. With VIN stepping between
 0.625 V and 1.075 V, THERM0 and THERM2 read 1 at the low samples, and the
 therm_delay bench counted 7, 4 and 8 wrong bits at typical, slow_cold and
-fast_hot (125 C). No slow ramp shows this, so the project row step_decisions
+fast_hot, 125 C (signoff sim therm_delay on commit 102e587). No slow ramp shows this, so the project row step_decisions
 was added.
 
 Two PMOS devices per latch, gated by OUTP and OUTN, now short INP to INN once
 the decision is made. The reset kick then reaches both inputs alike and is
 common mode. Every full-scale step is decided right at the three process
-corners. The preamplifier outputs still rise to about 1.7 V at the reset
-edge, so the latch input gates and the equalizer's drain junction see more
+corners (0 wrong bits in the sign-off run of commit 1ddc06b). The
+preamplifier outputs still rise to about 1.7 V at the reset edge (scratch
+runs, not kept), so the latch input gates and the equalizer's drain junction see more
 than VDDA for a short time. Their reliability has not been assessed.
+
+3.3 Stop time in a control section
+----------------------------------
+
+The first ramp and THERM timing decks ran tran with the stop time as a
+parameter expression inside the control section, where parameters are not
+expanded, and ngspice refused the run with an invalid TSTOP. The stop time
+is now written out, with a comment beside the parameters that it follows.
 
 4 Sizing tables
 ===============

@@ -127,7 +127,7 @@ Two further cases were found by reading the plan, without simulation.
        at fast_hot at both temperature ends, and it sets the encoder's minimum
        input delay.
      - therm_delay bench, project row therm_hold at fast_hot, -40 C and
-       125 C (114 ps after CLKD at -40 C); the encoder flow that takes it
+       125 C (114 ps after CLKD at -40 C, schematic, sign-off run of commit 1ddc06b); the encoder flow that takes it
        as its minimum input delay is pending
    * - S2
      - Source resistance at VREFP and VREFN moves every threshold, and the

@@ -57,10 +57,10 @@ The references must have 10 ohm or less of source resistance each, which every b
 
 The following findings of the first cut meet every row but are not closed.
 
-- The preamplifiers above mid-scale have graded loads to keep their pairs saturated at cross_fast, so P15 has about half the gain of P0 to P7 (1.76 against 3.47 at typical). The offset and decision benches measure only the mid-scale slice, so the upper slices refer about twice the latch offset to the input, and no row holds them yet.
-- Input capacitance at mid-scale reaches 1.13 pF at cross_fast with 1.08 V, where the steered pairs enter triode. The row is set at typical only.
-- The latch input pair returns its channel charge at every reset edge, and the preamplifier outputs rise to about 1.7 V for a short time. The reliability of the latch input gates and of the equalizer's drain junction under this stress has not been assessed.
-- A latch draws 182 fJ per decision at typical against a plan budget of 100 fJ. The whole converter still draws 5.98 mW against the 14 mW limit.
+- The preamplifiers above mid-scale have graded loads to keep their pairs saturated at cross_fast, so P15 has about half the gain of P0 to P7 (1.76 against 3.47 at typical, in a scratch operating-point run of the array schematic that is not kept). The offset and decision benches measure only the mid-scale slice, so the upper slices refer about twice the latch offset to the input, and no row holds them yet.
+- Input capacitance at mid-scale reaches 1.13 pF at cross_fast with 1.08 V (signoff sim cin at cross_fast, schematic), where the steered pairs enter triode. The row is set at typical only.
+- The latch input pair returns its channel charge at every reset edge, and the preamplifier outputs rise to about 1.7 V for a short time (scratch runs of the converter schematic at the three process corners, not kept). The reliability of the latch input gates and of the equalizer's drain junction under this stress has not been assessed.
+- A latch draws 182 fJ per decision at typical against a plan budget of 100 fJ (scratch run of the latch schematic alone, not kept). The whole converter still draws 5.98 mW against the 14 mW limit in the sign-off run above.
 - The SR latches start between states after power-up, so the first conversion is not used by any bench.
 
 ## Use
@@ -70,7 +70,7 @@ make typ     # whole converter, 128-conversion ramp at typical, with its code ta
 make test    # unit tests, signoff run on every configuration, pending list
 ```
 
-The ramp of `make typ` takes about 12 minutes of one core (11 min 44 s measured), and `make test` about 28 minutes on eight cores. `make hist` gives the thresholds and the endpoint DNL and INL table at typical, and `make sizing` writes the gm/ID and delay tables of every corner into build/sizing/. `make therm-delay` runs the THERM timing bench at fast_hot at both temperature ends.
+The ramp of `make typ` takes about 12 minutes of one core (11 min 44 s for `make typ` on commit 1ddc06b), and `make test` took 28 minutes on eight cores in the CI run above. `make hist` gives the thresholds and the endpoint DNL and INL table at typical, and `make sizing` writes the gm/ID and delay tables of every corner into build/sizing/. `make therm-delay` runs the THERM timing bench at fast_hot at both temperature ends.
 
 ## Tools
 
