@@ -10,7 +10,7 @@ CORNERS := typical slow_cold fast_hot cross_fast cross_slow
 export PDK_ROOT ?= /opt/pdk
 export PDK      ?= ihp-sg13g2
 
-.PHONY: all sizing typ hist therm-delay test unit signoff pending clean
+.PHONY: all sizing typ hist therm-delay offsets decisions test unit signoff pending clean
 
 all: encoder-cosim
 
@@ -37,6 +37,27 @@ hist:
 
 therm-delay:
 	$(SIGNOFF) sim signoff/keaflash.toml therm_delay --corner fast_hot --at temp=-40,125 --samples 0
+
+# ------------------------------------------------------------------------------
+# Slice sweeps
+# ------------------------------------------------------------------------------
+# The offset and decision benches measure the slice set by their parameter
+# slice. These sweeps take the slices that the gain profile makes worst and
+# print each slice's figures. About 4 CPU-hours for offsets, 30 CPU-minutes
+# for decisions; JOBS sets the cores.
+
+SLICES ?= 16,29,30,31
+JOBS   ?= 8
+
+offsets:
+	$(SIGNOFF) sim signoff/keaflash.toml offset --corner typical,slow_cold --samples 30 \
+		--at slice=$(SLICES) -j $(JOBS) --out build/sweeps/offsets
+	$(PYTHON) -m keaflash.slices build/sweeps/offsets offset offset_mv
+
+decisions:
+	$(SIGNOFF) sim signoff/keaflash.toml decision --corner slow_cold --samples 0 \
+		--at slice=$(SLICES) --at temp=-40,125 -j $(JOBS) --out build/sweeps/decisions
+	$(PYTHON) -m keaflash.slices build/sweeps/decisions decision delay_ns
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

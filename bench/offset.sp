@@ -1,142 +1,46 @@
-* offset: input-referred offset of the mid-scale slice
+* offset: input-referred offset of one preamplifier-latch slice
 * ==============================================================================
-* offset.sp  T(16) slice transition by bisection
+* offset.sp  slice transition by bisection
 * ==============================================================================
 
-* ------------------------------------------------------------------------------
-* Supplies and references
-* ------------------------------------------------------------------------------
+* T(30) is the direct decision of P15, whose graded load gives it the least
+* gain, so the latch offset counts most there. make offsets runs T(16),
+* T(29), T(30) and T(31) from the same deck.
+.param slice = 30
+.csparam slice = {slice}
 
-vdda     VDDA   0      {vdd}
-
-vrefp    REFPS  0      1.04375
-rrefp    REFPS  VREFP  10
-vrefn    REFNS  0      0.64375
-rrefn    REFNS  VREFN  10
-
-* bias current, 50 uA sunk by the array
-ibias    VDDA   IBIAS  50u
-rbias    VDDA   IBIAS  1meg
+.include bench/slice.inc
 
 * ------------------------------------------------------------------------------
-* Input and clock
+* Input
 * ------------------------------------------------------------------------------
 
 * VINS is set by the search below
 vin      VINS   0      0.84375
 rin      VINS   VIN    10
 
-* 400 MHz, 50 ohm source, 50 ps edges
-vclk     CLKS   0      pulse(0 {vdd} 0.3n 50p 50p 1.2n 2.5n)
-rclk     CLKS   CLK    50
-
-xclock   VDDA   0      CLK    CLKL   CLKD   kf_clkbuf
-
-* estimated clock spine along the array, latch pins at its far end
-cwclkl   CLKL   0      150f
-rwclk    CLKL   CLKM   25
-cwclkm   CLKM   0      150f
-
-* encoder clock pin and its wiring
-cwclkd   CLKD   0      40f
-
-* ------------------------------------------------------------------------------
-* Array
-* ------------------------------------------------------------------------------
-
-xarray   VDDA 0 VIN VREFP VREFN IBIAS
-+ OP30 OP29 OP28 OP27 OP26 OP25 OP24 OP23 OP22 OP21 OP20 OP19 OP18 OP17 OP16 OP15
-+ OP14 OP13 OP12 OP11 OP10 OP9 OP8 OP7 OP6 OP5 OP4 OP3 OP2 OP1 OP0
-+ ON30 ON29 ON28 ON27 ON26 ON25 ON24 ON23 ON22 ON21 ON20 ON19 ON18 ON17 ON16 ON15
-+ ON14 ON13 ON12 ON11 ON10 ON9 ON8 ON7 ON6 ON5 ON4 ON3 ON2 ON1 ON0
-+ kf_array
-
-* ------------------------------------------------------------------------------
-* Latches
-* ------------------------------------------------------------------------------
-
-* slice: T(14) to T(18), T(16) measured
-xl17  VDDA 0 CLKM OP17  ON17  Q17  QB17  kf_latch
-xl16  VDDA 0 CLKM OP16  ON16  Q16  QB16  kf_latch
-xl15  VDDA 0 CLKM OP15  ON15  Q15  QB15  kf_latch
-xl14  VDDA 0 CLKM OP14  ON14  Q14  QB14  kf_latch
-xl13  VDDA 0 CLKM OP13  ON13  Q13  QB13  kf_latch
-
-* clock and input load of the other 26 latches
-xl30  VDDA 0 CLKM OP30  ON30  Q30  QB30  kf_latch
-xl29  VDDA 0 CLKM OP29  ON29  Q29  QB29  kf_latch
-xl28  VDDA 0 CLKM OP28  ON28  Q28  QB28  kf_latch
-xl27  VDDA 0 CLKM OP27  ON27  Q27  QB27  kf_latch
-xl26  VDDA 0 CLKM OP26  ON26  Q26  QB26  kf_latch
-xl25  VDDA 0 CLKM OP25  ON25  Q25  QB25  kf_latch
-xl24  VDDA 0 CLKM OP24  ON24  Q24  QB24  kf_latch
-xl23  VDDA 0 CLKM OP23  ON23  Q23  QB23  kf_latch
-xl22  VDDA 0 CLKM OP22  ON22  Q22  QB22  kf_latch
-xl21  VDDA 0 CLKM OP21  ON21  Q21  QB21  kf_latch
-xl20  VDDA 0 CLKM OP20  ON20  Q20  QB20  kf_latch
-xl19  VDDA 0 CLKM OP19  ON19  Q19  QB19  kf_latch
-xl18  VDDA 0 CLKM OP18  ON18  Q18  QB18  kf_latch
-xl12  VDDA 0 CLKM OP12  ON12  Q12  QB12  kf_latch
-xl11  VDDA 0 CLKM OP11  ON11  Q11  QB11  kf_latch
-xl10  VDDA 0 CLKM OP10  ON10  Q10  QB10  kf_latch
-xl9   VDDA 0 CLKM OP9   ON9   Q9   QB9   kf_latch
-xl8   VDDA 0 CLKM OP8   ON8   Q8   QB8   kf_latch
-xl7   VDDA 0 CLKM OP7   ON7   Q7   QB7   kf_latch
-xl6   VDDA 0 CLKM OP6   ON6   Q6   QB6   kf_latch
-xl5   VDDA 0 CLKM OP5   ON5   Q5   QB5   kf_latch
-xl4   VDDA 0 CLKM OP4   ON4   Q4   QB4   kf_latch
-xl3   VDDA 0 CLKM OP3   ON3   Q3   QB3   kf_latch
-xl2   VDDA 0 CLKM OP2   ON2   Q2   QB2   kf_latch
-xl1   VDDA 0 CLKM OP1   ON1   Q1   QB1   kf_latch
-xl0   VDDA 0 CLKM OP0   ON0   Q0   QB0   kf_latch
-
-* estimated output wiring to the encoder
-cwq30  Q30  0  10f
-cwq29  Q29  0  10f
-cwq28  Q28  0  10f
-cwq27  Q27  0  10f
-cwq26  Q26  0  10f
-cwq25  Q25  0  10f
-cwq24  Q24  0  10f
-cwq23  Q23  0  10f
-cwq22  Q22  0  10f
-cwq21  Q21  0  10f
-cwq20  Q20  0  10f
-cwq19  Q19  0  10f
-cwq18  Q18  0  10f
-cwq17  Q17  0  10f
-cwq16  Q16  0  10f
-cwq15  Q15  0  10f
-cwq14  Q14  0  10f
-cwq13  Q13  0  10f
-cwq12  Q12  0  10f
-cwq11  Q11  0  10f
-cwq10  Q10  0  10f
-cwq9   Q9   0  10f
-cwq8   Q8   0  10f
-cwq7   Q7   0  10f
-cwq6   Q6   0  10f
-cwq5   Q5   0  10f
-cwq4   Q4   0  10f
-cwq3   Q3   0  10f
-cwq2   Q2   0  10f
-cwq1   Q1   0  10f
-cwq0   Q0   0  10f
-
 * ------------------------------------------------------------------------------
 * Bisection
 * ------------------------------------------------------------------------------
 
 * Each step starts from the operating point, in which the SR latches may sit
-* between states, and makes three conversions. The T(16) decision is the
-* majority of Q15 sampled at the end of each reset phase. The window is
-* 16 mV either side of mid-scale (6.4 sigma at the 2.5 mV limit) and nine
-* steps leave 0.06 mV of it.
+* between states, and makes three conversions. The decision is the majority
+* of the slice's Q sampled at the end of each reset phase. The window is
+* 16 mV either side of the nominal place (6.4 sigma at the 2.5 mV limit) and
+* nine steps leave 0.06 mV of it. The nominal place is the midpoint of the
+* two taps around T(k), or the tap itself for even k.
 .control
-save v(q15) v(vdda) v(xarray.tap8)
-let lo = 0.82775
-let hi = 0.85975
-let tap = 0
+let latch = slice - 1
+let low_tap = floor(slice / 2)
+let high_tap = ceil(slice / 2)
+save v(q$&latch) v(vdda) v(vssa) v(vrefp) v(xarray.tap$&low_tap)
+if high_tap lt 16
+  save v(xarray.tap$&high_tap)
+end
+let nominal = 0.64375 + slice * 0.0125
+let lo = nominal - 0.016
+let hi = nominal + 0.016
+let place = 0
 let half = 0
 let votes = 0
 let above = 0
@@ -146,11 +50,17 @@ while step < 9
   let mid = (lo + hi) / 2
   alter vin dc = $&mid
   tran 5p 7.8n
-  meas tran q1 find v(q15) at=2.75n
-  meas tran q2 find v(q15) at=5.25n
-  meas tran q3 find v(q15) at=7.75n
-  let tap = v(xarray.tap8)[0]
-  let half = v(vdda)[0] / 2
+  meas tran q1 find v(q$&latch) at=2.75n
+  meas tran q2 find v(q$&latch) at=5.25n
+  meas tran q3 find v(q$&latch) at=7.75n
+  let lower = v(xarray.tap$&low_tap)[0]
+  if high_tap lt 16
+    let upper = v(xarray.tap$&high_tap)[0]
+  else
+    let upper = v(vrefp)[0]
+  end
+  let place = (lower + upper) / 2
+  let half = v(vssa)[0] + (v(vdda)[0] - v(vssa)[0]) / 2
   let votes = (q1 gt half) + (q2 gt half) + (q3 gt half)
   if votes ge 2
     let hi = mid
@@ -166,7 +76,8 @@ end
 * A window that never saw both outcomes did not bracket the transition, so no
 * figure is printed and the run fails.
 if (above gt 0) and (below gt 0)
-  let offset = ((lo + hi) / 2 - tap) * 1000
+  let offset = ((lo + hi) / 2 - place) * 1000
+  echo "slice T($&slice)"
   echo "offset_mv = $&offset"
 else
   echo "transition outside the search window"

@@ -104,10 +104,11 @@ pending has not been made yet and stands on the pending list.
      - Corrected.
      - thresholds bench (31 outputs)
 
-2 Cases of the second review
-============================
+2 Cases found while building the first cut
+==========================================
 
-Two further cases were found by reading the plan, without simulation.
+Two further cases were found by reading the plan during the first cut,
+without simulation. They are named B1 and B2 here.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +119,7 @@ Two further cases were found by reading the plan, without simulation.
      - Severity
      - Fix
      - Covered by
-   * - S1
+   * - B1
      - The encoder's hold constraint takes its shortest THERM delay from a
        0.5 LSB overdrive at 125 C, while a full-scale step at ff, 1.32 V and
        -40 C decides much sooner.
@@ -129,7 +130,7 @@ Two further cases were found by reading the plan, without simulation.
      - therm_delay bench, project row therm_hold at fast_hot, -40 C and
        125 C (114 ps after CLKD at -40 C, schematic, sign-off run of commit 1ddc06b); the encoder flow that takes it
        as its minimum input delay is pending
-   * - S2
+   * - B2
      - Source resistance at VREFP and VREFN moves every threshold, and the
        endpoint figures hide it.
      - serious

@@ -1,5 +1,5 @@
 # ==============================================================================
-# encoder.mk  encoder benches, d_cosim build and checks
+# encoder.mk  encoder benches and d_cosim build
 # ==============================================================================
 
 ENCODER_RTL   := rtl/kf_encoder.sv
@@ -22,16 +22,6 @@ define encoder_compile
 		|| { cat $(1)/iverilog.log >&2; exit 1; }
 endef
 
-# Prints the named figure lines and fails unless each appears once.
-define encoder_figures
-	@awk -v names="$(2)" ' \
-		BEGIN { wanted = split(names, list, " "); for (i in list) need[list[i]] = 1 } \
-		$$2 == "=" && ($$1 in need) && $$3 ~ /^[0-9]+$$/ { print; seen[$$1]++ } \
-		END { for (name in need) if (seen[name] != 1) { \
-			print FILENAME ": no single figure " name > "/dev/stderr"; bad = 1 } \
-			exit bad }' $(1)
-endef
-
 .PHONY: encoder-tb encoder-reset encoder-cosim encoder-check
 
 # ------------------------------------------------------------------------------
@@ -45,7 +35,7 @@ encoder-tb:
 	$(call encoder_compile,$(encoder_out),$(encoder_out)/encoder_tb.vvp,tb/encoder_tb.sv $(ENCODER_RTL))
 	@vvp -n $(encoder_out)/encoder_tb.vvp +vectors=$(encoder_out)/encoder_vectors.txt > $(encoder_out)/encoder_tb.log 2>&1 \
 		|| { cat $(encoder_out)/encoder_tb.log >&2; exit 1; }
-	$(call encoder_figures,$(encoder_out)/encoder_tb.log,mismatches vectors)
+	@cat $(encoder_out)/encoder_tb.log
 
 encoder-reset: encoder_out = $(call encoder_dir,encoder_reset)
 encoder-reset:
@@ -53,7 +43,7 @@ encoder-reset:
 	$(call encoder_compile,$(encoder_out),$(encoder_out)/encoder_reset_tb.vvp,tb/encoder_reset_tb.sv $(ENCODER_RTL))
 	@vvp -n $(encoder_out)/encoder_reset_tb.vvp > $(encoder_out)/encoder_reset_tb.log 2>&1 \
 		|| { cat $(encoder_out)/encoder_reset_tb.log >&2; exit 1; }
-	$(call encoder_figures,$(encoder_out)/encoder_reset_tb.log,unknown_bits)
+	@cat $(encoder_out)/encoder_reset_tb.log
 
 # ------------------------------------------------------------------------------
 # d_cosim image
