@@ -12,9 +12,10 @@ export PDK      ?= ihp-sg13g2
 
 .PHONY: all sizing typ hist therm-delay offsets decisions test unit signoff pending clean
 
-all: encoder-cosim
+all: encoder-cosim layout
 
 include mk/encoder.mk
+include mk/layout.mk
 
 # ------------------------------------------------------------------------------
 # Sizing tables
