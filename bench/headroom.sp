@@ -1,6 +1,6 @@
-* headroom: tail and pair saturation margins of the end preamplifiers
+* headroom: saturation margins of every preamplifier pair and tail
 * ==============================================================================
-* headroom.sp  saturation margins at the bottom and top taps
+* headroom.sp  pair and tail saturation margins, P0 to P16
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -39,96 +39,70 @@ xdut  VDDA 0 VIN VREFP VREFN IBIAS
 + ON14 ON13 ON12 ON11 ON10 ON9 ON8 ON7 ON6 ON5 ON4 ON3 ON2 ON1 ON0
 + kf_array
 
-* Each latch input is estimated at 72 fF, the gate of one 20 um, L 0.3 um
-* input device at 3.39 fF/um (cgg_w at vgs 0.85 V, tt) during evaluation and
-* 4 fF of equalizer junction and overlap (AC run of the latch cell, tt).
-* The latch cell itself is left out while its sizes are still open.
-cloadp30  OP30  0  72f
-cloadp29  OP29  0  72f
-cloadp28  OP28  0  72f
-cloadp27  OP27  0  72f
-cloadp26  OP26  0  72f
-cloadp25  OP25  0  72f
-cloadp24  OP24  0  72f
-cloadp23  OP23  0  72f
-cloadp22  OP22  0  72f
-cloadp21  OP21  0  72f
-cloadp20  OP20  0  72f
-cloadp19  OP19  0  72f
-cloadp18  OP18  0  72f
-cloadp17  OP17  0  72f
-cloadp16  OP16  0  72f
-cloadp15  OP15  0  72f
-cloadp14  OP14  0  72f
-cloadp13  OP13  0  72f
-cloadp12  OP12  0  72f
-cloadp11  OP11  0  72f
-cloadp10  OP10  0  72f
-cloadp9   OP9   0  72f
-cloadp8   OP8   0  72f
-cloadp7   OP7   0  72f
-cloadp6   OP6   0  72f
-cloadp5   OP5   0  72f
-cloadp4   OP4   0  72f
-cloadp3   OP3   0  72f
-cloadp2   OP2   0  72f
-cloadp1   OP1   0  72f
-cloadp0   OP0   0  72f
-cloadn30  ON30  0  72f
-cloadn29  ON29  0  72f
-cloadn28  ON28  0  72f
-cloadn27  ON27  0  72f
-cloadn26  ON26  0  72f
-cloadn25  ON25  0  72f
-cloadn24  ON24  0  72f
-cloadn23  ON23  0  72f
-cloadn22  ON22  0  72f
-cloadn21  ON21  0  72f
-cloadn20  ON20  0  72f
-cloadn19  ON19  0  72f
-cloadn18  ON18  0  72f
-cloadn17  ON17  0  72f
-cloadn16  ON16  0  72f
-cloadn15  ON15  0  72f
-cloadn14  ON14  0  72f
-cloadn13  ON13  0  72f
-cloadn12  ON12  0  72f
-cloadn11  ON11  0  72f
-cloadn10  ON10  0  72f
-cloadn9   ON9   0  72f
-cloadn8   ON8   0  72f
-cloadn7   ON7   0  72f
-cloadn6   ON6   0  72f
-cloadn5   ON5   0  72f
-cloadn4   ON4   0  72f
-cloadn3   ON3   0  72f
-cloadn2   ON2   0  72f
-cloadn1   ON1   0  72f
-cloadn0   ON0   0  72f
+* latch inputs
+.include bench/latch_loads.inc
 
 * ------------------------------------------------------------------------------
 * Margins
 * ------------------------------------------------------------------------------
 
+* Pair j drives OP(2j-1) and ON(2j-1), P0 and P16 their string ends. Each
+* pair is judged with VIN within 1 LSB of its own tap, the span over which
+* it and its interpolated neighbours decide, and each tail over the whole
+* sweep.
 .control
-save v(xdut.xp0.tail) @n.xdut.xp0.xmtail.nsg13_lv_nmos[vdss]
-+ v(xdut.pend16) v(xdut.nend16) v(xdut.xp16.tail)
-+ @n.xdut.xp16.xminp.nsg13_lv_nmos[vdss] @n.xdut.xp16.xminn.nsg13_lv_nmos[vdss]
+set preamps = ( xdut.xp0 xdut.xp1 xdut.xp2 xdut.xp3 xdut.xp4 xdut.xp5 xdut.xp6 xdut.xp7 xdut.xp8 xdut.xp9 xdut.xp10 xdut.xp11 xdut.xp12 xdut.xp13 xdut.xp14 xdut.xp15 xdut.xp16 )
+set pairs    = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 )
+set outputp  = ( xdut.pend0 op1 op3 op5 op7 op9 op11 op13 op15 op17 op19 op21 op23 op25 op27 op29 xdut.pend16 )
+set outputn  = ( xdut.nend0 on1 on3 on5 on7 on9 on11 on13 on15 on17 on19 on21 on23 on25 on27 on29 xdut.nend16 )
+set taps     = ( vrefn xdut.tap1 xdut.tap2 xdut.tap3 xdut.tap4 xdut.tap5 xdut.tap6 xdut.tap7 xdut.tap8 xdut.tap9 xdut.tap10 xdut.tap11 xdut.tap12 xdut.tap13 xdut.tap14 xdut.tap15 vrefp )
 
-* bottom tail over the whole input sweep
-dc vin 0.60 1.10 0.001
-let tail_margin = v(xdut.xp0.tail) - @n.xdut.xp0.xmtail.nsg13_lv_nmos[vdss]
-let tail_margin_mv = 1000 * vecmin(tail_margin)
-echo "tail_margin_mv = $&tail_margin_mv"
+save v(vin)
+foreach j $pairs
+  let entry = $j + 1
+  set entry = "$&entry"
+  save v($outputp[$entry]) v($outputn[$entry]) v($taps[$entry]) v($preamps[$entry].tail)
+  save @n.$preamps[$entry].xminp.nsg13_lv_nmos[vdss] @n.$preamps[$entry].xminn.nsg13_lv_nmos[vdss]
+  save @n.$preamps[$entry].xmtail.nsg13_lv_nmos[vdss]
+end
 
-* top pair within 12.5 mV of tap 16
-dc vin 1.03125 1.05625 0.0005
-let pair_in = v(xdut.nend16) - v(xdut.xp16.tail) - @n.xdut.xp16.xminp.nsg13_lv_nmos[vdss]
-let pair_ref = v(xdut.pend16) - v(xdut.xp16.tail) - @n.xdut.xp16.xminn.nsg13_lv_nmos[vdss]
-let input_side = vecmin(pair_in)
-let reference_side = vecmin(pair_ref)
-let pair_margin_mv = 500 * (input_side + reference_side - abs(input_side - reference_side))
+dc vin 0.60 1.10 0.0005
+
+* worst pair and tail so far
+let pair_margin_mv = 1e6
+let tail_margin_mv = 1e6
+let pair_worst = -1
+let tail_worst = -1
+foreach j $pairs
+  let entry = $j + 1
+  set entry = "$&entry"
+  let tail = v($preamps[$entry].tail)
+  let tap = v($taps[$entry])[0]
+  let outside = abs(v(vin) - tap) gt 0.0125
+
+  * input device drains OUTN, reference device OUTP
+  * 1 V added outside the window
+  let input_side = v($outputn[$entry]) - tail - @n.$preamps[$entry].xminp.nsg13_lv_nmos[vdss]
+  let reference_side = v($outputp[$entry]) - tail - @n.$preamps[$entry].xminn.nsg13_lv_nmos[vdss]
+  let input_mv = 1000 * vecmin(input_side + outside)
+  let reference_mv = 1000 * vecmin(reference_side + outside)
+  let pair_mv = (input_mv le reference_mv) * input_mv + (input_mv gt reference_mv) * reference_mv
+
+  * tail over the whole sweep
+  let tail_mv = 1000 * vecmin(tail - @n.$preamps[$entry].xmtail.nsg13_lv_nmos[vdss])
+  echo "P$j  pair $&pair_mv mV (input $&input_mv, reference $&reference_mv)  tail $&tail_mv mV"
+  if pair_mv lt pair_margin_mv
+    let pair_margin_mv = pair_mv
+    let pair_worst = $j
+  end
+  if tail_mv lt tail_margin_mv
+    let tail_margin_mv = tail_mv
+    let tail_worst = $j
+  end
+end
+echo "worst pair P$&pair_worst, worst tail P$&tail_worst"
 echo "pair_margin_mv = $&pair_margin_mv"
+echo "tail_margin_mv = $&tail_margin_mv"
 .endc
 
 .end

@@ -26,6 +26,10 @@ rsupply  supply vdda   0.5
 csupply  vdda   0      200p
 vmeas    vdda   vdda_pin  0
 
+rground  vssa   0      0.5
+cground  vssa   0      200p
+vground  vssa_pin  vssa  0
+
 vtop     top    0      1.04375
 rtop     top    vrefp  10
 vbottom  bottom 0      0.64375
@@ -54,7 +58,7 @@ vreset   rstn 0  pwl(0 0 {first + 2.6 * period} 0 {first + 2.6 * period + 50p} {
 * Converter and encoder
 * ------------------------------------------------------------------------------
 
-xadc  vdda_pin 0 vin vrefp vrefn ibias_pin clk
+xadc  vdda_pin vssa_pin vin vrefp vrefn ibias_pin clk
 +     t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20 t19 t18 t17 t16 t15
 +     t14 t13 t12 t11 t10 t9  t8  t7  t6  t5  t4  t3  t2  t1  t0
 +     clkd  kf_adc
@@ -66,21 +70,23 @@ xencoder clkd rstn
 
 .control
 save v(clkd) v(rstn) v(vin) v(d4) v(d3) v(d2) v(d1) v(d0)
-+    v(vdda) v(vdda_pin) i(vmeas) v(vrefp) v(vrefn) i(vtop) i(vbottom) v(clk) i(vclock)
++    v(vdda) v(vdda_pin) i(vmeas) v(vssa_pin) i(vground) v(vrefp) v(vrefn) i(vtop) i(vbottom) v(clk) i(vclock)
 tran 10p 333n
 
 * pin power over 100 whole periods, the bias counted at VDDA
 let pin_vdda   = v(vdda_pin) * i(vmeas)
+let pin_vssa   = -v(vssa_pin) * i(vground)
 let pin_top    = -v(vrefp) * i(vtop)
 let pin_bottom = -v(vrefn) * i(vbottom)
 let pin_clock  = -v(clk) * i(vclock)
 let pin_bias   = v(vdda) * 50u
 meas tran p_vdda   avg pin_vdda    from=20n to=270n
+meas tran p_vssa   avg pin_vssa    from=20n to=270n
 meas tran p_top    avg pin_top     from=20n to=270n
 meas tran p_bottom avg pin_bottom  from=20n to=270n
 meas tran p_clock  avg pin_clock   from=20n to=270n
 meas tran p_bias   avg pin_bias    from=20n to=270n
-let power = (p_vdda + p_top + p_bottom + p_clock + p_bias) * 1e3
+let power = (p_vdda + p_vssa + p_top + p_bottom + p_clock + p_bias) * 1e3
 echo "power_mw = $&power"
 
 set wr_singlescale

@@ -20,6 +20,9 @@ vsupply  supply 0      {vdd}
 rsupply  supply vdda   0.5
 csupply  vdda   0      200p
 
+rground  vssa   0      0.5
+cground  vssa   0      200p
+
 vtop     top    0      1.04375
 rtop     top    vrefp  10
 vbottom  bottom 0      0.64375
@@ -44,7 +47,7 @@ cgrid    vin    0    2p
 * Converter
 * ------------------------------------------------------------------------------
 
-xadc  vdda 0 vin vrefp vrefn ibias_pin clk
+xadc  vdda vssa vin vrefp vrefn ibias_pin clk
 +     t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20 t19 t18 t17 t16 t15
 +     t14 t13 t12 t11 t10 t9  t8  t7  t6  t5  t4  t3  t2  t1  t0
 +     clkd  kf_adc

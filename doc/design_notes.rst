@@ -174,3 +174,73 @@ is now written out, with a comment beside the parameters that it follows.
 The first delay table at slow_cold ran its regeneration transient for
 400 ps, shorter than the regeneration at minimum width there, so the time
 constant could not be read. The transient was lengthened.
+
+5 Slices over the array
+=======================
+
+5.1 Offset of the upper slices
+------------------------------
+
+The offset bench first measured only T(16). It now takes the slice as a
+parameter, and the offsets sweep (`make offsets`) runs T(16), the top direct
+slice T(30) and the interpolated slices T(29) and T(31) with the same 30
+seeds. The first sweep, on the landed circuit with the slice fixture of 5.2,
+gave the sigmas below (signoff sim offset at typical, 30 samples, slices 16,
+29, 30 and 31, commit 5ef0da8).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice
+     - Mean (mV)
+     - Sigma (mV)
+     - Largest (mV)
+   * - T(16)
+     - 0.85
+     - 2.67
+     - 6.62
+   * - T(29)
+     - -0.09
+     - 3.93
+     - -8.59
+   * - T(30)
+     - 0.88
+     - 4.21
+     - 10.43
+   * - T(31)
+     - 0.12
+     - 3.79
+     - 9.21
+
+Every slice misses the 2.5 mV limit, T(16) included. The array alone gives
+much less: the same seeds on the thresholds bench (DC, no latch) give 1.73 mV
+at T(16), 1.51 mV at T(29), 2.07 mV at T(30) and 1.51 mV at T(31). The latch
+share referred to the input is therefore about 2.0 mV at T(16) and 3.2 mV to
+3.6 mV at the top. The latch alone was 3.2 mV sigma (2.3), and the DC gain
+of the preamplifiers is 3.28 at T(16) and 1.76 at T(30) (DC sweep of the
+array at typical), so the latch counts about twice what its own offset and
+the DC gain predict.
+
+The latch input differential at the sampling edge reaches 83 % of its DC
+value at T(29) (scratch transient of the slice fixture at typical with VIN
+3 mV above T(29), not kept), so incomplete settling explains only part of
+it. The same run shows the reset kick lifting OP28 to 1.75 V with VDDA at
+1.2 V. Each latch input pair forms and gives back about its full channel
+charge at every edge, into nodes of several kilohms, and any mismatch of
+the two input devices turns part of that charge into a differential error
+that the latch integrates.
+
+5.2 Slice fixture
+-----------------
+
+The offset and decision decks each carried a copy of the slice fixture: the
+clock buffer with its spine, the array and all 31 latches with their output
+loads. One offset sample took 210 s to 260 s of CPU, and the 60 samples of
+the offset row were about 80 % of the CPU time of the sign-off run. The
+fixture is now one file, bench/slice.inc, typed out by
+bench/slice_fixture.py. The measured latch and two neighbours each side are
+whole kf_latch cells, and the other 26 keep their tail, input pair and
+precharge devices without the regeneration, so the clock buffer, the
+preamplifier outputs and the ladder see the same load and kickback at about
+half the device count. VDDA and VSSA each have 0.5 ohm and 200 pF. A nominal
+run of the offset deck then takes 66 s of CPU at typical.
