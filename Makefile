@@ -69,7 +69,7 @@ test: unit signoff pending
 unit: encoder-cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: encoder-cosim
+signoff: encoder-cosim layout
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config; \
