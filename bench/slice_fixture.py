@@ -71,17 +71,31 @@ xarray   VDDA VSSA VIN VREFP VREFN IBIAS
 * Latch without regeneration
 * ------------------------------------------------------------------------------
 
-* The clock and input devices of kf_latch with its sizes. The cross-coupled
-* pair, the equalizer and the SR latch are left out, and the two output
-* precharge devices stay as clock load with their drains on XN and XP.
+* The devices of kf_latch that load the preamplifier outputs and the clock,
+* with its sizes: the input stage, the StrongARM tail, input pair and
+* precharge, and the opposite-phase replica. The cross-coupled pair, the
+* equalizer and the SR latch are left out, and the two output precharge
+* devices stay as clock load with their drains on XN and XP.
 .subckt slice_latch_load VDDA VSSA CLK INP INN
-xmtail   TAIL   CLK    VSSA  VSSA  sg13_lv_nmos  w=2u   l=0.13u  ng=1
-xminp    XN     INP    TAIL  VSSA  sg13_lv_nmos  w=20u  l=0.3u   ng=4
-xminn    XP     INN    TAIL  VSSA  sg13_lv_nmos  w=20u  l=0.3u   ng=4
-xmrxn    XN     CLK    VDDA  VDDA  sg13_lv_pmos  w=1u   l=0.13u  ng=1
-xmrxp    XP     CLK    VDDA  VDDA  sg13_lv_pmos  w=1u   l=0.13u  ng=1
-xmron    XN     CLK    VDDA  VDDA  sg13_lv_pmos  w=1u   l=0.13u  ng=1
-xmrop    XP     CLK    VDDA  VDDA  sg13_lv_pmos  w=1u   l=0.13u  ng=1
+xmtail1  S      VDDA   VSSA  VSSA  sg13_lv_nmos  w=0.5u  l=2u     ng=1
+xminp    DN     INP    S     VSSA  sg13_lv_nmos  w=20u   l=0.3u   ng=4
+xminn    DP     INN    S     VSSA  sg13_lv_nmos  w=20u   l=0.3u   ng=4
+xmldn    DN     VSSA   VDDA  VDDA  sg13_lv_pmos  w=1u    l=1u     ng=1
+xmldp    DP     VSSA   VDDA  VDDA  sg13_lv_pmos  w=1u    l=1u     ng=1
+xmtail   TAIL   CLK    VSSA  VSSA  sg13_lv_nmos  w=2u    l=0.13u  ng=1
+xm2p     XN     DP     TAIL  VSSA  sg13_lv_nmos  w=2u    l=0.3u   ng=1
+xm2n     XP     DN     TAIL  VSSA  sg13_lv_nmos  w=2u    l=0.3u   ng=1
+xmrxn    XN     CLK    VDDA  VDDA  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+xmrxp    XP     CLK    VDDA  VDDA  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+xmron    XN     CLK    VDDA  VDDA  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+xmrop    XP     CLK    VDDA  VDDA  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+xmivn    CLKB   CLK    VSSA  VSSA  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+xmivp    CLKB   CLK    VDDA  VDDA  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+xmdtail  TAILD  CLKB   VSSA  VSSA  sg13_lv_nmos  w=2u    l=0.13u  ng=1
+xmd2p    XDN    DP     TAILD VSSA  sg13_lv_nmos  w=2u    l=0.3u   ng=1
+xmd2n    XDP    DN     TAILD VSSA  sg13_lv_nmos  w=2u    l=0.3u   ng=1
+xmdrn    XDN    CLKB   VDDA  VDDA  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+xmdrp    XDP    CLKB   VDDA  VDDA  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 .ends slice_latch_load
 
 * ------------------------------------------------------------------------------

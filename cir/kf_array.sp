@@ -33,12 +33,14 @@ xmbias   IBIAS IBIAS VSSA  VSSA  sg13_lv_nmos  w=20u  l=0.5u  ng=4
 * ------------------------------------------------------------------------------
 
 * P0 and P16 only terminate the strings and make no decision of their own.
-* Loads shrink by 0.895 per tap from P8 up, so every pair stays 23 mV or more
-* above vdss within 0.5 LSB of its own tap at ff, 1.08 V, 125 C with wcs rppd
+* Loads shrink by 0.895 per tap from P8 up, so every pair stays 22 mV or more
+* above vdss within 1 LSB of its own tap at ff, 1.08 V, 125 C with wcs rppd
 * (P7, the last full load, is the closest). Equal neighbour ratios keep the
 * interpolated thresholds within 0.06 LSB of their place.
-* Note that the grading costs gain at the top, where P15 has 0.5 of the gain
-* of P0 to P7, so the upper slices refer more latch offset to the input.
+* Note that the grading costs gain at the top, so P12 to P16 have a 30 um
+* pair (12 um2): gain 1.98 against 1.76 at T(30) and 1.74 mV against 2.07 mV
+* of array offset there (DC runs at tt), for 26 mV or more of pair margin at
+* ff, 1.08 V, 125 C and 0.06 pF more input capacitance at mid-scale.
 xp0    VDDA  VSSA  VIN  VREFN  PEND0   NEND0   IBIAS  kf_preamp
 xp1    VDDA  VSSA  VIN  TAP1   OP1     ON1     IBIAS  kf_preamp
 xp2    VDDA  VSSA  VIN  TAP2   OP3     ON3     IBIAS  kf_preamp
@@ -47,15 +49,15 @@ xp4    VDDA  VSSA  VIN  TAP4   OP7     ON7     IBIAS  kf_preamp
 xp5    VDDA  VSSA  VIN  TAP5   OP9     ON9     IBIAS  kf_preamp
 xp6    VDDA  VSSA  VIN  TAP6   OP11    ON11    IBIAS  kf_preamp
 xp7    VDDA  VSSA  VIN  TAP7   OP13    ON13    IBIAS  kf_preamp
-xp8    VDDA  VSSA  VIN  TAP8   OP15    ON15    IBIAS  kf_preamp  load=26.8u
-xp9    VDDA  VSSA  VIN  TAP9   OP17    ON17    IBIAS  kf_preamp  load=24u
-xp10   VDDA  VSSA  VIN  TAP10  OP19    ON19    IBIAS  kf_preamp  load=21.5u
-xp11   VDDA  VSSA  VIN  TAP11  OP21    ON21    IBIAS  kf_preamp  load=19.2u
-xp12   VDDA  VSSA  VIN  TAP12  OP23    ON23    IBIAS  kf_preamp  load=17.2u
-xp13   VDDA  VSSA  VIN  TAP13  OP25    ON25    IBIAS  kf_preamp  load=15.4u
-xp14   VDDA  VSSA  VIN  TAP14  OP27    ON27    IBIAS  kf_preamp  load=13.7u
-xp15   VDDA  VSSA  VIN  TAP15  OP29    ON29    IBIAS  kf_preamp  load=12.3u
-xp16   VDDA  VSSA  VIN  VREFP  PEND16  NEND16  IBIAS  kf_preamp  load=11u
+xp8    VDDA  VSSA  VIN  TAP8   OP15    ON15    IBIAS  kf_preamp  load=28.4u    loadw=2.12u
+xp9    VDDA  VSSA  VIN  TAP9   OP17    ON17    IBIAS  kf_preamp  load=26.87u   loadw=2.24u
+xp10   VDDA  VSSA  VIN  TAP10  OP19    ON19    IBIAS  kf_preamp  load=25.36u   loadw=2.36u
+xp11   VDDA  VSSA  VIN  TAP11  OP21    ON21    IBIAS  kf_preamp  load=23.99u   loadw=2.5u
+xp12   VDDA  VSSA  VIN  TAP12  OP23    ON23    IBIAS  kf_preamp  load=22.69u   loadw=2.64u   pairw=30u     fingers=6
+xp13   VDDA  VSSA  VIN  TAP13  OP25    ON25    IBIAS  kf_preamp  load=21.46u   loadw=2.79u   pairw=30u     fingers=6
+xp14   VDDA  VSSA  VIN  TAP14  OP27    ON27    IBIAS  kf_preamp  load=20.26u   loadw=2.96u   pairw=30u     fingers=6
+xp15   VDDA  VSSA  VIN  TAP15  OP29    ON29    IBIAS  kf_preamp  load=19.17u   loadw=3.12u   pairw=30u     fingers=6
+xp16   VDDA  VSSA  VIN  VREFP  PEND16  NEND16  IBIAS  kf_preamp  load=18.13u   loadw=3.3u    pairw=30u     fingers=6
 
 * ------------------------------------------------------------------------------
 * Interpolation strings

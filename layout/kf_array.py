@@ -11,6 +11,7 @@ import math
 import os
 import sys
 import tempfile
+from collections import namedtuple
 from pathlib import Path
 
 import gdstk
@@ -19,16 +20,35 @@ import gdstk
 # Device sizes (um), as in cir/kf_preamp.sp, cir/kf_array.sp, cir/kf_ladder.sp
 # ------------------------------------------------------------------------------
 
-PAIR_W,   PAIR_L,   PAIR_FINGERS = 20.0, 0.4, 4
+PAIR_L                           = 0.4
 TAIL_W,   TAIL_L,   TAIL_FINGERS = 55.0, 0.5, 11
 BIAS_W,   BIAS_L,   BIAS_FINGERS = 20.0, 0.5, 4
-LOAD_W                           = 2.0
 STRING_W, STRING_L               = 0.5, 30.5
 LADDER_W, LADDER_L               = 20.0, 7.4
 CAP_SIDE                         = 16.3
 
-# load length of P0 to P16
-LOADS = [30.0] * 8 + [26.8, 24.0, 21.5, 19.2, 17.2, 15.4, 13.7, 12.3, 11.0]
+Preamp = namedtuple("Preamp", "pair_width fingers load_length load_width")
+
+# pair width and fingers, load length and width
+SIZES = [
+    Preamp(20.0, 4, 30.0,  2.0),     # P0
+    Preamp(20.0, 4, 30.0,  2.0),     # P1
+    Preamp(20.0, 4, 30.0,  2.0),     # P2
+    Preamp(20.0, 4, 30.0,  2.0),     # P3
+    Preamp(20.0, 4, 30.0,  2.0),     # P4
+    Preamp(20.0, 4, 30.0,  2.0),     # P5
+    Preamp(20.0, 4, 30.0,  2.0),     # P6
+    Preamp(20.0, 4, 30.0,  2.0),     # P7
+    Preamp(20.0, 4, 28.4,  2.12),    # P8
+    Preamp(20.0, 4, 26.87, 2.24),    # P9
+    Preamp(20.0, 4, 25.36, 2.36),    # P10
+    Preamp(20.0, 4, 23.99, 2.5),     # P11
+    Preamp(30.0, 6, 22.69, 2.64),    # P12
+    Preamp(30.0, 6, 21.46, 2.79),    # P13
+    Preamp(30.0, 6, 20.26, 2.96),    # P14
+    Preamp(30.0, 6, 19.17, 3.12),    # P15
+    Preamp(30.0, 6, 18.13, 3.3),     # P16
+]
 
 # ------------------------------------------------------------------------------
 # Floorplan (um)
@@ -36,21 +56,26 @@ LOADS = [30.0] * 8 + [26.8, 24.0, 21.5, 19.2, 17.2, 15.4, 13.7, 12.3, 11.0]
 # One cell of PITCH a tap, x from the left edge of P0's cell, y from the VSSA
 # rail under the tails. Strings lie below it, loads, ladder and caps above.
 
-PREAMPS   = len(LOADS)
+PREAMPS   = len(SIZES)
 PITCH     = 20.0
 BIAS_CELL = PREAMPS // 2
 TAP_X     = PITCH / 2
 STRING_X  = [2.5, 7.5, 12.5, 17.5]     # P up, N up, P down, N down
-LOAD_X    = [5.5, 8.5, 11.5, 14.5]     # dummy, OUTN, OUTP, dummy
-OUTN_X    = LOAD_X[1]
-OUTP_X    = LOAD_X[2]
+OUTN_X    = TAP_X - 3.0
+OUTP_X    = TAP_X + 3.0
+LOAD_GAP  = 1.0
 OUT_PIN_X = {"ON": OUTN_X, "OP": OUTP_X, "OPI": 15.5, "ONI": 24.5}
+
+# The output lines pass the pair on Metal3 clear of its VIN via stacks,
+# which lie 1.56 um and 4.68 um from the centre of a 6-finger pair and
+# 2.34 um from that of a 4-finger one. The loads hang over the lines, and
+# their dummies move out with the load width.
 
 VSSA_RAIL   = (0.0, 1.2)
 TAIL_Y      = 2.7
 PAIR_Y      = 10.0
 LOAD_BOTTOM = 17.5
-LOAD_TOP    = LOAD_BOTTOM + max(LOADS)
+LOAD_TOP    = LOAD_BOTTOM + max(size.load_length for size in SIZES)
 VDDA_RAIL   = (LOAD_TOP + 0.13, LOAD_TOP + 1.3)
 LADDER_Y    = VDDA_RAIL[1] + 2.2
 CAP_Y       = LADDER_Y + LADDER_W / 2
@@ -270,31 +295,71 @@ def bias_half(kit, cell, x, to_left):
         via(cell, g, bar_y, 1, 2)
 
 
-def pair(kit, cell, x):
-    """Pair A B B A with a dummy at each end; A takes VIN and OUTN, B the tap and OUTP."""
-    half = PAIR_FINGERS // 2
-    row = Row(kit, cell, x + PITCH / 2, PAIR_Y, PAIR_W / PAIR_FINGERS, PAIR_L, [half] * 4)
-    last = 4 * half
-    a_groups = [(0, half - 1), (3 * half, last - 1)]
-    sources = [-1, *range(0, last + 1, 2), last + 1]
-    drains_a = [k for k in range(1, last, 2) if k < half or k > 3 * half]
-    drains_b = [k for k in range(1, last, 2) if half < k < 3 * half]
+def finger_order(fingers):
+    """Device of each finger: A A B B B B A A for a multiple of 4, else A B B A repeated."""
+    if fingers % 4 == 0:
+        half = fingers // 2
+        return "A" * half + "B" * fingers + "A" * half
+    return "ABBA" * (fingers // 2)
+
+
+def groups(order, device):
+    """First and last finger of each run of one device."""
+    runs, first = [], None
+    for k, name in enumerate(order + " "):
+        if name == device and first is None:
+            first = k
+        elif name != device and first is not None:
+            runs.append((first, k - 1))
+            first = None
+    return runs
+
+
+def pair(kit, cell, x, width, fingers):
+    """Common-centroid pair with a dummy at each end; A takes VIN and OUTN, B the tap and OUTP.
+
+    Returns the row, its source diffusions, and the y of the TAIL strap, the
+    VIN bars and the tap bars.
+    """
+    order = finger_order(fingers)
+    last = len(order)
+    units = [b - a + 1 for a, b in sorted(groups(order, "A") + groups(order, "B"))]
+    row = Row(kit, cell, x + PITCH / 2, PAIR_Y, width / fingers, PAIR_L, units)
+
+    # Fingers of A and B meet only on a source, so a finger-by-finger order
+    # puts drains of A on both ends, and each dummy on the A drain beside it.
+    meet = next(k for k in range(1, last) if order[k - 1] != order[k])
+    sources = [k for k in range(last + 1) if k % 2 == meet % 2]
+    drains = {name: [k for k in range(last + 1) if k % 2 != meet % 2 and
+                     name in (order[max(k - 1, 0)], order[min(k, last - 1)])] for name in "AB"}
+    for k in drains["A"]:
+        if k in drains["B"]:
+            sys.exit(f"kf_array: diffusion {k} of the pair is a drain of both devices")
+    for outer, inner in ((-1, 0), (last + 1, last)):
+        for strips in (sources, *drains.values()):
+            if inner in strips:
+                strips.append(outer)
 
     # straps: TAIL low, OUTN middle, OUTP high
     tail_y, outn_y, outp_y = row.y0 + 0.4, (row.y0 + row.top) / 2, row.top - 0.4
     row.strap(cell, sources, tail_y)
-    row.strap(cell, drains_a, outn_y)
-    row.strap(cell, drains_b, outp_y)
-    box(cell, METAL[2], row.strip(drains_b[0]) - PAD, outp_y - STRAP, x + OUTP_X + PAD, outp_y + STRAP)
-    box(cell, METAL[2], x + OUTN_X - PAD, outn_y - STRAP, row.strip(drains_a[-1]) + PAD, outn_y + STRAP)
-    via(cell, x + OUTN_X, outn_y, 2, 3)
-    via(cell, x + OUTP_X, outp_y, 2, 3)
+    row.strap(cell, drains["A"], outn_y)
+    row.strap(cell, drains["B"], outp_y)
+    for strips, line_x, y in ((drains["A"], x + OUTN_X, outn_y), (drains["B"], x + OUTP_X, outp_y)):
+        xs = [row.strip(k) for k in strips] + [line_x]
+        box(cell, METAL[2], min(xs) - PAD, y - STRAP, max(xs) + PAD, y + STRAP)
+        via(cell, line_x, y, 2, 3)
 
     # B gates from below to the tap line, A gates from above to VIN
-    bar_y = row.bar(cell, half, 3 * half - 1, True)
-    poly_contact(cell, x + TAP_X, bar_y)
+    tap_groups = groups(order, "B")
+    centres = [(row.gate(first) + row.gate(last_gate)) / 2 for first, last_gate in tap_groups]
+    for first, last_gate in tap_groups:
+        bar_y = row.bar(cell, first, last_gate, True)
+    for centre in centres:
+        poly_contact(cell, centre, bar_y)
+    box(cell, METAL[1], centres[0] - PAD1, bar_y - PAD1, centres[-1] + PAD1, bar_y + PAD1)
     via(cell, x + TAP_X, bar_y, 1, 3)
-    for first, last_gate in a_groups:
+    for first, last_gate in groups(order, "A"):
         vin_y = row.bar(cell, first, last_gate, False)
         centre = (row.gate(first) + row.gate(last_gate)) / 2
         poly_contact(cell, centre, vin_y)
@@ -302,22 +367,23 @@ def pair(kit, cell, x):
 
     row.dummy_to_strip(cell, -1, -1, True)
     row.dummy_to_strip(cell, last, last + 1, True)
-    return row, tail_y, vin_y, bar_y
+    return row, sources, tail_y, vin_y, bar_y
 
 
-def loads(kit, cell, x, length):
+def loads(kit, cell, x, length, width):
     """Loads and their dummies hanging from the VDDA rail; returns the bottom heads' y."""
-    resistor = kit.cell("rppd", w=LOAD_W, l=length, b=0)
+    resistor = kit.cell("rppd", w=width, l=length, b=0)
     bottom = LOAD_TOP - length
     head, top_head = bottom - HEAD, LOAD_TOP + HEAD
-    for n, centre in enumerate(LOAD_X):
-        cell.add(gdstk.Reference(resistor, (x + centre - LOAD_W / 2, bottom)))
-        if n in (0, 3):
+    dummy = width + LOAD_GAP
+    for centre, output in ((OUTN_X - dummy, False), (OUTN_X, True), (OUTP_X, True), (OUTP_X + dummy, False)):
+        cell.add(gdstk.Reference(resistor, (x + centre - width / 2, bottom)))
+        if output:
+            via(cell, x + centre, head, 1, 3)
+        else:
             via(cell, x + centre, head, 1, 2)
             via(cell, x + centre, top_head, 1, 2)
             box(cell, METAL[2], x + centre - PAD, head, x + centre + PAD, top_head)
-        else:
-            via(cell, x + centre, head, 1, 3)
     return head
 
 
@@ -328,10 +394,11 @@ def preamplifier(kit, cell, index):
     if index == BIAS_CELL:
         bias_half(kit, cell, x + 1.0, False)
         bias_half(kit, cell, x + PITCH - 1.0, True)
-    pair_row, pair_tail_y, vin_y, tap_y = pair(kit, cell, x)
+    size = SIZES[index]
+    pair_row, sources, pair_tail_y, vin_y, tap_y = pair(kit, cell, x, size.pair_width, size.fingers)
 
-    # TAIL from the tail's drains up to the pair's sources
-    ends = (-1, 2 * PAIR_FINGERS + 1)
+    # TAIL from the tail's drains up to the pair's outer sources
+    ends = (min(sources), max(sources))
     for strip in ends:
         px = pair_row.strip(strip)
         box(cell, METAL[2], px - PAD, tail_y, px + PAD, pair_tail_y)
@@ -339,7 +406,7 @@ def preamplifier(kit, cell, index):
         pair_row.strip(ends[1]) + PAD, tail_y + STRAP)
 
     # outputs down to the strings, tap line up to the ladder
-    head = loads(kit, cell, x, LOADS[index])
+    head = loads(kit, cell, x, size.load_length, size.load_width)
     end = index in (0, PREAMPS - 1)
     bottom = (TOP_ON_Y, TOP_OP_Y) if end else (RING[1], RING[1])
     for lx, low in zip((OUTN_X, OUTP_X), bottom):
@@ -378,8 +445,8 @@ def strings(kit, cell):
                 via(cell, cx, bottom, 1, 2)
 
         # direct nodes join the preamplifier outputs
-        box(cell, METAL[2], x + STRING_X[0] - PAD, TOP_OP_Y - STRAP, x + STRING_X[2] + PAD, TOP_OP_Y + STRAP)
-        box(cell, METAL[2], x + STRING_X[1] - PAD, TOP_ON_Y - STRAP, x + STRING_X[3] + PAD, TOP_ON_Y + STRAP)
+        for y, xs in ((TOP_OP_Y, (STRING_X[0], STRING_X[2], OUTP_X)), (TOP_ON_Y, (STRING_X[1], STRING_X[3], OUTN_X))):
+            box(cell, METAL[2], x + min(xs) - PAD, y - STRAP, x + max(xs) + PAD, y + STRAP)
         via(cell, x + OUTP_X, TOP_OP_Y, 2, 3)
         via(cell, x + OUTN_X, TOP_ON_Y, 2, 3)
 
@@ -440,9 +507,10 @@ def ladder(kit, cell):
 def array(kit, name="kf_array"):
     """The whole array with its rails, substrate ring and port labels."""
     cell = gdstk.Cell(name)
-    vin_y = None
-    for index in range(PREAMPS):
-        vin_y = preamplifier(kit, cell, index)
+    vin_ys = {round(preamplifier(kit, cell, index), 3) for index in range(PREAMPS)}
+    if len(vin_ys) != 1:
+        sys.exit("kf_array: the pairs' VIN bars are not in line, so give every pair the same finger width")
+    vin_y = vin_ys.pop()
     strings(kit, cell)
     middle = ladder(kit, cell)
 
@@ -484,8 +552,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/gds/kf_array.gds")
     args = parser.parse_args(argv)
-    if PAIR_FINGERS % 4 or BIAS_FINGERS % 2:
-        sys.exit("kf_array: the pair needs a multiple of 4 fingers and the bias master an even count")
+    if any(size.fingers % 2 for size in SIZES) or BIAS_FINGERS % 2:
+        sys.exit("kf_array: every pair and the bias master need an even finger count")
     library = gdstk.Library("kf_array", unit=1e-6, precision=1e-9)
     kit = Kit(library)
     library.add(array(kit))
