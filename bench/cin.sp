@@ -40,6 +40,10 @@ xdut  VDDA 0 VIN VREFP VREFN IBIAS
 + ON14 ON13 ON12 ON11 ON10 ON9 ON8 ON7 ON6 ON5 ON4 ON3 ON2 ON1 ON0
 + kf_array
 
+* estimated wiring on the array's ports, returned to ground
+vground  VSSA   0      0
+.include cir/kf_array_wiring.inc
+
 * latch inputs
 .include bench/latch_loads.inc
 

@@ -20,6 +20,9 @@ xarray VDDA VSSA VIN VREFP VREFN IBIAS
 + ON14 ON13 ON12 ON11 ON10 ON9  ON8  ON7  ON6  ON5  ON4  ON3  ON2  ON1  ON0
 + kf_array
 
+* estimated wiring on the array's ports
+.include cir/kf_array_wiring.inc
+
 * clock buffer
 xclock VDDA VSSA CLK CLKL CLKD kf_clkbuf
 

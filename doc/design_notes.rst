@@ -244,3 +244,59 @@ precharge devices without the regeneration, so the clock buffer, the
 preamplifier outputs and the ladder see the same load and kickback at about
 half the device count. VDDA and VSSA each have 0.5 ohm and 200 pF. A nominal
 run of the offset deck then takes 66 s of CPU at typical.
+
+5.3 Latch input stage
+---------------------
+
+The StrongARM input pair was clocked. It filled its channel while deciding
+and gave the charge back at the reset edge, which lifted the preamplifier
+outputs up to 0.6 V above VDDA (1.75 V at OP28 with VDDA at 1.2 V in the
+scratch run of 5.1, 1.76 V at OP0 at fast_hot, -40 C in the review run) and
+spread the slice offset as 5.1 describes. The latch now has an input stage
+that is never clocked: the 20 um by 0.3 um pair runs at about 0.8 uA/um from
+a tail whose gate is at VDDA, into PMOS loads in triode, and a small
+StrongARM decides on its outputs. A copy of the StrongARM input devices,
+clocked on the opposite phase, takes up the charge that the StrongARM pair
+gives back. The stress bench then gives 1.53 V across a device and 217 mV
+beyond a rail at fast_hot, -40 C, both in the SR latch (signoff sim stress
+at fast_hot, both temperatures, schematic).
+
+The first form of the input stage had a cascode with its gate at VDDA on
+each pair drain. Near the top tap the preamplifier outputs sit only about
+0.11 V below VDDA, and the cascode left the pair in triode there: the T(30)
+offset sigma was about 8 mV, with 6 of 30 samples beyond the 16 mV search
+window (signoff sim offset at typical, slice 30, 30 samples, not kept). The
+cascode was removed, which gave 2.58 mV at T(30) on the array of the first
+landing.
+
+5.4 Attempts on the offset row
+------------------------------
+
+The attempts on offset_sigma at its worst slice are recorded here. Every
+figure is a 30-sample sigma at typical with the fixed seeds of the offset
+bench, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Circuit
+     - T(29) (mV)
+     - T(30) (mV)
+   * - 1
+     - first landing
+     - 3.93
+     - 4.21
+   * - 2
+     - latch with the continuous input stage of 5.3
+     - 3.71 (16 samples, far latches modelled as the old latch)
+     - 2.58
+   * - 3
+     - as 2, with 30 um pairs in P12 to P16 and every graded load at 60 um2
+     - 2.18
+     - 2.21 (far latches modelled as the old latch)
+
+The wider pairs of attempt 3 cut the array's own share at T(30) from
+2.07 mV to 1.74 mV and raise the gain there from 1.76 to 1.98 (DC runs at
+typical). They add 0.06 pF of input capacitance at mid-scale, and the
+least pair margin at ff, 1.08 V, 125 C stays 22.3 mV at P7.

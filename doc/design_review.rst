@@ -137,3 +137,74 @@ without simulation. They are named B1 and B2 here.
      - The references may have at most 10 ohm of source resistance, and a
        project row holds every threshold to its ideal place.
      - thresholds bench, row threshold_error at every corner
+
+3 Findings of the review of the converter as built
+===================================================
+
+After the first landing the netlists, benches and results were reviewed
+again, and the serious cases were simulated on the schematic. Each finding
+is listed below with the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The offset bench measured only T(16). With graded loads P15 has about
+       half the gain of P0 to P7, and T(30) gave 3.27 mV sigma against the
+       2.5 mV limit.
+     - serious
+     - FIX_S1
+     - offset bench at the worst slice, row offset_sigma at typical and
+       slow_cold; `make offsets` sweeps T(16), T(29), T(30) and T(31)
+       (design notes 5.1)
+   * - S2
+     - At the reset edge the latch input pair returns its channel charge
+       into preamplifier outputs of several kilohms, which rise to 1.76 V
+       with VDDA at 1.32 V.
+     - serious
+     - FIX_S2
+     - stress bench, project rows stress_terminal and stress_rail at
+       fast_hot, -40 C and 125 C
+   * - S3
+     - Interpolated outputs settle less than direct ones before sampling.
+     - moderate
+     - Interpolated slices measured in the offset and decision benches.
+     - offset and decision benches (slice parameter), `make offsets` and
+       `make decisions`
+   * - S4
+     - step_decisions saw only full-scale steps that arrive just after the
+       decision.
+     - moderate
+     - FIX_S4
+     - settle bench, project rows settle and droop_decisions at the three
+       process corners
+   * - S5
+     - Every bench held VSSA ideal, and tap kickback was read only on taps 7
+       to 9 at mid-scale.
+     - moderate
+     - VSSA through 0.5 ohm and 200 pF in every transient bench, kickback
+       read on every inner tap with VIN at the bottom, middle and top.
+     - kickback bench, row tap_kickback; ramp, therm_delay, settle, stress,
+       offset and decision benches
+   * - S6
+     - Reset clears the encoder to code 0, the deepest droop.
+     - moderate
+     - Open. A valid output comes with the encoder flow and the model.
+     - signoff/pending
+   * - S7
+     - pair_headroom reported P16, while P7 has the least margin.
+     - moderate
+     - Every pair within 1 LSB of its tap and every tail over the whole sweep.
+     - headroom bench, rows pair_headroom and tail_headroom (P7 gives 22.3 mV
+       at cross_fast, 1.08 V, 125 C, schematic)
+   * - S8
+     - dnl_mismatch leaves out the latch offsets.
+     - moderate
+     - Open. The model adds each slice's latch offset over its gain.
+     - signoff/pending
