@@ -300,3 +300,40 @@ The wider pairs of attempt 3 cut the array's own share at T(30) from
 2.07 mV to 1.74 mV and raise the gain there from 1.76 to 1.98 (DC runs at
 typical). They add 0.06 pF of input capacitance at mid-scale, and the
 least pair margin at ff, 1.08 V, 125 C stays 22.3 mV at P7.
+
+5.5 Attempts on the in-range step rows
+--------------------------------------
+
+The settle bench steps VIN from 1.05 V to levels within 1.5 LSB of T(16)
+and T(30). At slow_cold the step that arrives at the CLKL falling edge,
+1.26 ns before sampling, leaves T(17) and T(19) wrong, and later arrivals
+fail on more interpolated slices. The attempts are recorded below, each
+from signoff sim settle at slow_cold on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Circuit
+     - settle_ns
+     - Wrong bits
+   * - 1
+     - first landing
+     - 1.259
+     - 0
+   * - 2
+     - latch with the continuous input stage of 5.3
+     - 1.263
+     - 2
+   * - 3
+     - as 2, with the interpolation strings at 3 R_L instead of 4 R_L
+     - 1.263
+     - 2
+
+In attempt 1 the earliest arrival converted right and the next one, 0.95 ns
+before sampling, did not. The shorter strings of attempt 3 cut the
+interpolated time constant by about a fifth and changed nothing, so the
+limit is not the interpolated node alone. The preamplifiers are driven hard
+by the 1.05 V level before the step, and the equalizer leaves a residue in
+the old direction when it opens. That recovery has not been analysed yet,
+and attempt 3 was not kept.
