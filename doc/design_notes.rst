@@ -337,3 +337,41 @@ limit is not the interpolated node alone. The preamplifiers are driven hard
 by the 1.05 V level before the step, and the equalizer leaves a residue in
 the old direction when it opens. That recovery has not been analysed yet,
 and attempt 3 was not kept.
+
+6 Drawn array
+=============
+
+6.1 Extracted array too slow for the converter benches
+-------------------------------------------------------
+
+With the drawn array given its layout in the converter's configuration,
+every bench simulated the extracted netlist: 395 single-finger transistors
+with their dummies, 154 resistors and 1277 coupling capacitors, in place of
+the schematic's 52 multi-finger transistors. One nominal offset run took
+378 s of CPU against 66 s on the schematic, and the 128-conversion ramp at
+typical had not finished after 30 minutes (signoff sim of each bench at
+typical on the extracted array, run folders under a scratch folder, not
+kept). The sign-off of the converter would then run several hours. The
+converter's configuration therefore simulates the array schematic, with
+the estimated wiring on the array's ports (cir/kf_array_wiring.inc) at the
+converter level, and the extracted array is judged by its own
+configuration. The item stands in signoff/pending.
+
+6.2 Six-finger pairs
+--------------------
+
+The 30 um pairs of P12 to P16 have six fingers a device, drawn A B B A
+three times so that the pair stays common-centroid. Fingers of the two
+devices can only share a source, so both row ends are A drains, and the
+shorted dummies beside them sit on OUTN. OUTN then carries about 11 fF more
+than OUTP in the extracted array. DC thresholds do not see it (array_dnl
+0.084 LSB in the sign-off of the array configuration). Two rows per pair
+(A B B A A B over B A A B B A) would balance it at about 6 um more height.
+
+6.3 Layout fault moved to P8
+----------------------------
+
+The planted fault first typed P12's load with a slipped decimal. With the
+graded loads at constant area, P12's load is 22.69 um, and 2.269 um is off
+the 5 nm grid, so DRC failed before LVS could see the slip. The fault now
+types P8's 28.4 um load as 2.84 um, which is on grid and is caught by LVS.

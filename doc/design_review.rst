@@ -159,16 +159,20 @@ is listed below with the test or run that now covers it.
        half the gain of P0 to P7, and T(30) gave 3.27 mV sigma against the
        2.5 mV limit.
      - serious
-     - FIX_S1
-     - offset bench at the worst slice, row offset_sigma at typical and
-       slow_cold; `make offsets` sweeps T(16), T(29), T(30) and T(31)
-       (design notes 5.1)
+     - The latch got an input stage that is never clocked, and P12 to P16 a
+       30 um pair with every graded load kept at 60 um2 (design notes 5.3 and
+       5.4).
+     - offset bench at T(30), row offset_sigma at typical and slow_cold;
+       `make offsets` sweeps T(16), T(29), T(30) and T(31) (design notes 5.1
+       and 5.4); decision bench at T(31), the slowest slice
    * - S2
      - At the reset edge the latch input pair returns its channel charge
        into preamplifier outputs of several kilohms, which rise to 1.76 V
        with VDDA at 1.32 V.
      - serious
-     - FIX_S2
+     - The clocked latch input pair, the cause, is replaced by a continuous
+       input stage, and an opposite-phase copy of the StrongARM input devices
+       takes up the charge of the small StrongARM pair (design notes 5.3).
      - stress bench, project rows stress_terminal and stress_rail at
        fast_hot, -40 C and 125 C
    * - S3
@@ -181,7 +185,8 @@ is listed below with the test or run that now covers it.
      - step_decisions saw only full-scale steps that arrive just after the
        decision.
      - moderate
-     - FIX_S4
+     - Open. The rows fail at slow_cold after three recorded attempts
+       (design notes 5.5) and stand in signoff/pending.
      - settle bench, project rows settle and droop_decisions at the three
        process corners
    * - S5

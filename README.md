@@ -12,29 +12,29 @@ VIN ──► P16   P15   ...       P0             kf_preamp x 17 (NMOS pair, rp
         │ ╲ ╱ │ ╲ ╱            │             two rppd interpolation strings, R_S = 4 R_L
        (e)(i)(d)(i) ...  (i)  (e)            15 direct, 16 interpolated, 2 end outputs
            │  │        │
-          L31 ...     L1                     kf_latch x 31 (StrongARM, NAND SR latch)
+          L31 ...     L1                     kf_latch x 31 (continuous input stage, StrongARM, NAND SR latch)
            └──────┬────┘
 CLK ─► kf_clkbuf ─► CLKL, CLKD               THERM[30:0] ─► kf_encoder ─► D[4:0]
 ```
 
 ## Results
 
-The table below gives every row of the specification with its figure. Each figure comes from the `signoff run signoff/keaflash.toml` that .ci/run made on commit 1ddc06b in a fresh clone. Every transistor figure is from the schematic with estimated wire loads; nothing is extracted yet. The figure is the one at typical (tt, 1.20 V, 27 C) where the row runs there, and the worst over the row's corners is given beside it.
+The table below gives every row of the specification with its figure on the schematic, with estimated wiring on the array's ports. The thresholds figures come from the run folders of the `.ci/run` of commit 84383b9 in a fresh clone, read before that run had ended. The other figures come from `signoff sim` runs of single benches during the work, named in doc/design_notes.rst (section 5), on the circuit of that commit unless the Bench column says otherwise. The kickback, settle and stress figures were taken on the same latch and array before the estimated port wiring was added, and the typical offset figure with the far latches of the slice fixture still modelled as the old latch (section 5.4 of the design notes). The whole sign-off of this commit had not finished when this table was written, so the ramp rows still carry the figures of the first landing.
 
 | Row | Limit | Typical | Worst (where) | Bench | Status |
 |---|---|---|---|---|---|
-| ramp_codes_typical, ramp_codes | 32 codes | 32 | 32 (slow_cold, fast_hot) | ramp | met |
-| ramp_bad_steps_typical, ramp_bad_steps | 0 steps | 0 | 0 (slow_cold, fast_hot) | ramp | met |
-| power | 14 mW | 5.98 mW | | ramp | met |
+| ramp_codes_typical, ramp_codes | 32 codes | 32 | 32 (slow_cold, fast_hot) | ramp, first landing | met there, not yet run on this latch |
+| ramp_bad_steps_typical, ramp_bad_steps | 0 steps | 0 | 0 (slow_cold, fast_hot) | ramp, first landing | met there, not yet run on this latch |
+| power | 14 mW | 5.98 mW | | ramp, first landing | met there, not yet run on this latch |
 | dnl | 0.5 LSB | 0.083 LSB | 0.086 LSB (cross_slow, -40 C, 1.32 V) | thresholds | met |
-| inl | 0.5 LSB | 0.084 LSB | 0.088 LSB (cross_slow, -40 C, 1.32 V) | thresholds | met |
-| dnl_mismatch, 30 samples | 0.75 LSB | | 0.363 LSB (typical, sample 30) | thresholds | met |
-| offset_sigma, 30 samples | 2.5 mV | 2.38 mV | 2.38 mV (typical), 2.11 mV at slow_cold | offset | met |
-| decision | 1.0 ns | | 0.752 ns (slow_cold, 125 C), 0.670 ns at -40 C | decision | met |
-| decision_stretch | 0.7 ns | | 0.752 ns (slow_cold, 125 C) | decision | missed, stretch |
-| tail_headroom | 0 mV | | 74.2 mV (slow_cold) | headroom | met |
-| pair_headroom | 0 mV | 302.9 mV | 40.3 mV (cross_fast, 125 C, 1.08 V) | headroom | met |
-| cin | 1.0 pF | 0.856 pF | | cin | met |
+| inl | 0.5 LSB | 0.085 LSB | 0.088 LSB (cross_slow, -40 C, 1.32 V) | thresholds | met |
+| dnl_mismatch, 30 samples | 0.75 LSB | | 0.290 LSB (typical, sample 25) | thresholds | met |
+| offset_sigma, 30 samples, T(30) | 2.5 mV | 2.21 mV | 1.93 mV at slow_cold (24 of 30 samples) | offset | met on the runs of section 5.4 |
+| decision, T(31) | 1.0 ns | | 0.837 ns (slow_cold, 125 C), 0.686 ns at -40 C | decision | met |
+| decision_stretch | 0.7 ns | | 0.837 ns (slow_cold, 125 C) | decision | missed, stretch |
+| tail_headroom, every tail | 0 mV | | 74.2 mV (P0, slow_cold) | headroom | met |
+| pair_headroom, every pair | 0 mV | | 22.3 mV (P7, cross_fast, 125 C, 1.08 V) | headroom | met |
+| cin | 1.0 pF | 0.919 pF | | cin | met |
 | sinad | 28 dB | | | model | open, not built |
 | model_agreement | 0.25 LSB | | | agreement | open, not built |
 | encoder_mismatches | 0 | 0 of 3903 vectors | | encoder_tb | met |
@@ -42,32 +42,48 @@ The table below gives every row of the specification with its figure. Each figur
 | encoder_reset | 0 bits | 0 | | encoder_reset | met |
 | encoder_period, derate, setup and hold slack, route violations | | | | encoder_flow | open, not built |
 
-The project adds four rows of its own, which follow from the design review and from the design notes.
+The drawn array is judged on its own by `signoff run signoff/keaflash_array.toml`, which ended in SIGNOFF PASS on the layout of commit 08d56da (DRC clean in the kit's KLayout deck, LVS matched in netgen with 183 devices and 68 ports, 2278 fF of extracted wiring). The table below gives that configuration's rows.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| array_dnl, extracted, three corners at every supply and temperature | 0.5 LSB | 0.084 LSB worst (fast_hot and slow_cold) | met |
+| lu_b | 0 | 0 | met |
+| wide_space | 0 | 0 | met |
+
+The project adds rows of its own, which follow from the design reviews and from the design notes.
 
 | Row | Limit | Typical | Worst (where) | Bench | Status |
 |---|---|---|---|---|---|
 | threshold_error | 6.25 mV | 3.64 mV | 3.96 mV (cross_slow, -40 C, 1.32 V) | thresholds | met |
-| therm_hold | 0 ns | | 0.114 ns (fast_hot, -40 C) | therm_delay | met |
-| tap_kickback | 0.625 mV | 0.127 mV | 0.537 mV (fast_hot) | kickback | met |
-| step_decisions | 0 bits | 0 | 0 (slow_cold, fast_hot) | therm_delay | met |
+| therm_hold | 0 ns | | 0.120 ns (fast_hot, -40 C) | therm_delay | met |
+| step_decisions | 0 bits | | 0 (fast_hot, -40 C) | therm_delay | met where run |
+| tap_kickback, every inner tap, three VIN levels | 0.625 mV | 1.71 mV | | kickback | unmet, pending |
+| settle | 1.25 ns | | 1.263 ns (slow_cold) | settle | unmet, pending |
+| droop_decisions | 0 bits | | 2 bits (slow_cold) | settle | unmet, pending |
+| stress_terminal | 1.6 V | | 1.530 V (fast_hot, -40 C) | stress | met |
+| stress_rail | 300 mV | | 217 mV (fast_hot, -40 C) | stress | met |
 
-The references must have 10 ohm or less of source resistance each, which every bench uses. Both planted faults (a preamplifier wired to the wrong tap, and a bubble window off by one in the encoder) turn their rows from met to failed in the same run.
+The references must have 10 ohm or less of source resistance each, which every bench uses. The planted faults are a preamplifier wired to the wrong tap (row dnl), a bubble window off by one in the encoder (row encoder_mismatches), and a load length typed with a slipped decimal in the layout script (LVS of the array).
 
 ## Known limitations
 
-The following findings of the first cut meet every row but are not closed.
+The following findings are not closed.
 
-- The preamplifiers above mid-scale have graded loads to keep their pairs saturated at cross_fast, so P15 has about half the gain of P0 to P7 (1.76 against 3.47 at typical, in a scratch operating-point run of the array schematic that is not kept). The offset and decision benches measure only the mid-scale slice, so the upper slices refer about twice the latch offset to the input, and no row holds them yet.
-- Input capacitance at mid-scale reaches 1.13 pF at cross_fast with 1.08 V (signoff sim cin at cross_fast, schematic), where the steered pairs enter triode. The row is set at typical only.
-- The latch input pair returns its channel charge at every reset edge, and the preamplifier outputs rise to about 1.7 V for a short time (scratch runs of the converter schematic at the three process corners, not kept). The reliability of the latch input gates and of the equalizer's drain junction under this stress has not been assessed.
-- A latch draws 182 fJ per decision at typical against a plan budget of 100 fJ (scratch run of the latch schematic alone, not kept). The whole converter still draws 5.98 mW against the 14 mW limit in the sign-off run above.
+- The converter's benches simulate the array schematic. With the extracted array in place of the schematic, one nominal offset run took 378 s of CPU against 66 s, and the 128-conversion ramp did not finish in 30 minutes, so the extracted array under every bench of the converter would not fit the sign-off's time. It stands in signoff/pending.
+- Interpolated slices 1.5 LSB from VIN read wrong after an in-range step at slow_cold even when the step arrives half a period before sampling (rows settle and droop_decisions, pending).
+- The reset edge still lifts the mid ladder taps through the preamplifier pairs, and the slowest ladder mode leaves them 1.7 mV off at the next sampling edge at typical (row tap_kickback, pending).
+- The latch input stage takes its tail current from a device whose gate is at VDDA, so its current follows process, supply and temperature (15 uA to 58 uA) instead of the bench's bias.
+- In P12 to P16 the shorted dummies of the six-finger pairs sit on OUTN, which carries about 11 fF more than OUTP in the extracted array.
 - The SR latches start between states after power-up, so the first conversion is not used by any bench.
 
 ## Use
 
 ```
-make typ     # whole converter, 128-conversion ramp at typical, with its code table
-make test    # unit tests, signoff run on every configuration, pending list
+make typ        # whole converter, 128-conversion ramp at typical, with its code table
+make test       # unit tests, signoff run on every configuration, pending list
+make layout     # build/gds/kf_array.gds from layout/kf_array.py
+make offsets    # offset sigma of T(16), T(29), T(30) and T(31), typical and slow_cold, 30 seeds
+make decisions  # decision time of the same slices at slow_cold, both temperature ends
 ```
 
 The ramp of `make typ` takes about 12 minutes of one core (11 min 44 s for `make typ` on commit 1ddc06b), and `make test` took 28 minutes on eight cores in the CI run above. `make hist` gives the thresholds and the endpoint DNL and INL table at typical, and `make sizing` writes the gm/ID and delay tables of every corner into build/sizing/. `make therm-delay` runs the THERM timing bench at fast_hot at both temperature ends.
@@ -83,10 +99,12 @@ The project needs the tools below.
 | signoff | installed on the machine | the project's sign-off |
 | GNU make, Python | 4.4, 3.11 | build and measurement code |
 | numpy, scipy, pytest, matplotlib | from PyPI, see requirements.txt | measurement code, tests, plots |
+| gdstk, klayout | from PyPI, see requirements.txt | array layout with the kit's PCells, kit-rule script |
+| Magic, netgen, KLayout | installed on the machine, called by signoff | extraction, LVS, DRC of the array |
 
 `signoff run signoff/keaflash.toml` runs every bench at its corners and judges each figure against the specification's limits. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints. Every package named by the specification was served.
 
-The kit is found under PDK_ROOT (default /opt/pdk). .ci/run installs make and python3-venv where they are missing, builds a virtual environment from requirements.txt, builds the encoder and calls `make test`.
+The kit is found under PDK_ROOT (default /opt/pdk). .ci/run installs make and python3-venv where they are missing, builds a virtual environment from requirements.txt, builds the encoder and the array layout and calls `make test`.
 
 ## Layout of the repository
 
@@ -96,7 +114,8 @@ The sources are placed as follows.
 |---|---|
 | cir/ | hand-written subcircuits, one block a file |
 | rtl/, tb/ | encoder and its Icarus benches |
-| bench/ | ngspice decks, one bench each |
+| bench/ | ngspice decks, one bench each, and the shared slice fixture |
+| layout/ | gdstk script of the array, kit-rule script, layout view |
 | keaflash/ | sizing tables, measurement code and encoder model in Python |
 | signoff/ | sign-off configuration, the specification's limits, pending list |
 | tests/ | unit tests, cases written here, planted faults |
