@@ -296,6 +296,13 @@ bench, on the schematic.
      - 2.18
      - 2.21 (far latches modelled as the old latch)
 
+The .ci/run of commit 84383b9, on the circuit of attempt 3 with the far
+latches modelled as the new latch and the estimated wiring on the array's
+ports, gave 2.72 mV at T(30) at typical (its run folders, read before the
+run ended). Attempt 3 and that run differ in the far latches, the wiring and
+the draws that the seeds give each device, so the true sigma at T(30) lies
+near the limit, and the row stands in signoff/pending.
+
 The wider pairs of attempt 3 cut the array's own share at T(30) from
 2.07 mV to 1.74 mV and raise the gain there from 1.76 to 1.98 (DC runs at
 typical). They add 0.06 pF of input capacitance at mid-scale, and the

@@ -19,7 +19,7 @@ CLK ─► kf_clkbuf ─► CLKL, CLKD               THERM[30:0] ─► kf_encod
 
 ## Results
 
-The table below gives every row of the specification with its figure on the schematic, with estimated wiring on the array's ports. The thresholds figures come from the run folders of the `.ci/run` of commit 84383b9 in a fresh clone, read before that run had ended. The other figures come from `signoff sim` runs of single benches during the work, named in doc/design_notes.rst (section 5), on the circuit of that commit unless the Bench column says otherwise. The kickback, settle and stress figures were taken on the same latch and array before the estimated port wiring was added, and the typical offset figure with the far latches of the slice fixture still modelled as the old latch (section 5.4 of the design notes). The whole sign-off of this commit had not finished when this table was written, so the ramp rows still carry the figures of the first landing.
+The table below gives every row of the specification with its figure on the schematic, with estimated wiring on the array's ports. The thresholds figures and the typical offset sigma come from the run folders of the `.ci/run` of commit 84383b9 in a fresh clone, read before that run had ended. The other figures come from `signoff sim` runs of single benches during the work, named in doc/design_notes.rst (section 5), on the circuit of that commit unless the Bench column says otherwise. The kickback, settle and stress figures were taken on the same latch and array before the estimated port wiring was added, and the slow_cold offset figure with the far latches of the slice fixture still modelled as the old latch (section 5.4 of the design notes). The whole sign-off of this commit had not finished when this table was written, so the ramp rows still carry the figures of the first landing.
 
 | Row | Limit | Typical | Worst (where) | Bench | Status |
 |---|---|---|---|---|---|
@@ -29,7 +29,7 @@ The table below gives every row of the specification with its figure on the sche
 | dnl | 0.5 LSB | 0.083 LSB | 0.086 LSB (cross_slow, -40 C, 1.32 V) | thresholds | met |
 | inl | 0.5 LSB | 0.085 LSB | 0.088 LSB (cross_slow, -40 C, 1.32 V) | thresholds | met |
 | dnl_mismatch, 30 samples | 0.75 LSB | | 0.290 LSB (typical, sample 25) | thresholds | met |
-| offset_sigma, 30 samples, T(30) | 2.5 mV | 2.21 mV | 1.93 mV at slow_cold (24 of 30 samples) | offset | met on the runs of section 5.4 |
+| offset_sigma, 30 samples, T(30) | 2.5 mV | 2.72 mV | 1.93 mV at slow_cold (24 of 30 samples, section 5.4) | offset | unmet, pending |
 | decision, T(31) | 1.0 ns | | 0.837 ns (slow_cold, 125 C), 0.686 ns at -40 C | decision | met |
 | decision_stretch | 0.7 ns | | 0.837 ns (slow_cold, 125 C) | decision | missed, stretch |
 | tail_headroom, every tail | 0 mV | | 74.2 mV (P0, slow_cold) | headroom | met |
