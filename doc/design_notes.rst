@@ -269,6 +269,24 @@ window (signoff sim offset at typical, slice 30, 30 samples, not kept). The
 cascode was removed, which gave 2.58 mV at T(30) on the array of the first
 landing.
 
+Four other repairs of the reset kick were tried in scratch runs of the
+latch and the converter at fast_hot, -40 C, and dropped. Halving the
+clocked pair moved the latch-alone peak only from 1.88 V to 1.81 V, because
+the tail rising to the precharged X nodes sets it. Switches holding the
+pair's drains at 0 V during reset put the pair in deep triode at every
+sampling edge, with offsets beyond 200 mV. A full opposite-phase copy of
+the clocked pair cancelled the kick (1.51 V) but left about 80 fF on every
+output during reset, and the interpolated outputs settled too slowly (50
+wrong bits in the stress deck against 5). A clocked low-current
+preamplifier ahead of the StrongARM gave too little gain, with offsets of
+6 mV to 13 mV. The small StrongARM of the final latch lifted DN and DP
+0.25 V above VDDA through the 15 kohm loads until the opposite-phase copy
+took up its charge (0.06 V).
+
+The equalizer is kept. Without it the ladder taps see 0.46 mV of kickback
+at typical instead of 1.66 mV, but in-range steps after full-scale ones gave
+41 wrong bits against 20 (stress deck, fast_hot, -40 C, scratch runs).
+
 5.4 Attempts on the offset row
 ------------------------------
 

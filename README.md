@@ -72,7 +72,7 @@ The following findings are not closed.
 - The converter's benches simulate the array schematic. With the extracted array in place of the schematic, one nominal offset run took 378 s of CPU against 66 s, and the 128-conversion ramp did not finish in 30 minutes, so the extracted array under every bench of the converter would not fit the sign-off's time. It stands in signoff/pending.
 - The offset sigma of the top direct slice T(30) lies near the limit: 2.21 mV and 2.72 mV at typical in two runs with different fixtures and draws (row offset_sigma, pending).
 - Interpolated slices 1.5 LSB from VIN read wrong after an in-range step at slow_cold even when the step arrives half a period before sampling (rows settle and droop_decisions, pending).
-- The reset edge still lifts the mid ladder taps through the preamplifier pairs, and the slowest ladder mode leaves them 1.7 mV off at the next sampling edge at typical (row tap_kickback, pending).
+- The latch's input equalizer swings every preamplifier output once a period, which reaches the mid ladder taps through the pairs' Cgd and leaves them 1.7 mV off at the next sampling edge at typical (row tap_kickback, pending; 0.46 mV without the equalizer in a scratch run, which doubles the wrong bits after in-range steps).
 - The latch input stage takes its tail current from a device whose gate is at VDDA, so its current follows process, supply and temperature (15 uA to 58 uA) instead of the bench's bias.
 - In P12 to P16 the shorted dummies of the six-finger pairs sit on OUTN, which carries about 11 fF more than OUTP in the extracted array.
 - The SR latches start between states after power-up, so the first conversion is not used by any bench.
