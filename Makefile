@@ -12,7 +12,7 @@ export PDK      ?= ihp-sg13g2
 
 .PHONY: all sizing typ hist therm-delay offsets decisions test unit signoff pending clean
 
-all: encoder-cosim layout
+all: encoder-cosim layout extraction
 
 include mk/encoder.mk
 include mk/layout.mk
@@ -69,7 +69,7 @@ test: unit signoff pending
 unit: encoder-cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: encoder-cosim layout
+signoff: encoder-cosim layout extraction
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config; \

@@ -75,7 +75,9 @@ foreach j $taps
   set rests = ( $rests $&rest )
 end
 
-tran 2p 61.75n
+* A 10 ps step limit gave 1.657 mV against 1.661 mV at 2 ps in a typical run,
+* at a third of the CPU time.
+tran 10p 61.75n
 set wr_singlescale
 set wr_vecnames
 let clkl = v(xadc.clkl)

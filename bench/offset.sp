@@ -26,9 +26,11 @@ rin      VINS   VIN    10
 * Each step starts from the operating point, in which the SR latches may sit
 * between states, and makes three conversions. The decision is the majority
 * of the slice's Q sampled at the end of each reset phase. The window is
-* 16 mV either side of the nominal place (6.4 sigma at the 2.5 mV limit) and
-* nine steps leave 0.06 mV of it. The nominal place is the midpoint of the
-* two taps around T(k), or the tap itself for even k.
+* 16 mV either side of the nominal place (6.4 sigma at the 2.5 mV limit);
+* seven steps leave 0.25 mV of it, which adds 0.07 mV rms to a sigma. The
+* nominal place is the midpoint of the two taps around T(k), or the tap
+* itself for even k. A 20 ps step limit gave the same offsets as 5 ps at
+* two thirds of the CPU time.
 .control
 let latch = slice - 1
 let low_tap = floor(slice / 2)
@@ -46,10 +48,10 @@ let votes = 0
 let above = 0
 let below = 0
 let step = 0
-while step < 9
+while step < 7
   let mid = (lo + hi) / 2
   alter vin dc = $&mid
-  tran 5p 7.8n
+  tran 20p 7.8n
   meas tran q1 find v(q$&latch) at=2.75n
   meas tran q2 find v(q$&latch) at=5.25n
   meas tran q3 find v(q$&latch) at=7.75n

@@ -6,12 +6,30 @@
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 export PDK_ROOT ?= /opt/pdk
 
+SIGNOFF    ?= signoff
 ARRAY_GDS  := build/gds/kf_array.gds
+ARRAY_MAG  := build/extracted/kf_array.spice
+ARRAY_NET  := build/extracted/kf_array.reduced.spice
 ARRAY_VIEW := doc/kf_array_layout.png
 
-.PHONY: layout kit-rules layout-view
+.PHONY: layout extraction kit-rules layout-view
 
 layout: $(ARRAY_GDS)
+
+# ------------------------------------------------------------------------------
+# Extraction
+# ------------------------------------------------------------------------------
+# Magic's capacitance extraction, as signoff writes it, reduced to the netlist
+# that the converter's benches simulate: fingers merged, floating resistor
+# bodies removed by the star-mesh transform.
+
+extraction: $(ARRAY_NET)
+
+$(ARRAY_MAG): $(ARRAY_GDS) cir/kf_array.sp cir/kf_preamp.sp cir/kf_ladder.sp
+	$(SIGNOFF) extract signoff/keaflash_array.toml kf_array
+
+$(ARRAY_NET): $(ARRAY_MAG) layout/reduce_extraction.py
+	$(PYTHON) layout/reduce_extraction.py $(ARRAY_MAG) $@
 
 $(ARRAY_GDS): layout/kf_array.py
 	$(PYTHON) layout/kf_array.py --out $@
