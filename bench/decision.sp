@@ -42,7 +42,7 @@ let step = 0
 while step < 8
   let mid = (lo + hi) / 2
   alter vin dc = $&mid
-  tran 5p 7.8n
+  tran 20p 7.8n
   meas tran q1 find v(q$&latch) at=2.75n
   meas tran q2 find v(q$&latch) at=5.25n
   meas tran q3 find v(q$&latch) at=7.75n
@@ -73,7 +73,9 @@ if (above gt 0) and (below gt 0)
   let nswing = -swing
   alter vin dc = $&trip
   alter @vstep[pulse] = [ $&swing $&nswing $&fall1 20p 20p 2.48n 5n ]
-  tran 2p 10.3n
+  * A 5 ps step limit here gave 0.8519 ns against 0.8521 ns at 2 ps
+  * (slow_cold, 125 C), at 85 % of the CPU time
+  tran 5p 10.3n
   meas tran edge2 when v(clkm)=$&half rise=3
   meas tran edge3 when v(clkm)=$&half rise=4
   meas tran qrise trig v(clkm) val=$&half rise=3 targ v(q$&latch) val=$&half rise=1 td=$&edge2

@@ -99,7 +99,7 @@ save v(xadc.clkl) v(droop) v(vin) v(vdda)
 * Clock edge and grid lag
 * ------------------------------------------------------------------------------
 
-tran 5p 7n
+tran 20p 7n
 let half = v(vdda)[0] / 2
 let midway = (1.05 + 0.84375) / 2
 meas tran fall2 when v(xadc.clkl)=$&half fall=2
@@ -136,7 +136,9 @@ end
 alter @vdroop[pwl] = [ $points ]
 let stop = fall2 + (edge - 4) * 2.5n + 1.5n
 
-tran 5p $&stop
+* A 20 ps step limit gave 1.263 ns and 3 wrong bits against 1.2627 ns and
+* 3 at 5 ps (slow_cold), at 60 % of the CPU time.
+tran 20p $&stop
 set wr_singlescale
 set wr_vecnames
 let clkl = v(xadc.clkl)

@@ -1,10 +1,12 @@
 * ==============================================================================
-* kf_array_wiring.inc  estimated wiring on the array's ports
+* kf_array_wiring.inc  estimated routes to the array's ports
 * ==============================================================================
-* The converter simulates the array schematic, so its port nets carry
-* these estimates. The extracted array gives VIN 77 fF, IBIAS 164 fF and 2 fF
-* to 10 fF on each output, inside the estimates but for IBIAS, which only
-* carries a DC current.
+* The array's own wiring comes from its extraction. These stand for the
+* routes that are not drawn yet: VIN from its pin, IBIAS from the bias
+* source and each output to its latch. They keep the estimates made before
+* the array was drawn, which also held the array's own wiring (its
+* extraction gives VIN 77 fF and 2 fF to 10 fF on each output), so they
+* count on the safe side.
 
 cwvin    VIN    VSSA  100f
 cwbias   IBIAS  VSSA  50f

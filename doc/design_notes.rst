@@ -319,7 +319,15 @@ latches modelled as the new latch and the estimated wiring on the array's
 ports, gave 2.72 mV at T(30) at typical (its run folders, read before the
 run ended). Attempt 3 and that run differ in the far latches, the wiring and
 the draws that the seeds give each device, so the true sigma at T(30) lies
-near the limit, and the row stands in signoff/pending.
+near the limit.
+
+On the extracted array (6.1), the same circuit gave 2.15 mV at typical and
+1.87 mV at slow_cold at T(30) (signoff sim offset, 30 samples at each
+corner, commit 5e4ad9b with the reduced netlist), and the row is met. The
+extracted devices draw their mismatch under other names than the
+schematic's, so these are other draws: a 30-sample sigma is known to about
+13 %, and 2.15 mV and 2.72 mV lie two such steps apart. Pooled, the two
+typical runs give 2.45 mV, so the slice meets the limit with little margin.
 
 The wider pairs of attempt 3 cut the array's own share at T(30) from
 2.07 mV to 1.74 mV and raise the gain there from 1.76 to 1.98 (DC runs at
@@ -370,17 +378,27 @@ and attempt 3 was not kept.
 -------------------------------------------------------
 
 With the drawn array given its layout in the converter's configuration,
-every bench simulated the extracted netlist: 395 single-finger transistors
-with their dummies, 154 resistors and 1277 coupling capacitors, in place of
-the schematic's 52 multi-finger transistors. One nominal offset run took
-378 s of CPU against 66 s on the schematic, and the 128-conversion ramp at
-typical had not finished after 30 minutes (signoff sim of each bench at
-typical on the extracted array, run folders under a scratch folder, not
-kept). The sign-off of the converter would then run several hours. The
-converter's configuration therefore simulates the array schematic, with
-the estimated wiring on the array's ports (cir/kf_array_wiring.inc) at the
-converter level, and the extracted array is judged by its own
-configuration. The item stands in signoff/pending.
+every bench simulated Magic's extraction as written: 415 single-finger
+transistors with their shorted dummies, 154 resistors, 1306 coupling
+capacitors, and 154 floating nets, the resistor bodies, which no device
+touches and which Magic holds with 1e15 ohm to ground. One nominal offset
+run at T(30), typical, took 415 s of CPU against 144 s on the schematic
+(signoff sim of a scratch copy of the offset bench, commit 35234bd). One
+7.8 ns transient of that run took 29.9 s with the fingers merged, 14.8 s
+with the floating nets removed as well and 13.0 s on the schematic, with
+838 to 848 time points in each, so the floating nets cost in every
+solution and not in the step count.
+
+The converter now simulates a reduced netlist, written by
+layout/reduce_extraction.py from Magic's extraction (make extraction): the
+fingers of a device merged into one with their junction areas summed
+terminal by terminal, and each floating net removed by the star-mesh
+transform, which is exact for a network of capacitors. It keeps 87
+transistors and 1240 fF of Magic's 2278 fF of capacitors, since most of a
+body's 3.8 fF to ground had no path to any other net. The offset run above
+gave -0.176 mV on both netlists, at 128 s of CPU on the reduced one. The
+estimated routes on the array's ports (cir/kf_array_wiring.inc) stay,
+since the routes to the latches are not drawn.
 
 6.2 Six-finger pairs
 --------------------

@@ -161,8 +161,9 @@ is listed below with the test or run that now covers it.
      - serious
      - The latch got an input stage that is never clocked, and P12 to P16 a
        30 um pair with every graded load kept at 60 um2 (design notes 5.3 and
-       5.4). T(30) went from 4.21 mV to 2.2 mV to 2.7 mV, so the row is still
-       open in signoff/pending.
+       5.4). T(30) went from 4.21 mV to 2.2 mV and 2.7 mV on the schematic
+       and 2.15 mV on the extracted array (other draws), which meets the
+       row with little margin.
      - offset bench at T(30), row offset_sigma at typical and slow_cold;
        `make offsets` sweeps T(16), T(29), T(30) and T(31) (design notes 5.1
        and 5.4); decision bench at T(31), the slowest slice
