@@ -71,7 +71,9 @@ xencoder clkd rstn
 .control
 save v(clkd) v(rstn) v(vin) v(d4) v(d3) v(d2) v(d1) v(d0)
 +    v(vdda) v(vdda_pin) i(vmeas) v(vssa_pin) i(vground) v(vrefp) v(vrefn) i(vtop) i(vbottom) v(clk) i(vclock)
-tran 10p 333n
+* A 50 ps step limit gave the same codes and 6.4596 mW against 6.4603 mW at
+* 10 ps (typical, extracted array), at three quarters of the CPU time.
+tran 50p 333n
 
 * pin power over 100 whole periods, the bias counted at VDDA
 let pin_vdda   = v(vdda_pin) * i(vmeas)
