@@ -10,7 +10,7 @@ CORNERS := typical slow_cold fast_hot cross_fast cross_slow
 export PDK_ROOT ?= /opt/pdk
 export PDK      ?= ihp-sg13g2
 
-.PHONY: all sizing typ hist therm-delay offsets decisions test unit signoff pending clean
+.PHONY: all sizing typ hist therm-delay offsets decisions crossings test unit signoff pending clean
 
 all: encoder-cosim layout extraction
 
@@ -59,6 +59,27 @@ decisions:
 	$(SIGNOFF) sim signoff/keaflash.toml decision --corner slow_cold --samples 0 \
 		--at slice=$(SLICES) --at temp=-40,125 -j $(JOBS) --out build/sweeps/decisions
 	$(PYTHON) -m keaflash.slices build/sweeps/decisions decision delay_ns
+
+# ------------------------------------------------------------------------------
+# Crossing corners
+# ------------------------------------------------------------------------------
+# The slice benches once at cross_fast and cross_slow, which no row takes
+# (design notes 7). About an hour of CPU. signoff sim exits 1 on a missed
+# row, and kickback and settle miss there, so make goes on past each run and
+# says so.
+
+CROSSING := --corner cross_fast,cross_slow --samples 0 -j $(JOBS)
+
+crossings:
+	-$(SIGNOFF) sim signoff/keaflash.toml offset $(CROSSING) --out build/sweeps/crossings.offset
+	-$(SIGNOFF) sim signoff/keaflash.toml decision $(CROSSING) --at temp=-40,125 \
+		--out build/sweeps/crossings.decision
+	-$(SIGNOFF) sim signoff/keaflash.toml therm_delay $(CROSSING) --at temp=-40,125 \
+		--out build/sweeps/crossings.therm_delay
+	-$(SIGNOFF) sim signoff/keaflash.toml kickback $(CROSSING) --out build/sweeps/crossings.kickback
+	-$(SIGNOFF) sim signoff/keaflash.toml stress $(CROSSING) --at temp=-40,125 \
+		--out build/sweeps/crossings.stress
+	-$(SIGNOFF) sim signoff/keaflash.toml settle $(CROSSING) --out build/sweeps/crossings.settle
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -418,3 +418,106 @@ The planted fault first typed P12's load with a slipped decimal. With the
 graded loads at constant area, P12's load is 22.69 um, and 2.269 um is off
 the 5 nm grid, so DRC failed before LVS could see the slip. The fault now
 types P8's 28.4 um load as 2.84 um, which is on grid and is caught by LVS.
+
+7 Crossing runs
+===============
+
+The slice benches were run once at the two crossing corners, cross_fast (ff
+devices with wcs passives, 1.08 V, 125 C) and cross_slow (ss devices with
+bcs passives, 1.08 V, -40 C), on the schematic with nominal devices, the
+decision (T(31)), therm_delay and stress benches at -40 C and 125 C and the
+offset (T(30)), kickback and settle benches at the corner's own temperature
+(signoff sim with --schematic and --samples 0, commit 095bb6c).
+
+The figures are listed below against the limits of their rows. The
+offset_sigma row limits a sigma over samples, so the nominal offset is
+recorded without a limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - cross_fast, -40 C
+     - cross_fast, 125 C
+     - cross_slow, -40 C
+     - cross_slow, 125 C
+     - Result
+   * - offset.offset_mv
+     - none
+     -
+     - -0.18
+     - -0.21
+     -
+     - recorded
+   * - decision.delay_ns
+     - at most 1.0
+     - 0.450
+     - 0.589
+     - 0.704
+     - 0.861
+     - met
+   * - therm_delay.earliest_ns
+     - at least 0
+     - 0.174
+     - 0.221
+     - 0.264
+     - 0.315
+     - met
+   * - therm_delay.wrong_bits
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+   * - kickback.tap_kick_mv
+     - at most 0.625
+     -
+     - 2.48
+     - 1.22
+     -
+     - missed
+   * - stress.max_terminal_v
+     - at most 1.6
+     - 1.283
+     - 1.230
+     - 1.317
+     - 1.242
+     - met
+   * - stress.rail_excursion_mv
+     - at most 300
+     - 209.1
+     - 160.6
+     - 242.6
+     - 167.6
+     - met
+   * - settle.settle_ns
+     - at most 1.25
+     -
+     - 1.263
+     - 1.261
+     -
+     - missed
+   * - settle.wrong_bits
+     - at most 0
+     -
+     - 2
+     - 2
+     -
+     - missed
+
+Tap kickback, settle and droop_decisions miss at both crossings as they do
+at the process corners, and settle fails as at slow_cold, with T(17) and
+T(19) wrong after the step that arrives at the CLKL falling edge. The
+kickback is largest at cross_fast, which pairs the fast devices with the
+slowest ladder, and there tap 9 swings by about 3 mV in each half period and
+is still 2.5 mV from rest at the sampling edge.
+
+The same runs on the extracted array (the configuration as it now stands,
+which `make crossings` repeats) gave the same results: offsets +0.07 mV and
++0.04 mV, decision 0.452, 0.595, 0.707 and 0.866 ns, earliest THERM change
+0.174, 0.221, 0.263 and 0.315 ns with no wrong bits, kickback 2.09 mV at
+cross_fast and 0.95 mV at cross_slow, largest terminal voltage 1.283,
+1.230, 1.318 and 1.242 V, rail excursion at most 242.6 mV, and settle
+1.263 ns with 2 wrong bits at cross_fast and 1.261 ns with 2 at cross_slow.
