@@ -28,15 +28,15 @@ sizing:
 # Converter runs
 # ------------------------------------------------------------------------------
 
-typ: encoder-cosim
+typ: encoder-cosim extraction
 	$(SIGNOFF) sim signoff/keaflash.toml ramp --corner typical --samples 0
 	$(PYTHON) -m keaflash.ramp --table build/signoff/keaflash.sim.ramp/spec/ramp/typical
 
-hist:
+hist: extraction
 	$(SIGNOFF) sim signoff/keaflash.toml thresholds --corner typical --samples 0
 	$(PYTHON) -m keaflash.thresholds --table build/signoff/keaflash.sim.thresholds/spec/thresholds/typical
 
-therm-delay:
+therm-delay: extraction
 	$(SIGNOFF) sim signoff/keaflash.toml therm_delay --corner fast_hot --at temp=-40,125 --samples 0
 
 # ------------------------------------------------------------------------------
@@ -50,12 +50,12 @@ therm-delay:
 SLICES ?= 16,29,30,31
 JOBS   ?= 8
 
-offsets:
+offsets: extraction
 	$(SIGNOFF) sim signoff/keaflash.toml offset --corner typical,slow_cold --samples 30 \
 		--at slice=$(SLICES) -j $(JOBS) --out build/sweeps/offsets
 	$(PYTHON) -m keaflash.slices build/sweeps/offsets offset offset_mv
 
-decisions:
+decisions: extraction
 	$(SIGNOFF) sim signoff/keaflash.toml decision --corner slow_cold --samples 0 \
 		--at slice=$(SLICES) --at temp=-40,125 -j $(JOBS) --out build/sweeps/decisions
 	$(PYTHON) -m keaflash.slices build/sweeps/decisions decision delay_ns
@@ -70,7 +70,7 @@ decisions:
 
 CROSSING := --corner cross_fast,cross_slow --samples 0 -j $(JOBS)
 
-crossings:
+crossings: extraction
 	-$(SIGNOFF) sim signoff/keaflash.toml offset $(CROSSING) --out build/sweeps/crossings.offset
 	-$(SIGNOFF) sim signoff/keaflash.toml decision $(CROSSING) --at temp=-40,125 \
 		--out build/sweeps/crossings.decision

@@ -419,6 +419,18 @@ graded loads at constant area, P12's load is 22.69 um, and 2.269 um is off
 the 5 nm grid, so DRC failed before LVS could see the slip. The fault now
 types P8's 28.4 um load as 2.84 um, which is on grid and is caught by LVS.
 
+6.4 Tap-typo fault on the drawn array
+-------------------------------------
+
+The planted fault that wires P9 to TAP8 patched only the array schematic.
+Once the converter simulated the extracted array, the patched schematic no
+longer matched the layout, so the DNL bench gave no figure and the fault run
+of the .ci/run of commit f8c6c2f failed (no item went from pass to fail).
+The fault now makes the same slip in the schematic and in the layout
+script, whose tap line of P9 jogs over to P8's, and draws and extracts the
+array again before the run. The copy still matches, and the DNL reaches
+0.90 LSB at every corner (signoff run of the dnl row on a patched copy).
+
 7 Crossing runs
 ===============
 

@@ -19,22 +19,22 @@ CLK ─► kf_clkbuf ─► CLKL, CLKD               THERM[30:0] ─► kf_encod
 
 ## Results
 
-The table below gives every row of the specification with its figure on the schematic, with estimated wiring on the array's ports. The thresholds figures and the typical offset sigma come from the run folders of the `.ci/run` of commit 84383b9 in a fresh clone, read before that run had ended. The other figures come from `signoff sim` runs of single benches during the work, named in doc/design_notes.rst (section 5), on the circuit of that commit unless the Bench column says otherwise. The kickback, settle and stress figures were taken on the same latch and array before the estimated port wiring was added, and the slow_cold offset figure with the far latches of the slice fixture still modelled as the old latch (section 5.4 of the design notes). The whole sign-off of this commit had not finished when this table was written, so the ramp rows still carry the figures of the first landing.
+The table below gives every row of the specification with its figure from the `.ci/run` of commit f8c6c2f in a fresh clone with an empty HOME (report of `signoff run signoff/keaflash.toml`). Every transistor bench of that run simulates the extracted array, reduced by layout/reduce_extraction.py (fingers merged, floating resistor bodies removed, design notes 6.1), with the latches, clock buffer and the estimated routes to the array's ports (cir/kf_array_wiring.inc) from their schematics. Later commits change the planted fault, the order of the rows, the ramp's step limit and the docs. That run ended in SIGNOFF FAIL only because the tap-typo fault no longer applied to the drawn array; the fault now patches the schematic and the layout alike.
 
 | Row | Limit | Typical | Worst (where) | Bench | Status |
 |---|---|---|---|---|---|
-| ramp_codes_typical, ramp_codes | 32 codes | 32 | 32 (slow_cold, fast_hot) | ramp, first landing | met there, not yet run on this latch |
-| ramp_bad_steps_typical, ramp_bad_steps | 0 steps | 0 | 0 (slow_cold, fast_hot) | ramp, first landing | met there, not yet run on this latch |
-| power | 14 mW | 5.98 mW | | ramp, first landing | met there, not yet run on this latch |
-| dnl | 0.5 LSB | 0.083 LSB | 0.086 LSB (cross_slow, -40 C, 1.32 V) | thresholds | met |
-| inl | 0.5 LSB | 0.085 LSB | 0.088 LSB (cross_slow, -40 C, 1.32 V) | thresholds | met |
-| dnl_mismatch, 30 samples | 0.75 LSB | | 0.290 LSB (typical, sample 25) | thresholds | met |
-| offset_sigma, 30 samples, T(30) | 2.5 mV | 2.72 mV | 1.93 mV at slow_cold (24 of 30 samples, section 5.4) | offset | unmet, pending |
-| decision, T(31) | 1.0 ns | | 0.837 ns (slow_cold, 125 C), 0.686 ns at -40 C | decision | met |
-| decision_stretch | 0.7 ns | | 0.837 ns (slow_cold, 125 C) | decision | missed, stretch |
+| ramp_codes_typical, ramp_codes | 32 codes | 32 | 32 (slow_cold, fast_hot) | ramp | met |
+| ramp_bad_steps_typical, ramp_bad_steps | 0 steps | 0 | 0 (slow_cold, fast_hot) | ramp | met |
+| power | 14 mW | 6.46 mW | 8.15 mW (fast_hot) | ramp | met |
+| dnl | 0.5 LSB | | 0.086 LSB (cross_slow, -40 C, 1.32 V) | thresholds | met |
+| inl | 0.5 LSB | | 0.088 LSB (cross_slow, -40 C, 1.32 V) | thresholds | met |
+| dnl_mismatch, 30 samples | 0.75 LSB | | 0.325 LSB (typical, sample 3) | thresholds | met |
+| offset_sigma, 30 samples, T(30) | 2.5 mV | 2.15 mV | 1.87 mV at slow_cold | offset | met, little margin (design notes 5.4) |
+| decision, T(31) | 1.0 ns | | 0.858 ns (slow_cold, 125 C), 0.701 ns at -40 C | decision | met |
+| decision_stretch | 0.7 ns | | 0.858 ns (slow_cold, 125 C) | decision | missed, stretch |
 | tail_headroom, every tail | 0 mV | | 74.2 mV (P0, slow_cold) | headroom | met |
 | pair_headroom, every pair | 0 mV | | 22.3 mV (P7, cross_fast, 125 C, 1.08 V) | headroom | met |
-| cin | 1.0 pF | 0.919 pF | | cin | met |
+| cin | 1.0 pF | 0.858 pF | | cin | met |
 | sinad | 28 dB | | | model | open, not built |
 | model_agreement | 0.25 LSB | | | agreement | open, not built |
 | encoder_mismatches | 0 | 0 of 3903 vectors | | encoder_tb | met |
@@ -42,7 +42,7 @@ The table below gives every row of the specification with its figure on the sche
 | encoder_reset | 0 bits | 0 | | encoder_reset | met |
 | encoder_period, derate, setup and hold slack, route violations | | | | encoder_flow | open, not built |
 
-The drawn array is judged on its own by `signoff run signoff/keaflash_array.toml`, which ended in SIGNOFF PASS on the layout of commit 08d56da (DRC clean in the kit's KLayout deck, LVS matched in netgen with 183 devices and 68 ports, 2278 fF of extracted wiring). The table below gives that configuration's rows.
+The drawn array is judged on its own by `signoff run signoff/keaflash_array.toml`, which ended in SIGNOFF PASS on the layout of commit 08d56da, unchanged since (DRC clean in the kit's KLayout deck, LVS matched in netgen with 183 devices and 68 ports, 2278 fF of extracted wiring). The table below gives that configuration's rows.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
@@ -50,29 +50,31 @@ The drawn array is judged on its own by `signoff run signoff/keaflash_array.toml
 | lu_b | 0 | 0 | met |
 | wide_space | 0 | 0 | met |
 
-The project adds rows of its own, which follow from the design reviews and from the design notes.
+The project adds rows of its own, which follow from the design reviews and from the design notes. Their figures come from the same run, on the extracted array.
 
 | Row | Limit | Typical | Worst (where) | Bench | Status |
 |---|---|---|---|---|---|
-| threshold_error | 6.25 mV | 3.64 mV | 3.96 mV (cross_slow, -40 C, 1.32 V) | thresholds | met |
+| threshold_error | 6.25 mV | | 3.96 mV (cross_slow, -40 C, 1.32 V) | thresholds | met |
 | therm_hold | 0 ns | | 0.120 ns (fast_hot, -40 C) | therm_delay | met |
-| step_decisions | 0 bits | | 0 (fast_hot, -40 C) | therm_delay | met where run |
-| tap_kickback, every inner tap, three VIN levels | 0.625 mV | 1.71 mV | | kickback | unmet, pending |
-| settle | 1.25 ns | | 1.263 ns (slow_cold) | settle | unmet, pending |
-| droop_decisions | 0 bits | | 2 bits (slow_cold) | settle | unmet, pending |
+| step_decisions | 0 bits | 0 | 0 (slow_cold, fast_hot) | therm_delay | met |
+| tap_kickback, every inner tap, three VIN levels | 0.625 mV | 1.30 mV | 1.30 mV (typical); slow_cold 1.12, fast_hot 1.29 | kickback | unmet, pending |
+| settle | 1.25 ns | 1.262 ns | 1.263 ns (slow_cold); fast_hot 1.261 | settle | unmet, pending |
+| droop_decisions | 0 bits | 1 bit | 3 bits (slow_cold); fast_hot 0 | settle | unmet, pending |
 | stress_terminal | 1.6 V | | 1.530 V (fast_hot, -40 C) | stress | met |
-| stress_rail | 300 mV | | 217 mV (fast_hot, -40 C) | stress | met |
+| stress_rail | 300 mV | | 216 mV (fast_hot, -40 C) | stress | met |
 
-The references must have 10 ohm or less of source resistance each, which every bench uses. The planted faults are a preamplifier wired to the wrong tap (row dnl), a bubble window off by one in the encoder (row encoder_mismatches), and a load length typed with a slipped decimal in the layout script (LVS of the array).
+The slice benches were also run once at cross_fast and cross_slow (`make crossings`, design notes 7): the rows met at the process corners are met there too, and tap kickback (2.09 mV at cross_fast on the extracted array) and the settle rows miss there as they do at the process corners.
+
+The references must have 10 ohm or less of source resistance each, which every bench uses. The planted faults are a preamplifier wired to the wrong tap in the schematic and the layout alike (row dnl), a bubble window off by one in the encoder (row encoder_mismatches), and a load length typed with a slipped decimal in the layout script (LVS of the array).
 
 ## Known limitations
 
 The following findings are not closed.
 
-- The converter's benches simulate the array schematic. With the extracted array in place of the schematic, one nominal offset run took 378 s of CPU against 66 s, and the 128-conversion ramp did not finish in 30 minutes, so the extracted array under every bench of the converter would not fit the sign-off's time. It stands in signoff/pending.
-- The offset sigma of the top direct slice T(30) lies near the limit: 2.21 mV and 2.72 mV at typical in two runs with different fixtures and draws (row offset_sigma, pending).
-- Interpolated slices 1.5 LSB from VIN read wrong after an in-range step at slow_cold even when the step arrives half a period before sampling (rows settle and droop_decisions, pending).
-- The latch's input equalizer swings every preamplifier output once a period, which reaches the mid ladder taps through the pairs' Cgd and leaves them 1.7 mV off at the next sampling edge at typical (row tap_kickback, pending; 0.46 mV without the equalizer in a scratch run, which doubles the wrong bits after in-range steps).
+- The offset sigma of the top direct slice T(30) meets the limit with little margin: 2.15 mV at typical on the extracted array, 2.72 mV on the schematic with other draws, 2.45 mV pooled (design notes 5.4).
+- Interpolated slices 1.5 LSB from VIN read wrong after an in-range step at slow_cold, and one at typical, even when the step arrives half a period before sampling (rows settle and droop_decisions, pending).
+- The latch's input equalizer swings every preamplifier output once a period, which reaches the ladder taps through the pairs' Cgd and leaves them 1.3 mV off at the next sampling edge at typical (row tap_kickback, pending; 0.46 mV without the equalizer in a scratch run on the schematic, which doubles the wrong bits after in-range steps).
+- The routes from the array's ports to the latches and from the VIN pin are not drawn; cir/kf_array_wiring.inc holds estimates that also count the array's own port wiring, on the safe side.
 - The latch input stage takes its tail current from a device whose gate is at VDDA, so its current follows process, supply and temperature (15 uA to 58 uA) instead of the bench's bias.
 - In P12 to P16 the shorted dummies of the six-finger pairs sit on OUTN, which carries about 11 fF more than OUTP in the extracted array.
 - The SR latches start between states after power-up, so the first conversion is not used by any bench.
@@ -83,11 +85,13 @@ The following findings are not closed.
 make typ        # whole converter, 128-conversion ramp at typical, with its code table
 make test       # unit tests, signoff run on every configuration, pending list
 make layout     # build/gds/kf_array.gds from layout/kf_array.py
+make extraction # Magic's extraction of the array, reduced for the converter's benches
 make offsets    # offset sigma of T(16), T(29), T(30) and T(31), typical and slow_cold, 30 seeds
 make decisions  # decision time of the same slices at slow_cold, both temperature ends
+make crossings  # slice benches once at cross_fast and cross_slow
 ```
 
-The ramp of `make typ` takes about 12 minutes of one core (11 min 44 s for `make typ` on commit 1ddc06b), and `make test` took 28 minutes on eight cores in the CI run above. `make hist` gives the thresholds and the endpoint DNL and INL table at typical, and `make sizing` writes the gm/ID and delay tables of every corner into build/sizing/. `make therm-delay` runs the THERM timing bench at fast_hot at both temperature ends.
+The ramp of `make typ` takes about 20 minutes of one core on the extracted array, and the sign-off in `make test` took 35 minutes on eight cores and about 250 CPU-minutes in the CI run above. `make hist` gives the thresholds and the endpoint DNL and INL table at typical, and `make sizing` writes the gm/ID and delay tables of every corner into build/sizing/. `make therm-delay` runs the THERM timing bench at fast_hot at both temperature ends.
 
 ## Tools
 
