@@ -371,6 +371,48 @@ by the 1.05 V level before the step, and the equalizer leaves a residue in
 the old direction when it opens. That recovery has not been analysed yet,
 and attempt 3 was not kept.
 
+5.6 Attempts on the tap kickback row
+------------------------------------
+
+The latch's input equalizer shorts INP to INN, the preamplifier and
+interpolated outputs, once the decision is made, and releases them at reset,
+so every output swings once a period. Through the Cgd of the pair devices
+that swing reaches the taps, which are still off their rest value at the
+next sampling edge. The attempts are recorded below, each from signoff sim
+kickback at typical and settle at slow_cold on the schematic (scratch copies
+of the circuit, commit f62e589), against 1.66 mV with 3 wrong bits for the
+circuit as built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Circuit
+     - tap_kick_mv
+     - settle_ns, wrong bits
+   * - 1
+     - no input equalizer
+     - 0.46
+     - twice the wrong bits after in-range steps (stress deck, fast_hot,
+       -40 C)
+   * - 2
+     - equalizer devices 0.5 um instead of 2 um
+     - 1.12
+     - 1.262 ns, 10 bits
+   * - 3
+     - tap capacitors 16.3 um by 35 um instead of 16.3 um square (2.15 times)
+     - 1.10
+     - 1.263 ns, 3 bits
+
+The weaker equalizer trades the kick for wrong decisions after steps, and
+the larger tap capacitors cut the kick by a third where their area grew
+more than twofold. If the kick keeps falling as the power of the
+capacitance that these two points give, the limit takes about six times
+today's tap capacitance, some 23000 um2 more array. Neither change was kept. An
+equalizer on the latch's own input-stage outputs, which leaves the array
+alone, has not been tried; it gives up the reset of the preamplifier
+outputs after large steps that the equalizer was added for.
+
 6 Drawn array
 =============
 
