@@ -210,7 +210,7 @@ is listed below with the test or run that now covers it.
      - Every pair within 1 LSB of its tap and every tail over the whole sweep.
      - headroom bench, rows pair_headroom and tail_headroom (P7 gives 22.3 mV
        at cross_fast, 1.08 V, 125 C, on the extracted array in the .ci/run
-       of commit f8c6c2f)
+       of commit 0d7bc0f)
    * - S8
      - dnl_mismatch leaves out the latch offsets.
      - moderate

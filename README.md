@@ -19,7 +19,7 @@ CLK ─► kf_clkbuf ─► CLKL, CLKD               THERM[30:0] ─► kf_encod
 
 ## Results
 
-The table below gives every row of the specification with its figure from the `.ci/run` of commit f8c6c2f in a fresh clone with an empty HOME (report of `signoff run signoff/keaflash.toml`). Every transistor bench of that run simulates the extracted array, reduced by layout/reduce_extraction.py (fingers merged, floating resistor bodies removed, design notes 6.1), with the latches, clock buffer and the estimated routes to the array's ports (cir/kf_array_wiring.inc) from their schematics. Later commits change the planted fault, the order of the rows, the ramp's step limit and the docs. That run ended in SIGNOFF FAIL only because the tap-typo fault no longer applied to the drawn array; the fault now patches the schematic and the layout alike.
+The table below gives every row of the specification with its figure from the `.ci/run` of commit 0d7bc0f in a fresh clone with an empty HOME (report of `signoff run signoff/keaflash.toml`, which ended in SIGNOFF OPEN with every failing row in signoff/pending). Every transistor bench of that run simulates the extracted array, reduced by layout/reduce_extraction.py (fingers merged, floating resistor bodies removed, design notes 6.1), with the latches, clock buffer and the estimated routes to the array's ports (cir/kf_array_wiring.inc) from their schematics.
 
 | Row | Limit | Typical | Worst (where) | Bench | Status |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ The table below gives every row of the specification with its figure from the `.
 | encoder_reset | 0 bits | 0 | | encoder_reset | met |
 | encoder_period, derate, setup and hold slack, route violations | | | | encoder_flow | open, not built |
 
-The drawn array is judged on its own by `signoff run signoff/keaflash_array.toml`, which ended in SIGNOFF PASS on the layout of commit 08d56da, unchanged since (DRC clean in the kit's KLayout deck, LVS matched in netgen with 183 devices and 68 ports, 2278 fF of extracted wiring). The table below gives that configuration's rows.
+The drawn array is judged on its own by `signoff run signoff/keaflash_array.toml`, which ended in SIGNOFF PASS in the same run (DRC clean in the kit's KLayout deck, LVS matched in netgen with 183 devices and 68 ports, 2278 fF of extracted wiring). The table below gives that configuration's rows.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
@@ -91,7 +91,7 @@ make decisions  # decision time of the same slices at slow_cold, both temperatur
 make crossings  # slice benches once at cross_fast and cross_slow
 ```
 
-The ramp of `make typ` takes about 20 minutes of one core on the extracted array, and the sign-off in `make test` took 35 minutes on eight cores and about 250 CPU-minutes in the CI run above. `make hist` gives the thresholds and the endpoint DNL and INL table at typical, and `make sizing` writes the gm/ID and delay tables of every corner into build/sizing/. `make therm-delay` runs the THERM timing bench at fast_hot at both temperature ends.
+The ramp of `make typ` takes about 20 minutes of one core on the extracted array, and `make test` took 32.5 minutes on eight cores and 240 CPU-minutes in the CI run above (33 minutes for the whole `.ci/run`). `make hist` gives the thresholds and the endpoint DNL and INL table at typical, and `make sizing` writes the gm/ID and delay tables of every corner into build/sizing/. `make therm-delay` runs the THERM timing bench at fast_hot at both temperature ends.
 
 ## Tools
 
