@@ -3,10 +3,12 @@
 * decision.sp  slice decision time, both polarities
 * ==============================================================================
 
-* T(31) is an interpolated slice between the two lowest-gain preamplifiers,
-* so it sees the least latch input at the sampling edge. make decisions runs
-* T(16), T(29), T(30) and T(31) from the same deck.
-.param slice = 31
+* Interpolated slices near the top see the least latch input at the
+* sampling edge. On the extracted array T(29) is the slowest, 0.861 ns
+* against 0.858 ns for T(31) (slow_cold, 125 C, make decisions on the
+* extracted array). make decisions runs T(16), T(29), T(30) and T(31)
+* from the same deck.
+.param slice = 29
 .csparam slice = {slice}
 
 .include bench/slice.inc

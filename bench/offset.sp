@@ -3,10 +3,12 @@
 * offset.sp  slice transition by bisection
 * ==============================================================================
 
-* T(30) is the direct decision of P15, whose graded load gives it the least
-* gain, so the latch offset counts most there. make offsets runs T(16),
-* T(29), T(30) and T(31) from the same deck.
-.param slice = 30
+* The graded loads leave the top slices the least gain, so the latch offset
+* counts most there. On the extracted array T(29) has the largest sigma,
+* 2.61 mV against 2.15 mV at T(30) and 2.18 mV at T(31) (typical, 30
+* seeds, design notes 5.7). make offsets runs T(16), T(29), T(30) and T(31)
+* from the same deck.
+.param slice = 29
 .csparam slice = {slice}
 
 .include bench/slice.inc
@@ -27,7 +29,8 @@ rin      VINS   VIN    10
 * between states, and makes three conversions. The decision is the majority
 * of the slice's Q sampled at the end of each reset phase. The window is
 * 16 mV either side of the nominal place (6.4 sigma at the 2.5 mV limit);
-* seven steps leave 0.25 mV of it, which adds 0.07 mV rms to a sigma. The
+* seven steps leave 0.25 mV of it, 0.07 mV rms on each sample, which moves
+* a 2 mV sigma by about 0.001 mV. The
 * nominal place is the midpoint of the two taps around T(k), or the tap
 * itself for even k. A 20 ps step limit gave the same offsets as 5 ps at
 * two thirds of the CPU time.

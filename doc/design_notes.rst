@@ -168,6 +168,15 @@ parameter expression inside the control section, where parameters are not
 expanded, and ngspice refused the run with an invalid TSTOP. The stop time
 is now written out, with a comment beside the parameters that it follows.
 
+3.4 CPU time of the CI stages printed as zero
+---------------------------------------------
+
+.ci/run read the CPU time of its children with `times` inside a command
+substitution, which runs in a subshell with no children of its own, so
+every stage printed 0 s (.ci/run of commit f8c6c2f). It now writes
+`times` to a file from the script's own shell and reads it back; the
+.ci/run of commit 0d7bc0f printed 239 CPU-minutes for make test.
+
 4 Sizing tables
 ===============
 
@@ -328,6 +337,8 @@ extracted devices draw their mismatch under other names than the
 schematic's, so these are other draws: a 30-sample sigma is known to about
 13 %, and 2.15 mV and 2.72 mV lie two such steps apart. Pooled, the two
 typical runs give 2.45 mV, so the slice meets the limit with little margin.
+T(29), however, gave 2.61 mV on the extracted array (5.7), so the row is
+not met at its worst slice.
 
 The wider pairs of attempt 3 cut the array's own share at T(30) from
 2.07 mV to 1.74 mV and raise the gain there from 1.76 to 1.98 (DC runs at
@@ -413,6 +424,46 @@ equalizer on the latch's own input-stage outputs, which leaves the array
 alone, has not been tried; it gives up the reset of the preamplifier
 outputs after large steps that the equalizer was added for.
 
+5.7 Slice sweeps on the extracted array
+---------------------------------------
+
+After the CI run of commit 0d7bc0f, the slice sweeps were repeated on the
+extracted array: signoff sim offset at typical with 30 seeds at T(16),
+T(29) and T(31), and signoff sim decision at slow_cold for T(16), T(29),
+T(30) and T(31) at both temperature ends, as make offsets and make
+decisions run them (run folders build/sweeps/offsets_ext and
+decisions_ext, not kept). T(30) comes from the CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice
+     - Offset sigma, typical (mV)
+     - Decision, -40 C (ns)
+     - Decision, 125 C (ns)
+   * - T(16)
+     - 1.83
+     - 0.605
+     - 0.773
+   * - T(29)
+     - 2.61
+     - 0.704
+     - 0.861
+   * - T(30)
+     - 2.15
+     - 0.639
+     - 0.813
+   * - T(31)
+     - 2.18
+     - 0.701
+     - 0.858
+
+T(29), the interpolated slice below the top direct one, is the worst in
+both: its offset sigma misses the 2.5 mV limit, and it decides 3 ps later
+than T(31). The offset and decision benches now measure T(29), and
+offset_sigma stands in signoff/pending with 2.61 mV. The slow_cold offset
+at T(29) on the extracted array was not run.
+
 6 Drawn array
 =============
 
@@ -441,6 +492,9 @@ body's 3.8 fF to ground had no path to any other net. The offset run above
 gave -0.176 mV on both netlists, at 128 s of CPU on the reduced one. The
 estimated routes on the array's ports (cir/kf_array_wiring.inc) stay,
 since the routes to the latches are not drawn.
+The reduced netlist holds 54 % of Magic's capacitance, and signoff asks
+for at least half, so a layout change that adds floating bodies or moves
+capacitance onto them can fail the match.
 
 6.2 Six-finger pairs
 --------------------

@@ -19,7 +19,7 @@ CLK ─► kf_clkbuf ─► CLKL, CLKD               THERM[30:0] ─► kf_encod
 
 ## Results
 
-The table below gives every row of the specification with its figure from the `.ci/run` of commit 0d7bc0f in a fresh clone with an empty HOME (report of `signoff run signoff/keaflash.toml`, which ended in SIGNOFF OPEN with every failing row in signoff/pending). Every transistor bench of that run simulates the extracted array, reduced by layout/reduce_extraction.py (fingers merged, floating resistor bodies removed, design notes 6.1), with the latches, clock buffer and the estimated routes to the array's ports (cir/kf_array_wiring.inc) from their schematics.
+The table below gives every row of the specification with its figure from the `.ci/run` of commit 0d7bc0f in a fresh clone with an empty HOME (report of `signoff run signoff/keaflash.toml`, which ended in SIGNOFF OPEN with every failing row in signoff/pending). The offset and decision rows come from slice sweeps on the extracted array after that run, which moved both benches to T(29); the CI has not been run again since. Every transistor bench of that run simulates the extracted array, reduced by layout/reduce_extraction.py (fingers merged, floating resistor bodies removed, design notes 6.1), with the latches, clock buffer and the estimated routes to the array's ports (cir/kf_array_wiring.inc) from their schematics.
 
 | Row | Limit | Typical | Worst (where) | Bench | Status |
 |---|---|---|---|---|---|
@@ -29,9 +29,9 @@ The table below gives every row of the specification with its figure from the `.
 | dnl | 0.5 LSB | | 0.086 LSB (cross_slow, -40 C, 1.32 V) | thresholds | met |
 | inl | 0.5 LSB | | 0.088 LSB (cross_slow, -40 C, 1.32 V) | thresholds | met |
 | dnl_mismatch, 30 samples | 0.75 LSB | | 0.325 LSB (typical, sample 3) | thresholds | met |
-| offset_sigma, 30 samples, T(30) | 2.5 mV | 2.15 mV | 1.87 mV at slow_cold | offset | met, little margin (design notes 5.4) |
-| decision, T(31) | 1.0 ns | | 0.858 ns (slow_cold, 125 C), 0.701 ns at -40 C | decision | met |
-| decision_stretch | 0.7 ns | | 0.858 ns (slow_cold, 125 C) | decision | missed, stretch |
+| offset_sigma, 30 samples, worst slice T(29) | 2.5 mV | 2.61 mV | slow_cold not run at T(29); T(30) 2.15 mV typical and 1.87 mV slow_cold in the CI run | offset, signoff sim at T(16), T(29), T(31) on the extracted array (design notes 5.7) | unmet, pending |
+| decision, T(29) | 1.0 ns | | 0.861 ns (slow_cold, 125 C), 0.704 ns at -40 C; T(31) 0.858 ns in the CI run | decision, `make decisions` on the extracted array (design notes 5.7) | met |
+| decision_stretch | 0.7 ns | | 0.861 ns (slow_cold, 125 C) | decision | missed, stretch |
 | tail_headroom, every tail | 0 mV | | 74.2 mV (P0, slow_cold) | headroom | met |
 | pair_headroom, every pair | 0 mV | | 22.3 mV (P7, cross_fast, 125 C, 1.08 V) | headroom | met |
 | cin | 1.0 pF | 0.858 pF | | cin | met |
@@ -71,7 +71,7 @@ The references must have 10 ohm or less of source resistance each, which every b
 
 The following findings are not closed.
 
-- The offset sigma of the top direct slice T(30) meets the limit with little margin: 2.15 mV at typical on the extracted array, 2.72 mV on the schematic with other draws, 2.45 mV pooled (design notes 5.4).
+- The offset sigma of the interpolated slice T(29) is 2.61 mV at typical on the extracted array, over the 2.5 mV limit (row offset_sigma, pending; design notes 5.4 and 5.7). T(30) gives 2.15 mV.
 - Interpolated slices 1.5 LSB from VIN read wrong after an in-range step at slow_cold, and one at typical, even when the step arrives half a period before sampling (rows settle and droop_decisions, pending).
 - The latch's input equalizer swings every preamplifier output once a period, which reaches the ladder taps through the pairs' Cgd and leaves them 1.3 mV off at the next sampling edge at typical (row tap_kickback, pending; 0.46 mV without the equalizer in a scratch run on the schematic, which doubles the wrong bits after in-range steps).
 - The routes from the array's ports to the latches and from the VIN pin are not drawn; cir/kf_array_wiring.inc holds estimates that also count the array's own port wiring, on the safe side.
@@ -91,7 +91,7 @@ make decisions  # decision time of the same slices at slow_cold, both temperatur
 make crossings  # slice benches once at cross_fast and cross_slow
 ```
 
-The ramp of `make typ` takes about 20 minutes of one core on the extracted array, and `make test` took 32.5 minutes on eight cores and 240 CPU-minutes in the CI run above (33 minutes for the whole `.ci/run`). `make hist` gives the thresholds and the endpoint DNL and INL table at typical, and `make sizing` writes the gm/ID and delay tables of every corner into build/sizing/. `make therm-delay` runs the THERM timing bench at fast_hot at both temperature ends.
+The ramp of `make typ` takes about 20 minutes of one core on the extracted array (1199 CPU-s in a signoff sim of the ramp at typical, commit 15e6b99), and `make test` took 32.5 minutes on eight cores and 240 CPU-minutes in the CI run above (33 minutes for the whole `.ci/run`). `make hist` gives the thresholds and the endpoint DNL and INL table at typical, and `make sizing` writes the gm/ID and delay tables of every corner into build/sizing/. `make therm-delay` runs the THERM timing bench at fast_hot at both temperature ends.
 
 ## Tools
 
