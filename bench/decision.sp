@@ -4,10 +4,10 @@
 * ==============================================================================
 
 * Interpolated slices near the top see the least latch input at the
-* sampling edge. On the extracted array T(29) is the slowest, 0.861 ns
-* against 0.858 ns for T(31) (slow_cold, 125 C, make decisions on the
-* extracted array). make decisions runs T(16), T(29), T(30) and T(31)
-* from the same deck.
+* sampling edge. On the extracted array T(29) is the slowest, 0.835 ns
+* against 0.833 ns for T(31) (slow_cold, 125 C, signoff sim on the array
+* with graded strings, design notes 5.8). make decisions runs T(16), T(29),
+* T(30) and T(31) from the same deck.
 .param slice = 29
 .csparam slice = {slice}
 

@@ -4,10 +4,11 @@
 * ==============================================================================
 
 * The graded loads leave the top slices the least gain, so the latch offset
-* counts most there. On the extracted array T(29) has the largest sigma,
-* 2.61 mV against 2.15 mV at T(30) and 2.18 mV at T(31) (typical, 30
-* seeds, design notes 5.7). make offsets runs T(16), T(29), T(30) and T(31)
-* from the same deck.
+* counts most there, and most at the interpolated T(29), whose node has the
+* least time to settle before sampling. On the extracted array with graded
+* strings T(29) has the largest sigma, 2.17 mV against 2.15 mV at T(30)
+* (typical, 30 seeds, design notes 5.8). make offsets runs T(16), T(29),
+* T(30) and T(31) from the same deck.
 .param slice = 29
 .csparam slice = {slice}
 

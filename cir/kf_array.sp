@@ -63,9 +63,14 @@ xp16   VDDA  VSSA  VIN  VREFP  PEND16  NEND16  IBIAS  kf_preamp  load=18.13u   l
 * Interpolation strings
 * ------------------------------------------------------------------------------
 
-* 15.6 kohm per half, four times the 3.9 kohm load, so the one-sided ends move
-* T(1) and T(31) by about 0.1 LSB. Minimum width keeps the string's own
-* capacitance off the interpolated nodes.
+* Each half of a segment is four times the load on either side (the geometric
+* mean of the two): 15.6 kohm from P0 to P7, falling with the graded loads to
+* 6.1 kohm between P15 and P16, so the one-sided ends move T(1) and T(31) by
+* about 0.1 LSB. With 15.6 kohm everywhere the interpolated nodes of the top
+* slices settled with a time constant near 1.1 ns after the latch equalizer
+* let go, and T(29) saw 1.39 of its DC gain of 2.06 at the sampling edge
+* (slice fixture, extracted array, tt); graded, the figure is 1.72.
+* Minimum width keeps the string's own capacitance off the interpolated nodes.
 xsp0a    PEND0   OP0     VSSA  rppd  w=0.5u  l=30.5u  b=0
 xsp0b    OP0     OP1     VSSA  rppd  w=0.5u  l=30.5u  b=0
 xsp2a    OP1     OP2     VSSA  rppd  w=0.5u  l=30.5u  b=0
@@ -80,24 +85,24 @@ xsp10a   OP9     OP10    VSSA  rppd  w=0.5u  l=30.5u  b=0
 xsp10b   OP10    OP11    VSSA  rppd  w=0.5u  l=30.5u  b=0
 xsp12a   OP11    OP12    VSSA  rppd  w=0.5u  l=30.5u  b=0
 xsp12b   OP12    OP13    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsp14a   OP13    OP14    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsp14b   OP14    OP15    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsp16a   OP15    OP16    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsp16b   OP16    OP17    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsp18a   OP17    OP18    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsp18b   OP18    OP19    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsp20a   OP19    OP20    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsp20b   OP20    OP21    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsp22a   OP21    OP22    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsp22b   OP22    OP23    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsp24a   OP23    OP24    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsp24b   OP24    OP25    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsp26a   OP25    OP26    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsp26b   OP26    OP27    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsp28a   OP27    OP28    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsp28b   OP28    OP29    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsp30a   OP29    OP30    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsp30b   OP30    PEND16  VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsp14a   OP13    OP14    VSSA  rppd  w=0.5u  l=28.82u  b=0
+xsp14b   OP14    OP15    VSSA  rppd  w=0.5u  l=28.82u  b=0
+xsp16a   OP15    OP16    VSSA  rppd  w=0.5u  l=25.78u  b=0
+xsp16b   OP16    OP17    VSSA  rppd  w=0.5u  l=25.78u  b=0
+xsp18a   OP17    OP18    VSSA  rppd  w=0.5u  l=23.09u  b=0
+xsp18b   OP18    OP19    VSSA  rppd  w=0.5u  l=23.09u  b=0
+xsp20a   OP19    OP20    VSSA  rppd  w=0.5u  l=20.65u  b=0
+xsp20b   OP20    OP21    VSSA  rppd  w=0.5u  l=20.65u  b=0
+xsp22a   OP21    OP22    VSSA  rppd  w=0.5u  l=18.47u  b=0
+xsp22b   OP22    OP23    VSSA  rppd  w=0.5u  l=18.47u  b=0
+xsp24a   OP23    OP24    VSSA  rppd  w=0.5u  l=16.53u  b=0
+xsp24b   OP24    OP25    VSSA  rppd  w=0.5u  l=16.53u  b=0
+xsp26a   OP25    OP26    VSSA  rppd  w=0.5u  l=14.75u  b=0
+xsp26b   OP26    OP27    VSSA  rppd  w=0.5u  l=14.75u  b=0
+xsp28a   OP27    OP28    VSSA  rppd  w=0.5u  l=13.19u  b=0
+xsp28b   OP28    OP29    VSSA  rppd  w=0.5u  l=13.19u  b=0
+xsp30a   OP29    OP30    VSSA  rppd  w=0.5u  l=11.81u  b=0
+xsp30b   OP30    PEND16  VSSA  rppd  w=0.5u  l=11.81u  b=0
 
 xsn0a    NEND0   ON0     VSSA  rppd  w=0.5u  l=30.5u  b=0
 xsn0b    ON0     ON1     VSSA  rppd  w=0.5u  l=30.5u  b=0
@@ -113,23 +118,23 @@ xsn10a   ON9     ON10    VSSA  rppd  w=0.5u  l=30.5u  b=0
 xsn10b   ON10    ON11    VSSA  rppd  w=0.5u  l=30.5u  b=0
 xsn12a   ON11    ON12    VSSA  rppd  w=0.5u  l=30.5u  b=0
 xsn12b   ON12    ON13    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsn14a   ON13    ON14    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsn14b   ON14    ON15    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsn16a   ON15    ON16    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsn16b   ON16    ON17    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsn18a   ON17    ON18    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsn18b   ON18    ON19    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsn20a   ON19    ON20    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsn20b   ON20    ON21    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsn22a   ON21    ON22    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsn22b   ON22    ON23    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsn24a   ON23    ON24    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsn24b   ON24    ON25    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsn26a   ON25    ON26    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsn26b   ON26    ON27    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsn28a   ON27    ON28    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsn28b   ON28    ON29    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsn30a   ON29    ON30    VSSA  rppd  w=0.5u  l=30.5u  b=0
-xsn30b   ON30    NEND16  VSSA  rppd  w=0.5u  l=30.5u  b=0
+xsn14a   ON13    ON14    VSSA  rppd  w=0.5u  l=28.82u  b=0
+xsn14b   ON14    ON15    VSSA  rppd  w=0.5u  l=28.82u  b=0
+xsn16a   ON15    ON16    VSSA  rppd  w=0.5u  l=25.78u  b=0
+xsn16b   ON16    ON17    VSSA  rppd  w=0.5u  l=25.78u  b=0
+xsn18a   ON17    ON18    VSSA  rppd  w=0.5u  l=23.09u  b=0
+xsn18b   ON18    ON19    VSSA  rppd  w=0.5u  l=23.09u  b=0
+xsn20a   ON19    ON20    VSSA  rppd  w=0.5u  l=20.65u  b=0
+xsn20b   ON20    ON21    VSSA  rppd  w=0.5u  l=20.65u  b=0
+xsn22a   ON21    ON22    VSSA  rppd  w=0.5u  l=18.47u  b=0
+xsn22b   ON22    ON23    VSSA  rppd  w=0.5u  l=18.47u  b=0
+xsn24a   ON23    ON24    VSSA  rppd  w=0.5u  l=16.53u  b=0
+xsn24b   ON24    ON25    VSSA  rppd  w=0.5u  l=16.53u  b=0
+xsn26a   ON25    ON26    VSSA  rppd  w=0.5u  l=14.75u  b=0
+xsn26b   ON26    ON27    VSSA  rppd  w=0.5u  l=14.75u  b=0
+xsn28a   ON27    ON28    VSSA  rppd  w=0.5u  l=13.19u  b=0
+xsn28b   ON28    ON29    VSSA  rppd  w=0.5u  l=13.19u  b=0
+xsn30a   ON29    ON30    VSSA  rppd  w=0.5u  l=11.81u  b=0
+xsn30b   ON30    NEND16  VSSA  rppd  w=0.5u  l=11.81u  b=0
 
 .ends kf_array

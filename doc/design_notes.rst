@@ -322,6 +322,11 @@ bench, on the schematic.
      - as 2, with 30 um pairs in P12 to P16 and every graded load at 60 um2
      - 2.18
      - 2.21 (far latches modelled as the old latch)
+   * - 4
+     - as 3, with the interpolation strings graded with the loads (5.8);
+       extracted array, typical and slow_cold
+     - 2.17 typical, 1.81 slow_cold
+     - 2.15 typical
 
 The .ci/run of commit 84383b9, on the circuit of attempt 3 with the far
 latches modelled as the new latch and the estimated wiring on the array's
@@ -339,6 +344,10 @@ schematic's, so these are other draws: a 30-sample sigma is known to about
 typical runs give 2.45 mV, so the slice meets the limit with little margin.
 T(29), however, gave 2.61 mV on the extracted array (5.7), so the row is
 not met at its worst slice.
+
+Attempt 4 is the circuit as built: the row is met at its worst slice,
+T(29), with 2.17 mV at typical, 13 % under the limit, about one standard
+error of a 30-sample sigma (5.8).
 
 The wider pairs of attempt 3 cut the array's own share at T(30) from
 2.07 mV to 1.74 mV and raise the gain there from 1.76 to 1.98 (DC runs at
@@ -424,6 +433,10 @@ equalizer on the latch's own input-stage outputs, which leaves the array
 alone, has not been tried; it gives up the reset of the preamplifier
 outputs after large steps that the equalizer was added for.
 
+On the extracted array (5.8) the equalizer was removed once more: the taps
+then saw 0.414 mV at typical, but step_decisions counted 25, 20 and 25
+wrong bits at typical, slow_cold and fast_hot, against 0 with it.
+
 5.7 Slice sweeps on the extracted array
 ---------------------------------------
 
@@ -463,6 +476,103 @@ both: its offset sigma misses the 2.5 mV limit, and it decides 3 ps later
 than T(31). The offset and decision benches now measure T(29), and
 offset_sigma stands in signoff/pending with 2.61 mV. The slow_cold offset
 at T(29) on the extracted array was not run.
+
+5.8 Top interpolated nodes settled too little before sampling
+--------------------------------------------------------------
+
+The offset of T(29) was split by turning the kit's mismatch off
+(mm_ok=0) in one part at a time, on scratch copies of commit 65a4c97 with
+the extracted array (signoff sim offset at typical, T(29), the 30 seeds of
+the row): with mismatch in the latches alone the sigma was 2.34 mV, with
+mismatch in the array alone 0.97 mV, and with both 2.61 mV. The latch alone,
+on the scratch latch-offset deck with 1.6 kohm sources at the top outputs'
+common level, gives 2.71 mV (input pair 1.90 mV, StrongARM pair 1.42 mV,
+cross-coupled pair 0.82 mV, loads 0.39 mV; 30 seeds each). Divided by the
+DC gain of 2.06 at T(29) (DC sweep of the extracted array at tt) the
+latches should have given 1.32 mV, not 2.34 mV.
+
+The cause is settling. The latch's input equalizer shorts INP to INN from
+the decision until the reset edge, and the outputs then have half a period
+to build up again before the next sampling edge. Two nominal transients of
+the slice fixture with VIN 2 mV either side of T(29) gave a slope of
+OP28 - ON28 of 1.39 at the sampling edge, two thirds of the DC gain: the
+interpolated node, fed through 15.6 kohm from either side and loaded by the
+latch input, settled with a time constant near 1.1 ns. The direct top nodes
+settle faster behind their 1.6 kohm loads, so the loss fell on the
+interpolated top slices.
+
+Two ways were tried, each on a scratch copy with the extracted array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Slope at the sampling edge
+     - T(29) sigma, typical (mV)
+     - Other rows
+   * - equalizer removed
+     - 2.06
+     - not run
+     - step_decisions 25, 20 and 25 wrong bits (typical, slow_cold,
+       fast_hot); settle 1.261 ns with 20 wrong bits at slow_cold;
+       tap_kickback 0.414 mV
+   * - strings graded with the loads
+     - 1.72
+     - 2.13 (netlist lengths edited), 2.17 (redrawn)
+     - step_decisions 0; settle 1.263 ns with 3 wrong bits at slow_cold
+       and 0 at typical; tap_kickback 1.34 mV
+
+Without the equalizer the preamplifier outputs keep the memory of a
+full-scale step (3.2), so it stays. Graded strings keep each half of a
+segment at four times the load on either side (the geometric mean of the
+two): 15.6 kohm from P0 to P7, falling to 6.1 kohm between P15 and P16.
+The interpolated node's source resistance falls with the load, its time
+constant to about 0.57 ns at T(29), and the strings are shorter. The one-sided
+ends still move T(1) and T(31) by about 0.1 LSB.
+
+The array was redrawn with the graded strings (each resistor starts at its
+interpolated end and reaches its direct node on Metal1) and extracted
+again; `signoff run signoff/keaflash_array.toml` ended in SIGNOFF PASS with
+array_dnl 0.122 LSB. On that extracted array (signoff sim, scratch copy of
+the working tree before commit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice
+     - Offset sigma, typical (mV)
+     - Offset sigma, slow_cold (mV)
+     - Decision, slow_cold, -40 C (ns)
+     - Decision, slow_cold, 125 C (ns)
+   * - T(16)
+     - 1.85
+     - not run
+     - 0.606
+     - 0.773
+   * - T(29)
+     - 2.17
+     - 1.81
+     - 0.669
+     - 0.835
+   * - T(30)
+     - 2.15
+     - not run
+     - 0.641
+     - 0.816
+   * - T(31)
+     - 1.79
+     - not run
+     - 0.662
+     - 0.833
+
+T(29) stays the worst slice in both, and meets the offset limit by 13 %.
+The other rows were run once on the same array: dnl and inl 0.123 LSB
+(cross_slow, 125 C, 1.32 V), threshold_error 4.62 mV (cross_slow, -40 C),
+pair_headroom 22.7 mV (P7, cross_fast, 125 C, 1.08 V), stress 1.5295 V and
+216.7 mV (fast_hot, -40 C), cin 0.858 pF. The settle, therm_delay and
+kickback figures of the first table come from the copy with edited
+lengths; the CI run gives them on the redrawn array.
+
 
 6 Drawn array
 =============

@@ -159,16 +159,17 @@ is listed below with the test or run that now covers it.
        half the gain of P0 to P7, and T(30) gave 3.27 mV sigma against the
        2.5 mV limit.
      - serious
-     - The latch got an input stage that is never clocked, and P12 to P16 a
+     - The latch got an input stage that is never clocked, P12 to P16 a
        30 um pair with every graded load kept at 60 um2 (design notes 5.3 and
-       5.4). T(30) went from 4.21 mV to 2.2 mV and 2.7 mV on the schematic
-       and 2.15 mV on the extracted array (other draws), but T(29) gives
-       2.61 mV there (design notes 5.7), so the row stays open in
-       signoff/pending.
+       5.4), and the interpolation strings were graded with the loads, so
+       that the top interpolated nodes settle before sampling (design notes
+       5.8). On the extracted array T(29), the worst slice, went from
+       2.61 mV to 2.17 mV at typical (1.81 mV at slow_cold) and T(30) gives
+       2.15 mV; the row is met, by 13 % at typical.
      - offset bench at T(29), row offset_sigma at typical and slow_cold;
        `make offsets` sweeps T(16), T(29), T(30) and T(31) (design notes 5.1
        and 5.4); decision bench at T(29), the slowest slice on the
-       extracted array (design notes 5.7)
+       extracted array (design notes 5.7 and 5.8)
    * - S2
      - At the reset edge the latch input pair returns its channel charge
        into preamplifier outputs of several kilohms, which rise to 1.76 V

@@ -27,6 +27,9 @@ STRING_W, STRING_L               = 0.5, 30.5
 LADDER_W, LADDER_L               = 20.0, 7.4
 CAP_SIDE                         = 16.3
 
+# length of both halves of each string segment, P k to P k+1, k = 0 to 15
+SEGMENT_L = [30.5] * 7 + [28.82, 25.78, 23.09, 20.65, 18.47, 16.53, 14.75, 13.19, 11.81]
+
 Preamp = namedtuple("Preamp", "pair_width fingers load_length load_width")
 
 # pair width and fingers, load length and width
@@ -425,13 +428,18 @@ def strings(kit, cell):
     Each cell holds four segments: the P and N segments rising from the
     interpolated node on its left and those falling to the one on its right.
     The outer slots of P0 and P16 hold dummies shorted to the end node.
+    Every resistor starts at the interpolated end, and a shorter one reaches
+    its direct node on Metal1.
     """
-    resistor = kit.cell("rppd", w=STRING_W, l=STRING_L, b=0)
-    top_head, bottom_head = STRING_Y + STRING_L + HEAD, STRING_Y - HEAD
+    bottom_head = STRING_Y - HEAD
     for index in range(PREAMPS):
         x = index * PITCH
         for slot, sx in enumerate(STRING_X):
             cx = x + sx
+            segment = min(max(index - (slot < 2), 0), PREAMPS - 2)
+            length = SEGMENT_L[segment]
+            resistor = kit.cell("rppd", w=STRING_W, l=length, b=0)
+            top_head = STRING_Y + length + HEAD
             cell.add(gdstk.Reference(resistor, (cx - STRING_W / 2, STRING_Y)))
             top = TOP_OP_Y if slot % 2 == 0 else TOP_ON_Y
             box(cell, METAL[1], cx - PAD1, top_head - PAD1, cx + PAD1, top + PAD1)

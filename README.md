@@ -29,9 +29,9 @@ The table below gives every row of the specification with its figure from the `.
 | dnl | 0.5 LSB | | 0.086 LSB (cross_slow, -40 C, 1.32 V) | thresholds | met |
 | inl | 0.5 LSB | | 0.088 LSB (cross_slow, -40 C, 1.32 V) | thresholds | met |
 | dnl_mismatch, 30 samples | 0.75 LSB | | 0.325 LSB (typical, sample 3) | thresholds | met |
-| offset_sigma, 30 samples, worst slice T(29) | 2.5 mV | 2.61 mV | slow_cold not run at T(29); T(30) 2.15 mV typical and 1.87 mV slow_cold in the CI run | offset, signoff sim at T(16), T(29), T(31) on the extracted array (design notes 5.7) | unmet, pending |
-| decision, T(29) | 1.0 ns | | 0.861 ns (slow_cold, 125 C), 0.704 ns at -40 C; T(31) 0.858 ns in the CI run | decision, `make decisions` on the extracted array (design notes 5.7) | met |
-| decision_stretch | 0.7 ns | | 0.861 ns (slow_cold, 125 C) | decision | missed, stretch |
+| offset_sigma, 30 samples, worst slice T(29) | 2.5 mV | 2.17 mV | 1.81 mV (slow_cold); T(30) 2.15, T(31) 1.79, T(16) 1.85 mV at typical | offset, signoff sim at T(16), T(29), T(30), T(31) on the extracted array with graded strings (design notes 5.8) | met |
+| decision, T(29) | 1.0 ns | | 0.835 ns (slow_cold, 125 C), 0.669 ns at -40 C; T(31) 0.833 ns | decision, signoff sim at T(16), T(29), T(30), T(31) on the extracted array with graded strings (design notes 5.8) | met |
+| decision_stretch | 0.7 ns | | 0.835 ns (slow_cold, 125 C) | decision | missed, stretch |
 | tail_headroom, every tail | 0 mV | | 74.2 mV (P0, slow_cold) | headroom | met |
 | pair_headroom, every pair | 0 mV | | 22.3 mV (P7, cross_fast, 125 C, 1.08 V) | headroom | met |
 | cin | 1.0 pF | 0.858 pF | | cin | met |
@@ -71,7 +71,6 @@ The references must have 10 ohm or less of source resistance each, which every b
 
 The following findings are not closed.
 
-- The offset sigma of the interpolated slice T(29) is 2.61 mV at typical on the extracted array, over the 2.5 mV limit (row offset_sigma, pending; design notes 5.4 and 5.7). T(30) gives 2.15 mV.
 - Interpolated slices 1.5 LSB from VIN read wrong after an in-range step at slow_cold, and one at typical, even when the step arrives half a period before sampling (rows settle and droop_decisions, pending).
 - The latch's input equalizer swings every preamplifier output once a period, which reaches the ladder taps through the pairs' Cgd and leaves them 1.3 mV off at the next sampling edge at typical (row tap_kickback, pending; 0.46 mV without the equalizer in a scratch run on the schematic, which doubles the wrong bits after in-range steps).
 - The routes from the array's ports to the latches and from the VIN pin are not drawn; cir/kf_array_wiring.inc holds estimates that also count the array's own port wiring, on the safe side.
