@@ -27,14 +27,19 @@ rin      VINS   VIN    10
 * ------------------------------------------------------------------------------
 
 * Each step starts from the operating point, in which the SR latches may sit
-* between states, and makes three conversions. The decision is the majority
-* of the slice's Q sampled at the end of each reset phase. The window is
-* 16 mV either side of the nominal place (6.4 sigma at the 2.5 mV limit);
-* seven steps leave 0.25 mV of it, 0.07 mV rms on each sample, which moves
-* a 2 mV sigma by about 0.001 mV. The
-* nominal place is the midpoint of the two taps around T(k), or the tap
-* itself for even k. A 20 ps step limit gave the same offsets as 5 ps at
-* two thirds of the CPU time.
+* between states. The decision is the majority of three conversions, the
+* slice's Q sampled at the end of each reset phase. A breakpoint (stop when,
+* cleared by delete all) halts the run after two; where they agree they
+* count as three votes, and only where they disagree does the run go on to
+* the third (about a fifth of the steps in the CI run of commit b49fab9).
+* The window is 16 mV either side of the nominal place (6.4 sigma at the
+* 2.5 mV limit); six steps leave 0.5 mV of it, 0.14 mV rms on each sample.
+* Cut to six steps, the 60 samples of that run gave sigmas within 0.03 mV
+* of seven. One sample of it took 57 CPU-s this way against 98 CPU-s with
+* seven steps of three whole conversions, and made the same decisions.
+* The nominal place is the midpoint of the two taps around T(k), or the tap
+* itself for even k. A 20 ps step limit gave the same offsets as 5 ps at two
+* thirds of the CPU time.
 .control
 let latch = slice - 1
 let low_tap = floor(slice / 2)
@@ -52,13 +57,23 @@ let votes = 0
 let above = 0
 let below = 0
 let step = 0
-while step < 7
+while step < 6
   let mid = (lo + hi) / 2
   alter vin dc = $&mid
+  stop when time > 5.3e-9
   tran 20p 7.8n
+  delete all
   meas tran q1 find v(q$&latch) at=2.75n
   meas tran q2 find v(q$&latch) at=5.25n
-  meas tran q3 find v(q$&latch) at=7.75n
+  let half = v(vssa)[0] + (v(vdda)[0] - v(vssa)[0]) / 2
+  let votes = (q1 gt half) + (q2 gt half)
+  if votes eq 1
+    resume
+    meas tran q3 find v(q$&latch) at=7.75n
+    let votes = votes + (q3 gt half)
+  else
+    let votes = votes * 1.5
+  end
   let lower = v(xarray.tap$&low_tap)[0]
   if high_tap lt 16
     let upper = v(xarray.tap$&high_tap)[0]
@@ -66,8 +81,6 @@ while step < 7
     let upper = v(vrefp)[0]
   end
   let place = (lower + upper) / 2
-  let half = v(vssa)[0] + (v(vdda)[0] - v(vssa)[0]) / 2
-  let votes = (q1 gt half) + (q2 gt half) + (q3 gt half)
   if votes ge 2
     let hi = mid
     let above = above + 1
