@@ -68,7 +68,7 @@ The Icarus version on this machine refused break inside the bench's loops.
 The loops were rewritten with an exit flag.
 
 2 Latch and clock buffer
-=======================
+========================
 
 2.1 Tail too wide at fast_hot
 -----------------------------
@@ -325,7 +325,8 @@ bench, on the schematic.
    * - 4
      - as 3, with the interpolation strings graded with the loads (5.8);
        extracted array, typical and slow_cold
-     - 2.17 typical, 1.81 slow_cold
+     - 2.17 typical, 1.81 slow_cold; 2.14 and 1.84 with the six
+       bisection steps of 6.5 (CI run of commit bed4dbc)
      - 2.15 typical
 
 The .ci/run of commit 84383b9, on the circuit of attempt 3 with the far
@@ -346,8 +347,8 @@ T(29), however, gave 2.61 mV on the extracted array (5.7), so the row is
 not met at its worst slice.
 
 Attempt 4 is the circuit as built: the row is met at its worst slice,
-T(29), with 2.17 mV at typical, 13 % under the limit, about one standard
-error of a 30-sample sigma (5.8).
+T(29), with 2.14 mV at typical in the CI run of commit bed4dbc, 14 % under
+the limit, about one standard error of a 30-sample sigma (5.8).
 
 The wider pairs of attempt 3 cut the array's own share at T(30) from
 2.07 mV to 1.74 mV and raise the gain there from 1.76 to 1.98 (DC runs at
@@ -637,6 +638,34 @@ script, whose tap line of P9 jogs over to P8's, and draws and extracts the
 array again before the run. The copy still matches, and the DNL reaches
 0.90 LSB at every corner (signoff run of the dnl row on a patched copy).
 
+6.5 CI over 30 minutes after the graded strings
+-----------------------------------------------
+
+The .ci/run of commit b49fab9 (graded strings) passed in a fresh clone with
+an empty HOME, but took 38 min 15 s and 267 CPU-minutes, against 32 min
+49 s and 240 CPU-minutes for commit 0d7bc0f. Every transient bench took
+longer there: offset 114 CPU-minutes (60 samples), ramp 71, settle 37,
+stress 21, kickback 16, therm_delay 11, decision 6 (run time of each run,
+summed). The circuit is not the cause: the kickback run at typical of that
+CI, run alone on the idle machine, took 189 s with the graded array and
+208 s with the array before it, against 356 s inside the CI. Eight runs at
+once on eight cores slow each other, and this run met more of that than
+the one before.
+
+The offset bench is the largest share, so it was made cheaper with the
+same decisions (bench/offset.sp): six bisection steps instead of seven,
+and each step stops after two conversions where they agree, going on to
+the third only where they disagree. From the logs of the b49fab9 run, six
+steps give 2.14 mV and 1.84 mV against 2.17 mV and 1.81 mV at T(29)
+(typical and slow_cold). One sample took 57 CPU-s against 98 CPU-s.
+
+The .ci/run of commit bed4dbc, with that bench, passed in 29 min 31 s and
+216 CPU-minutes (12869 s user, 68 s system): offset 80 CPU-minutes, ramp
+68, settle 25, stress 14, kickback 10, therm_delay 7.6, decision 4.6. It
+gave offset_sigma 2.14 mV at typical and 1.84 mV at slow_cold, the
+six-step figures above. The ramp, one run of about 25 minutes a corner,
+is now the longest single run.
+
 7 Crossing runs
 ===============
 
@@ -732,10 +761,25 @@ kickback is largest at cross_fast, which pairs the fast devices with the
 slowest ladder, and there tap 9 swings by about 3 mV in each half period and
 is still 2.5 mV from rest at the sampling edge.
 
-The same runs on the extracted array (the configuration as it now stands,
-which `make crossings` repeats) gave the same results: offsets +0.07 mV and
-+0.04 mV, decision 0.452, 0.595, 0.707 and 0.866 ns, earliest THERM change
-0.174, 0.221, 0.263 and 0.315 ns with no wrong bits, kickback 2.09 mV at
-cross_fast and 0.95 mV at cross_slow, largest terminal voltage 1.283,
-1.230, 1.318 and 1.242 V, rail excursion at most 242.6 mV, and settle
-1.263 ns with 2 wrong bits at cross_fast and 1.261 ns with 2 at cross_slow.
+The same runs on the extracted array before the strings were graded gave
+the same results: offsets +0.07 mV and +0.04 mV, decision 0.452, 0.595,
+0.707 and 0.866 ns, earliest THERM change 0.174, 0.221, 0.263 and 0.315 ns
+with no wrong bits, kickback 2.09 mV at cross_fast and 0.95 mV at
+cross_slow, largest terminal voltage 1.283, 1.230, 1.318 and 1.242 V, rail
+excursion at most 242.6 mV, and settle 1.263 ns with 2 wrong bits at
+cross_fast and 1.261 ns with 2 at cross_slow.
+
+On the extracted array with graded strings (commit b49fab9; `make
+crossings`, whose offset run used the seven-step bench, then signoff sim
+of kickback, settle and stress at the two crossings after commit bed4dbc,
+each into build/sweeps, not kept), with the offset and decision benches at
+T(29): offset -0.57 mV (cross_fast) and -0.88 mV (cross_slow), decision
+0.432, 0.569, 0.678 and 0.846 ns (cross_fast -40 C, 125 C, cross_slow
+-40 C, 125 C), earliest THERM change 0.174, 0.221, 0.263 and 0.315 ns with
+no wrong bits, kickback 2.18 mV at cross_fast and 0.99 mV at cross_slow,
+largest terminal voltage 1.283, 1.230, 1.318 and 1.242 V with a rail
+excursion of at most 242.6 mV (cross_slow, -40 C), and settle 1.263 ns
+with 2 wrong bits at cross_fast and 1.261 ns with 2 at cross_slow. The
+rows met at the process corners are met at both crossings, and
+tap_kickback, settle and droop_decisions miss there as they do at the
+process corners.

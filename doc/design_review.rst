@@ -2,9 +2,9 @@
 .. design_review.rst  review findings and the runs that cover them
 .. ============================================================================
 
-=====================
+======================
 keaflash design review
-=====================
+======================
 
 1 Findings of the plan review
 =============================
@@ -164,8 +164,9 @@ is listed below with the test or run that now covers it.
        5.4), and the interpolation strings were graded with the loads, so
        that the top interpolated nodes settle before sampling (design notes
        5.8). On the extracted array T(29), the worst slice, went from
-       2.61 mV to 2.17 mV at typical (1.81 mV at slow_cold) and T(30) gives
-       2.15 mV; the row is met, by 13 % at typical.
+       2.61 mV to 2.14 mV at typical and 1.84 mV at slow_cold (.ci/run of
+       commit bed4dbc), and T(30) gives 2.15 mV; the row is met, by 14 % at
+       typical.
      - offset bench at T(29), row offset_sigma at typical and slow_cold;
        `make offsets` sweeps T(16), T(29), T(30) and T(31) (design notes 5.1
        and 5.4); decision bench at T(29), the slowest slice on the
@@ -183,7 +184,10 @@ is listed below with the test or run that now covers it.
    * - S3
      - Interpolated outputs settle less than direct ones before sampling.
      - moderate
-     - Interpolated slices measured in the offset and decision benches.
+     - Interpolated slices measured in the offset and decision benches;
+       the strings graded with the loads, so that the top interpolated nodes
+       keep 84 % of their DC gain at the sampling edge instead of 67 %
+       (design notes 5.8).
      - offset and decision benches (slice parameter), `make offsets` and
        `make decisions`
    * - S4
@@ -211,9 +215,9 @@ is listed below with the test or run that now covers it.
      - pair_headroom reported P16, while P7 has the least margin.
      - moderate
      - Every pair within 1 LSB of its tap and every tail over the whole sweep.
-     - headroom bench, rows pair_headroom and tail_headroom (P7 gives 22.3 mV
+     - headroom bench, rows pair_headroom and tail_headroom (P7 gives 22.7 mV
        at cross_fast, 1.08 V, 125 C, on the extracted array in the .ci/run
-       of commit 0d7bc0f)
+       of commit bed4dbc)
    * - S8
      - dnl_mismatch leaves out the latch offsets.
      - moderate

@@ -19,21 +19,21 @@ CLK ─► kf_clkbuf ─► CLKL, CLKD               THERM[30:0] ─► kf_encod
 
 ## Results
 
-The table below gives every row of the specification with its figure from the `.ci/run` of commit 0d7bc0f in a fresh clone with an empty HOME (report of `signoff run signoff/keaflash.toml`, which ended in SIGNOFF OPEN with every failing row in signoff/pending). The offset and decision rows come from slice sweeps on the extracted array after that run, which moved both benches to T(29); the CI has not been run again since. Every transistor bench of that run simulates the extracted array, reduced by layout/reduce_extraction.py (fingers merged, floating resistor bodies removed, design notes 6.1), with the latches, clock buffer and the estimated routes to the array's ports (cir/kf_array_wiring.inc) from their schematics.
+The table below gives every row of the specification with its figure from the `.ci/run` of commit bed4dbc in a fresh clone with an empty HOME (report of `signoff run signoff/keaflash.toml`, which ended in SIGNOFF OPEN with every failing row in signoff/pending). Every transistor bench of that run simulates the extracted array, reduced by layout/reduce_extraction.py (fingers merged, floating resistor bodies removed, design notes 6.1), with the latches, clock buffer and the estimated routes to the array's ports (cir/kf_array_wiring.inc) from their schematics. The slices other than T(29) come from signoff sim on the same extracted array before that commit (design notes 5.8).
 
 | Row | Limit | Typical | Worst (where) | Bench | Status |
 |---|---|---|---|---|---|
 | ramp_codes_typical, ramp_codes | 32 codes | 32 | 32 (slow_cold, fast_hot) | ramp | met |
 | ramp_bad_steps_typical, ramp_bad_steps | 0 steps | 0 | 0 (slow_cold, fast_hot) | ramp | met |
-| power | 14 mW | 6.46 mW | 8.15 mW (fast_hot) | ramp | met |
-| dnl | 0.5 LSB | | 0.086 LSB (cross_slow, -40 C, 1.32 V) | thresholds | met |
-| inl | 0.5 LSB | | 0.088 LSB (cross_slow, -40 C, 1.32 V) | thresholds | met |
-| dnl_mismatch, 30 samples | 0.75 LSB | | 0.325 LSB (typical, sample 3) | thresholds | met |
-| offset_sigma, 30 samples, worst slice T(29) | 2.5 mV | 2.17 mV | 1.81 mV (slow_cold); T(30) 2.15, T(31) 1.79, T(16) 1.85 mV at typical | offset, signoff sim at T(16), T(29), T(30), T(31) on the extracted array with graded strings (design notes 5.8) | met |
-| decision, T(29) | 1.0 ns | | 0.835 ns (slow_cold, 125 C), 0.669 ns at -40 C; T(31) 0.833 ns | decision, signoff sim at T(16), T(29), T(30), T(31) on the extracted array with graded strings (design notes 5.8) | met |
+| power | 14 mW | 6.46 mW | 8.14 mW (fast_hot) | ramp | met |
+| dnl | 0.5 LSB | | 0.123 LSB (cross_slow, 125 C, 1.32 V) | thresholds | met |
+| inl | 0.5 LSB | | 0.123 LSB (cross_slow, 125 C, 1.32 V) | thresholds | met |
+| dnl_mismatch, 30 samples | 0.75 LSB | | 0.310 LSB (typical, sample 3) | thresholds | met |
+| offset_sigma, 30 samples, worst slice T(29) | 2.5 mV | 2.14 mV | 1.84 mV (slow_cold); T(30) 2.15, T(31) 1.79, T(16) 1.85 mV at typical by signoff sim with seven bisection steps | offset (design notes 5.8 and 6.5) | met |
+| decision, T(29) | 1.0 ns | | 0.835 ns (slow_cold, 125 C), 0.669 ns at -40 C; T(31) 0.833 ns, T(30) 0.816 ns, T(16) 0.773 ns by signoff sim | decision (design notes 5.8) | met |
 | decision_stretch | 0.7 ns | | 0.835 ns (slow_cold, 125 C) | decision | missed, stretch |
 | tail_headroom, every tail | 0 mV | | 74.2 mV (P0, slow_cold) | headroom | met |
-| pair_headroom, every pair | 0 mV | | 22.3 mV (P7, cross_fast, 125 C, 1.08 V) | headroom | met |
+| pair_headroom, every pair | 0 mV | | 22.7 mV (P7, cross_fast, 125 C, 1.08 V) | headroom | met |
 | cin | 1.0 pF | 0.858 pF | | cin | met |
 | sinad | 28 dB | | | model | open, not built |
 | model_agreement | 0.25 LSB | | | agreement | open, not built |
@@ -42,11 +42,11 @@ The table below gives every row of the specification with its figure from the `.
 | encoder_reset | 0 bits | 0 | | encoder_reset | met |
 | encoder_period, derate, setup and hold slack, route violations | | | | encoder_flow | open, not built |
 
-The drawn array is judged on its own by `signoff run signoff/keaflash_array.toml`, which ended in SIGNOFF PASS in the same run (DRC clean in the kit's KLayout deck, LVS matched in netgen with 183 devices and 68 ports, 2278 fF of extracted wiring). The table below gives that configuration's rows.
+The drawn array is judged on its own by `signoff run signoff/keaflash_array.toml`, which ended in SIGNOFF PASS in the same run (DRC clean in the kit's KLayout deck, LVS matched in netgen with 183 devices and 68 ports, 2253 fF of extracted wiring). The table below gives that configuration's rows.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| array_dnl, extracted, three corners at every supply and temperature | 0.5 LSB | 0.084 LSB worst (fast_hot and slow_cold) | met |
+| array_dnl, extracted, three corners at every supply and temperature | 0.5 LSB | 0.122 LSB worst (fast_hot, 125 C, 1.32 V) | met |
 | lu_b | 0 | 0 | met |
 | wide_space | 0 | 0 | met |
 
@@ -54,16 +54,16 @@ The project adds rows of its own, which follow from the design reviews and from 
 
 | Row | Limit | Typical | Worst (where) | Bench | Status |
 |---|---|---|---|---|---|
-| threshold_error | 6.25 mV | | 3.96 mV (cross_slow, -40 C, 1.32 V) | thresholds | met |
+| threshold_error | 6.25 mV | | 4.62 mV (cross_slow, -40 C, 1.32 V) | thresholds | met |
 | therm_hold | 0 ns | | 0.120 ns (fast_hot, -40 C) | therm_delay | met |
 | step_decisions | 0 bits | 0 | 0 (slow_cold, fast_hot) | therm_delay | met |
-| tap_kickback, every inner tap, three VIN levels | 0.625 mV | 1.30 mV | 1.30 mV (typical); slow_cold 1.12, fast_hot 1.29 | kickback | unmet, pending |
+| tap_kickback, every inner tap, three VIN levels | 0.625 mV | 1.34 mV | 1.34 mV (typical); slow_cold 1.16, fast_hot 1.33 | kickback | unmet, pending |
 | settle | 1.25 ns | 1.262 ns | 1.263 ns (slow_cold); fast_hot 1.261 | settle | unmet, pending |
-| droop_decisions | 0 bits | 1 bit | 3 bits (slow_cold); fast_hot 0 | settle | unmet, pending |
+| droop_decisions | 0 bits | 0 bits | 3 bits (slow_cold); fast_hot 0 | settle | unmet, pending |
 | stress_terminal | 1.6 V | | 1.530 V (fast_hot, -40 C) | stress | met |
-| stress_rail | 300 mV | | 216 mV (fast_hot, -40 C) | stress | met |
+| stress_rail | 300 mV | | 217 mV (fast_hot, -40 C) | stress | met |
 
-The slice benches were also run once at cross_fast and cross_slow (`make crossings`, design notes 7): the rows met at the process corners are met there too, and tap kickback (2.09 mV at cross_fast on the extracted array) and the settle rows miss there as they do at the process corners.
+The slice benches were also run once at cross_fast and cross_slow on the extracted array with graded strings (`make crossings`, design notes 7): the rows met at the process corners are met there too, and tap kickback (2.18 mV at cross_fast) and the settle rows miss there as they do at the process corners.
 
 The references must have 10 ohm or less of source resistance each, which every bench uses. The planted faults are a preamplifier wired to the wrong tap in the schematic and the layout alike (row dnl), a bubble window off by one in the encoder (row encoder_mismatches), and a load length typed with a slipped decimal in the layout script (LVS of the array).
 
@@ -71,8 +71,8 @@ The references must have 10 ohm or less of source resistance each, which every b
 
 The following findings are not closed.
 
-- Interpolated slices 1.5 LSB from VIN read wrong after an in-range step at slow_cold, and one at typical, even when the step arrives half a period before sampling (rows settle and droop_decisions, pending).
-- The latch's input equalizer swings every preamplifier output once a period, which reaches the ladder taps through the pairs' Cgd and leaves them 1.3 mV off at the next sampling edge at typical (row tap_kickback, pending; 0.46 mV without the equalizer in a scratch run on the schematic, which doubles the wrong bits after in-range steps).
+- Interpolated slices 1.5 LSB from VIN read wrong after an in-range step at slow_cold, even when the step arrives half a period before sampling (rows settle and droop_decisions, pending).
+- The latch's input equalizer swings every preamplifier output once a period, which reaches the ladder taps through the pairs' Cgd and leaves them 1.34 mV off at the next sampling edge at typical (row tap_kickback, pending; 0.41 mV without the equalizer in a scratch run on the extracted array, where step_decisions then counts 25 wrong bits after full-scale steps, design notes 5.6 and 5.8).
 - The routes from the array's ports to the latches and from the VIN pin are not drawn; cir/kf_array_wiring.inc holds estimates that also count the array's own port wiring, on the safe side.
 - The latch input stage takes its tail current from a device whose gate is at VDDA, so its current follows process, supply and temperature (15 uA to 58 uA) instead of the bench's bias.
 - In P12 to P16 the shorted dummies of the six-finger pairs sit on OUTN, which carries about 11 fF more than OUTP in the extracted array.
