@@ -495,7 +495,7 @@ latches should have given 1.32 mV, not 2.34 mV.
 The cause is settling. The latch's input equalizer shorts INP to INN from
 the decision until the reset edge, and the outputs then have half a period
 to build up again before the next sampling edge. Two nominal transients of
-the slice fixture with VIN 2 mV either side of T(29) gave a slope of
+the slice fixture with VIN 4 mV apart around T(29) gave a slope of
 OP28 - ON28 of 1.39 at the sampling edge, two thirds of the DC gain: the
 interpolated node, fed through 15.6 kohm from either side and loaded by the
 latch input, settled with a time constant near 1.1 ns. The direct top nodes
@@ -572,7 +572,9 @@ The other rows were run once on the same array: dnl and inl 0.123 LSB
 pair_headroom 22.7 mV (P7, cross_fast, 125 C, 1.08 V), stress 1.5295 V and
 216.7 mV (fast_hot, -40 C), cin 0.858 pF. The settle, therm_delay and
 kickback figures of the first table come from the copy with edited
-lengths; the CI run gives them on the redrawn array.
+lengths; the CI run of commit bed4dbc gave the same on the redrawn array
+(settle 1.263 ns with 3 wrong bits at slow_cold and 0 at typical,
+step_decisions 0, tap_kickback 1.34 mV).
 
 
 6 Drawn array
