@@ -29,9 +29,9 @@ rin      VINS   VIN    10
 * Each step starts from the operating point, in which the SR latches may sit
 * between states. The decision is the majority of three conversions, the
 * slice's Q sampled at the end of each reset phase. A breakpoint (stop when,
-* cleared by delete all) halts the run after two; where they agree they
-* count as three votes, and only where they disagree does the run go on to
-* the third (about a fifth of the steps in the CI run of commit b49fab9).
+* cleared by delete all) halts the run after two, which decide the step
+* where they agree; only where they disagree does the run go on to the
+* third (about a fifth of the steps in the CI run of commit b49fab9).
 * The window is 16 mV either side of the nominal place (6.4 sigma at the
 * 2.5 mV limit); six steps leave 0.5 mV of it, 0.14 mV rms on each sample.
 * Cut to six steps, the 60 samples of that run gave sigmas within 0.03 mV
@@ -71,8 +71,6 @@ while step < 6
     resume
     meas tran q3 find v(q$&latch) at=7.75n
     let votes = votes + (q3 gt half)
-  else
-    let votes = votes * 1.5
   end
   let lower = v(xarray.tap$&low_tap)[0]
   if high_tap lt 16
