@@ -10,12 +10,13 @@ CORNERS := typical slow_cold fast_hot cross_fast cross_slow
 export PDK_ROOT ?= /opt/pdk
 export PDK      ?= ihp-sg13g2
 
-.PHONY: all sizing typ hist therm-delay offsets decisions crossings test unit signoff pending clean
+.PHONY: all sizing typ hist therm-delay offsets decisions crossings sinad model-mismatch plots test unit signoff pending clean
 
 all: encoder-cosim layout extraction
 
 include mk/encoder.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # ------------------------------------------------------------------------------
 # Sizing tables
@@ -38,6 +39,29 @@ hist: extraction
 
 therm-delay: extraction
 	$(SIGNOFF) sim signoff/keaflash.toml therm_delay --corner fast_hot --at temp=-40,125 --samples 0
+
+# ------------------------------------------------------------------------------
+# Behavioural model
+# ------------------------------------------------------------------------------
+# sinad runs the model bench at typical and prints its parameters and
+# spectrum. model-mismatch gives the whole converter's DNL and INL with each
+# latch's offset, 30 samples at typical, about 40 CPU-minutes.
+
+sinad: extraction
+	$(SIGNOFF) sim signoff/keaflash.toml model --corner typical --samples 0 --out build/sweeps/sinad
+	@cat build/sweeps/sinad/spec/model/typical/model_report.txt
+
+model-mismatch: extraction
+	$(SIGNOFF) sim signoff/keaflash.toml model_mismatch --corner typical --samples 30 \
+		-j $(JOBS) --out build/sweeps/model_mismatch
+	$(PYTHON) -m keaflash.slices build/sweeps/model_mismatch model_mismatch dnl_lsb
+
+# The datasheet's curves come from the run folders of one sign-off run.
+RUN ?= build/signoff/keaflash
+
+plots:
+	$(PYTHON) -m keaflash.datasheet_plots $(RUN) doc
+	$(PYTHON) layout/plot_layout.py build/gds/kf_array.gds doc/kf_array_layout.png
 
 # ------------------------------------------------------------------------------
 # Slice sweeps

@@ -31,7 +31,7 @@ rin      VINS   VIN    10
 * 8 mV either side of the nominal place and eight steps leave 0.06 mV of it.
 .control
 let latch = slice - 1
-save v(q$&latch) v(qb$&latch) v(vin) v(clkm) v(vdda) v(vssa) v(op$&latch) v(on$&latch)
+save v(q$&latch) v(qb$&latch) v(vin) v(clkm) v(clkd) v(vdda) v(vssa) v(op$&latch) v(on$&latch)
 let nominal = 0.64375 + slice * 0.0125
 let lo = nominal - 0.008
 let hi = nominal + 0.008
@@ -84,6 +84,10 @@ if (above gt 0) and (below gt 0)
   meas tran qbfall trig v(clkm) val=$&half rise=3 targ v(qb$&latch) val=$&half fall=1 td=$&edge2
   meas tran qfall trig v(clkm) val=$&half rise=4 targ v(q$&latch) val=$&half fall=1 td=$&edge3
   meas tran qbrise trig v(clkm) val=$&half rise=4 targ v(qb$&latch) val=$&half rise=1 td=$&edge3
+  * the encoder's clock: its CLKD edge of the same conversion, for the
+  * encoder flow's largest THERM input delay
+  meas tran clkd2 when v(clkd)=$&half rise=3
+  meas tran clkd3 when v(clkd)=$&half rise=4
   meas tran vinabove find v(vin) at=$&edge2
   meas tran vinbelow find v(vin) at=$&edge3
   meas tran posabove find v(op$&latch) at=$&edge2
@@ -94,6 +98,9 @@ if (above gt 0) and (below gt 0)
   let below_ns = ((qfall ge qbrise) * qfall + (qfall lt qbrise) * qbrise) * 1e9
   let delay = (above_ns ge below_ns) * above_ns + (above_ns lt below_ns) * below_ns
   let fastest = (above_ns ge below_ns) * below_ns + (above_ns lt below_ns) * above_ns
+  let above_clkd = above_ns + (edge2 - clkd2) * 1e9
+  let below_clkd = below_ns + (edge3 - clkd3) * 1e9
+  let delay_clkd = (above_clkd ge below_clkd) * above_clkd + (above_clkd lt below_clkd) * below_clkd
   let over_above = (vinabove - trip) * 1000
   let over_below = (trip - vinbelow) * 1000
   let overdrive = (over_above le over_below) * over_above + (over_above gt over_below) * over_below
@@ -102,6 +109,7 @@ if (above gt 0) and (below gt 0)
   let latch_input = (input_above le input_below) * input_above + (input_above gt input_below) * input_below
   echo "delay_ns = $&delay"
   echo "fastest_ns = $&fastest"
+  echo "delay_clkd_ns = $&delay_clkd"
   echo "overdrive_mv = $&overdrive"
   echo "latch_input_mv = $&latch_input"
 else

@@ -2,6 +2,8 @@
 * encoder_cosim.inc  kf_encoder in Icarus behind XSPICE bridges
 * ==============================================================================
 * Needs .param vdd and build/encoder/kf_encoder.vvp (make encoder-cosim).
+* valid is low through reset and until the code holds a real conversion, the
+* second CLKD rising edge after rstn rises; d4 to d0 mean nothing while it is.
 * d_cosim allows one tran per ngspice run, and a second tran or a reset hangs.
 
 .subckt kf_encoder_cosim clkd rstn
@@ -9,7 +11,7 @@
 + therm22 therm21 therm20 therm19 therm18 therm17 therm16 therm15
 + therm14 therm13 therm12 therm11 therm10 therm9  therm8  therm7
 + therm6  therm5  therm4  therm3  therm2  therm1  therm0
-+ d4 d3 d2 d1 d0
++ d4 d3 d2 d1 d0 valid
 
 * analog to digital
 ain [clkd rstn
@@ -29,10 +31,10 @@ aencoder [clk_d rstn_d
 +    t22_d t21_d t20_d t19_d t18_d t17_d t16_d t15_d
 +    t14_d t13_d t12_d t11_d t10_d t9_d  t8_d  t7_d
 +    t6_d  t5_d  t4_d  t3_d  t2_d  t1_d  t0_d]
-+   [d4_d d3_d d2_d d1_d d0_d] kf_encoder_vvp
++   [d4_d d3_d d2_d d1_d d0_d valid_d] kf_encoder_vvp
 
 * digital to analog
-aout [d4_d d3_d d2_d d1_d d0_d] [d4 d3 d2 d1 d0] kf_bridge_out
+aout [d4_d d3_d d2_d d1_d d0_d valid_d] [d4 d3 d2 d1 d0 valid] kf_bridge_out
 
 * bridge and cosimulation models
 * One threshold, with no unknown band. A band turns a slow clock edge into

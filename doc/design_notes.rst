@@ -785,3 +785,95 @@ with 2 wrong bits at cross_fast and 1.261 ns with 2 at cross_slow. The
 rows met at the process corners are met at both crossings, and
 tap_kickback, settle and droop_decisions miss there as they do at the
 process corners.
+
+8 Behavioural model
+===================
+
+The model (keaflash/model.py) takes every parameter from block runs at the
+corner of its bench: the DC thresholds and the gain at each from the
+thresholds deck, the latch offsets by bisection on 31 latches behind the
+clock buffer (bench/latch_offsets.sp), a noise estimate from .noise of each
+preamplifier output and of the latch input stage (bench/model_noise.sp),
+and the dynamic gain, aperture and decision delay of T(16), T(17) and
+T(29), one slice of each kind, in the slice fixture (bench/model_slice.sp).
+One model run takes about 4 CPU-minutes at slow_cold (signoff sim of the
+model bench).
+
+8.1 Aperture taken from the latch input
+---------------------------------------
+
+A bisection over the arrival time of a ramp would give each slice's
+aperture from its decisions, at about 24 conversions a slice. The slice
+deck instead reads the latch input at the latch clock edge on a rising
+and a falling ramp of 5 mV/ns through the threshold, and the difference of
+the two readings over twice the dynamic gain times the slope gives the time
+by which the latch input lags VIN. The latch's own integration after its
+clock edge is common to all slices and is left out. At slow_cold, -40 C,
+the direct slice sees VIN 316 ps before its clock edge, the interpolated
+T(17) 557 ps and the top slice T(29) 476 ps (signoff sim of the model
+bench), so the interpolated slices lag the direct ones by about 0.24 ns.
+The model gives each slice the aperture of its kind, and that skew costs
+about 1.2 dB of the ideal 31.65 dB.
+
+8.2 Encoder image not found outside the sign-off
+------------------------------------------------
+
+The first agreement run at typical gave code 0 for every conversion and
+placed every transition beyond its bracket (transition_error_lsb 0.3154,
+signoff sim of the agreement bench). The bench writes its own decks, and
+the sign-off replaces $ROOT only in the decks it runs itself, so d_cosim
+could not open the encoder's image. ngspice only warns about that and
+leaves the encoder's outputs low. The agreement deck is now inlined with
+$ROOT replaced and the image linked into the run folder under a lowercase
+name (keaflash/decks.py, shared with the d_cosim smoke test), and a run
+whose log holds that warning fails. The ramp post script would have caught
+it too, since valid never rises.
+
+8.3 Model fault
+---------------
+
+SINAD is set by quantisation and by the aperture skew between slice kinds
+(30.45 dB at slow_cold, -40 C), so slips in one cell barely move it. Three
+were tried on the model bench at slow_cold, -40 C (scratch runs, not kept):
+150 fF in place of 15 fF on the route of OP16 gave 30.41 dB, a 20 um
+instead of 2 um tail in the latch input stage 30.46 dB with the noise
+estimate raised from 168 uV to 407 uV, and a 1.3 um instead of 0.13 um
+StrongARM tail 30.47 dB with t0 raised from 0.63 ns to 0.87 ns. A
+StrongARM tail of 0.2 um or a cross-coupled pair of 0.4 um left too few
+slice conversions resolved for the decision delay, and the bench stopped
+without a figure.
+
+The model's own figure for metastability is the count of latch decisions
+that have not resolved at the CLKD edge that takes them, which the project
+row model_unresolved holds at zero at slow_cold, the corner of the SINAD
+row. The planted fault (tests/faults/clkbuf_encoder_phase.patch) wires the
+last inverter of the encoder clock to CLKL instead of D1, so that CLKD
+rises at the latch reset edge. The model then has 1.13 ns instead of
+2.48 ns, and 38 decisions at -40 C and 203 at 125 C are left unresolved
+over the sine, against none without it (signoff sim of the model bench on
+a patched copy).
+
+9 Encoder valid and flow
+========================
+
+9.1 First conversion after reset left out by the ramp
+-----------------------------------------------------
+
+With the valid output in place, the ramp post script counts codes from the
+CLKD edge at which valid rises and checks that it is the second edge after
+release. That edge holds the conversion sampled just before the first edge
+after release, which the old script skipped, so the ramp now counts 129
+conversions instead of 128 (signoff sim of the ramp at typical, 32 codes,
+no bad step).
+
+9.2 Two Liberty versions
+------------------------
+
+The platform folder of the flow holds version 0.1.3 of the standard-cell
+Liberty, the kit under PDK_ROOT version 0.1.4, and their tables differ.
+flow/config.mk takes the kit's slow and fast files. With THERM's input
+delays at 0.665 ns (largest delay_clkd_ns of the decision bench at
+slow_cold, T(29), 125 C) and 0.120 ns (earliest_ns of the therm_delay
+bench at fast_hot, -40 C), the worst setup path is the release of rst_n,
+and hold repair puts a delay cell on rst_n at the fast corner, because its
+earliest input delay is 0.

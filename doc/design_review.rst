@@ -52,7 +52,12 @@ pending has not been made yet and stands on the pending list.
      - serious
      - THERM registered on the next CLKD edge, encoding in the following
        period, two conversions of latency.
-     - encoder_tb, ramp bad_steps; the encoder flow's slack is pending
+     - encoder_tb, ramp bad_steps; encoder_flow bench, rows
+       encoder_setup_slack and encoder_hold_slack, with the THERM input
+       delays taken from the decision and therm_delay benches
+       (flow/therm_timing.tcl); the model's unresolved decisions, project
+       row model_unresolved at slow_cold, and its planted fault
+       clkbuf_encoder_phase
    * - R6
      - A model bench with a transistor ramp inside makes CI run 63 to 118
        minutes.
@@ -65,7 +70,9 @@ pending has not been made yet and stands on the pending list.
      - serious
      - Transitions interpolated between bracketing conversions at the VIN
        node, latency removed.
-     - agreement bench (pending)
+     - agreement bench, row model_agreement at the three process corners:
+       four conversions 1/8 LSB apart about each model transition, the
+       figure being the distance plus half that step
    * - R8
      - A slice with one latch and an unloaded clock buffer is optimistic.
      - moderate
@@ -81,7 +88,8 @@ pending has not been made yet and stands on the pending list.
      - The SINAD sine overran the quantiser span.
      - moderate
      - Sine centred at 0.84375 V.
-     - model bench (pending)
+     - model bench, row sinad; the ideal 5-bit quantiser of that sine gives
+       31.65 dB (tests/test_spectrum.py)
    * - R11
      - The preamplifier gain cannot be held to one value over corners.
      - moderate
@@ -128,8 +136,9 @@ without simulation. They are named B1 and B2 here.
        at fast_hot at both temperature ends, and it sets the encoder's minimum
        input delay.
      - therm_delay bench, project row therm_hold at fast_hot, -40 C and
-       125 C (114 ps after CLKD at -40 C, schematic, sign-off run of commit 1ddc06b); the encoder flow that takes it
-       as its minimum input delay is pending
+       125 C (114 ps after CLKD at -40 C, schematic, sign-off run of commit 1ddc06b); the encoder flow takes its
+       figure on the extracted array, 0.120 ns, as the minimum THERM input
+       delay (flow/therm_timing.tcl)
    * - B2
      - Source resistance at VREFP and VREFN moves every threshold, and the
        endpoint figures hide it.
@@ -187,9 +196,11 @@ is listed below with the test or run that now covers it.
      - Interpolated slices measured in the offset and decision benches;
        the strings graded with the loads, so that the top interpolated nodes
        keep 84 % of their DC gain at the sampling edge instead of 67 %
-       (design notes 5.8).
+       (design notes 5.8). The model takes the aperture of a direct, an
+       interpolated and a top slice from its own slice runs (design notes
+       8.1).
      - offset and decision benches (slice parameter), `make offsets` and
-       `make decisions`
+       `make decisions`; model bench, row sinad
    * - S4
      - step_decisions saw only full-scale steps that arrive just after the
        decision.
@@ -209,8 +220,13 @@ is listed below with the test or run that now covers it.
    * - S6
      - Reset clears the encoder to code 0, the deepest droop.
      - moderate
-     - Open. A valid output comes with the encoder flow and the model.
-     - signoff/pending
+     - The encoder has a valid output, low through reset and until the
+       second CLKD edge after release, when the code holds the first real
+       conversion. The reference model, encoder_tb, the d_cosim harness and
+       the ramp's post script follow it.
+     - encoder_reset bench, project row encoder_valid (samples through three
+       resets, power-up with unknown inputs first); encoder_tb with resets in
+       its vectors; ramp bench
    * - S7
      - pair_headroom reported P16, while P7 has the least margin.
      - moderate
@@ -221,5 +237,9 @@ is listed below with the test or run that now covers it.
    * - S8
      - dnl_mismatch leaves out the latch offsets.
      - moderate
-     - Open. The model adds each slice's latch offset over its gain.
-     - signoff/pending
+     - The model adds each latch's offset, found by bisection on 31
+       latches in the same mismatch sample, over its slice's DC gain, and
+       the datasheet gives the whole converter's mismatch DNL as a model
+       figure.
+     - model_mismatch bench, `make model-mismatch` (30 samples at
+       typical); no row reads it

@@ -3,8 +3,10 @@
 # ==============================================================================
 
 import argparse
+import itertools
 import random
 import sys
+from typing import NamedTuple
 
 WIDTH   = 31
 BITS    = 5
@@ -15,6 +17,15 @@ SEED    = 4001
 
 class VectorFileError(ValueError):
     pass
+
+
+class Vector(NamedTuple):
+    """One cycle of the bench: the inputs driven in it, and the outputs that
+    the encoder holds LATENCY cycles later."""
+    therm: int
+    rst_n: int
+    code: int
+    valid: int
 
 
 # ------------------------------------------------------------------------------
@@ -51,14 +62,29 @@ def encode(therm):
     return to_binary(correct_bubbles(therm))
 
 
-def pipeline(therms):
-    # Code held during each cycle. A rising edge ends every cycle and loads
-    # both registers, which start from reset at zero.
+def pipeline(therms, rst_n=None):
+    """(code, valid) held during each cycle.
+
+    A rising edge ends every cycle. rst_n gives the reset level of each cycle
+    (default: 1 throughout): 0 clears the registers before the edge that ends
+    the cycle and holds them clear through it, as the asynchronous reset does.
+    Otherwise the edge loads therm into the input register and the code of
+    the input register into the output register. The registers start from
+    reset: code 0 and valid low. valid rises at the second edge after a
+    release, once the output register holds a conversion, and code means
+    nothing while valid is low (it is 0).
+    """
     therm_q = 0
     code = 0
-    for therm in therms:
-        yield code
-        therm_q, code = therm, encode(therm_q)
+    loaded = 0
+    valid = 0
+    for therm, running in zip(therms, itertools.repeat(1) if rst_n is None else rst_n):
+        yield code, valid
+        if running:
+            therm_q, code = therm, encode(therm_q)
+            loaded, valid = 1, loaded
+        else:
+            therm_q, code, loaded, valid = 0, 0, 0, 0
 
 
 # ------------------------------------------------------------------------------
@@ -108,49 +134,78 @@ def latency_sequences(rng):
     return toggles + ramp + shuffled
 
 
+def reset_sequences(rng):
+    """Random words with resets held for one to three cycles in between.
+
+    Each reset clears the two conversions in the pipeline, so valid falls and
+    rises again at the second edge after the release.
+    """
+    words = []
+    for held in (1, 2, 3, 1, 2):
+        words += [(rng.getrandbits(WIDTH), 1) for _ in range(6)]
+        words += [(rng.getrandbits(WIDTH), 0) for _ in range(held)]
+    words += [(rng.getrandbits(WIDTH), 1) for _ in range(6)]
+    return words
+
+
 def stimulus(seed=SEED):
+    """(therm, rst_n) of every cycle of the bench."""
     rng = random.Random(seed)
-    return (clean_codes() + single_bubbles() + double_bubbles()
-            + random_words(rng) + latency_sequences(rng))
+    words = (clean_codes() + single_bubbles() + double_bubbles()
+             + random_words(rng) + latency_sequences(rng))
+    return [(word, 1) for word in words] + reset_sequences(rng)
 
 
 # ------------------------------------------------------------------------------
 # Vector file
 # ------------------------------------------------------------------------------
-# One line per cycle: the therm word driven in that cycle and the code that
-# the output holds LATENCY cycles later, both in hex.
+# One line per cycle: the therm word and the reset level rst_n driven in that
+# cycle, then the code and valid that the output holds LATENCY cycles later,
+# all in hex. A reset in either of the two cycles clears the conversion, and
+# its line holds code 0 and valid 0.
 
-def vectors(therms):
-    outputs = list(pipeline(list(therms) + [0] * LATENCY))
-    return list(zip(therms, outputs[LATENCY:]))
+def vectors(cycles):
+    """Vector of each (therm, rst_n) cycle, the pipeline run LATENCY cycles on."""
+    cycles = list(cycles)
+    therms = [therm for therm, _ in cycles] + [0] * LATENCY
+    resets = [rst_n for _, rst_n in cycles] + [1] * LATENCY
+    outputs = list(pipeline(therms, resets))[LATENCY:]
+    return [Vector(therm, rst_n, code, valid)
+            for (therm, rst_n), (code, valid) in zip(cycles, outputs)]
 
 
-def write_vectors(path, pairs):
+def write_vectors(path, rows):
     with open(path, "w") as handle:
-        for therm, code in pairs:
-            handle.write(f"{therm:08x} {code:02x}\n")
+        for row in rows:
+            handle.write(f"{row.therm:08x} {row.rst_n:x} {row.code:02x} {row.valid:x}\n")
 
 
 def read_vectors(path):
-    pairs = []
+    rows = []
+    places = []
     with open(path) as handle:
         for number, line in enumerate(handle, start=1):
             fields = line.split()
             where = f"{path}:{number}"
-            if len(fields) != 2:
-                raise VectorFileError(f"{where}: expected 2 hex fields, found {len(fields)}")
+            if len(fields) != 4:
+                raise VectorFileError(f"{where}: expected 4 hex fields, found {len(fields)}")
             try:
-                therm, code = (int(field, 16) for field in fields)
+                therm, rst_n, code, valid = (int(field, 16) for field in fields)
             except ValueError:
                 raise VectorFileError(f"{where}: not hex: {line.strip()!r}") from None
-            if therm > MASK or code >= 1 << BITS:
+            if therm > MASK or rst_n > 1 or code >= 1 << BITS or valid > 1:
                 raise VectorFileError(f"{where}: value out of range: {line.strip()!r}")
-            if code != encode(therm):
-                raise VectorFileError(f"{where}: code {code} disagrees with the model ({encode(therm)})")
-            pairs.append((therm, code))
-    if not pairs:
+            rows.append(Vector(therm, rst_n, code, valid))
+            places.append(where)
+    if not rows:
         raise VectorFileError(f"{path}: no vectors")
-    return pairs
+    model = vectors((row.therm, row.rst_n) for row in rows)
+    for where, row, expected in zip(places, rows, model):
+        if (row.code, row.valid) != (expected.code, expected.valid):
+            raise VectorFileError(
+                f"{where}: code {row.code} valid {row.valid} disagrees with the model "
+                f"(code {expected.code} valid {expected.valid})")
+    return rows
 
 
 # ------------------------------------------------------------------------------
@@ -172,11 +227,12 @@ def main(argv=None):
         return 0
 
     try:
-        pairs = read_vectors(args.file)
+        rows = read_vectors(args.file)
     except (OSError, VectorFileError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"vectors = {len(pairs)}")
+    print(f"vectors = {len(rows)}")
+    print(f"valid_low = {sum(1 for row in rows if not row.valid)}")
     return 0
 
 

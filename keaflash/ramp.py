@@ -6,7 +6,10 @@
     python3 -m keaflash.ramp [RUN_FOLDER]          figures, as the sign-off reads them
     python3 -m keaflash.ramp --table RUN_FOLDER    code of every conversion
 
-The bench writes ramp.dat with the columns clkd, rstn, d4 to d0 and vin.
+The bench writes ramp.dat with the columns clkd, rstn, vin, d4 to d0 and
+valid. Codes are counted from the first CLKD edge at which the encoder's valid
+is high, which must be the edge its pipeline latency predicts, and valid must
+stay high from there to the end of the capture.
 """
 
 import argparse
@@ -18,7 +21,14 @@ from keaflash.capture import SETTLED, crossings, read_run
 from keaflash.linearity import CaptureError
 
 BITS = 5
+# CLKD edges from the edge that samples a conversion to the edge that loads
+# its code: the encoder registers THERM at the next edge and the code at the
+# one after.
 LATENCY = 2
+# The encoder's valid rises at the second CLKD edge after reset is released:
+# the first loads its input register with a real conversion, the second the
+# code. That conversion was sampled at the edge before the first.
+VALID_EDGE = 2
 UNKNOWN = -1
 
 
@@ -30,8 +40,34 @@ def logic_level(value, vdd):
     return None
 
 
+def valid_edge(edges, levels, release):
+    """Index of the first CLKD edge after which valid is high.
+
+    levels holds valid's logic level half a period after each edge (None for
+    unknown). Valid must be low until the pipeline latency's edge after the
+    release, high from it on, and never low or unknown again.
+    """
+    released = int(np.searchsorted(edges, release))
+    high = [index for index, level in enumerate(levels) if level == 1]
+    if not high:
+        raise CaptureError("valid never rises")
+    first = high[0]
+    if first < released:
+        raise CaptureError(f"valid is high after CLKD edge {first}, before reset "
+                           "is released")
+    if first != released + VALID_EDGE - 1:
+        raise CaptureError(f"valid rises at CLKD edge {first - released + 1} after the "
+                           f"release, the pipeline latency predicts edge {VALID_EDGE}")
+    for index in range(first, len(levels)):
+        if levels[index] != 1:
+            state = "unknown" if levels[index] is None else "low"
+            raise CaptureError(f"valid is {state} again {index - first} CLKD edges "
+                               "after it rose")
+    return first
+
+
 def sample_codes(columns, vdd):
-    """Output code after each CLKD edge once the pipeline has filled.
+    """Output code after each CLKD edge from the one at which valid rises.
 
     Returns the sampling edge of each conversion, VIN there, and the code.
     """
@@ -43,12 +79,18 @@ def sample_codes(columns, vdd):
     if release.size != 1:
         raise CaptureError(f"reset is released {release.size} times, expected once")
     period = float(np.median(np.diff(edges)))
-    first = int(np.searchsorted(edges, release[0])) + LATENCY
+    # outputs are read half a period after each edge, inside the capture
+    samples = edges + period / 2
+    samples = samples[samples <= time[-1]]
+    levels = [logic_level(np.interp(sample, time, columns["valid"]), vdd)
+              for sample in samples]
+    first = valid_edge(edges, levels, release[0])
+    if first < LATENCY:
+        raise CaptureError("reset is released before the first CLKD edge, so the "
+                           "first valid code's sampling edge is not in the capture")
     results = []
-    for index in range(first, edges.size):
-        sample = edges[index] + period / 2
-        if sample > time[-1]:
-            break
+    for index in range(first, samples.size):
+        sample = samples[index]
         bits = [logic_level(np.interp(sample, time, columns[f"d{bit}"]), vdd)
                 for bit in range(BITS - 1, -1, -1)]
         code = UNKNOWN if None in bits else int("".join(map(str, bits)), 2)
@@ -56,7 +98,7 @@ def sample_codes(columns, vdd):
         settled = sampled - SETTLED * period
         results.append((sampled, float(np.interp(settled, time, columns["vin"])), code))
     if len(results) < 2:
-        raise CaptureError("fewer than two conversions after the pipeline filled")
+        raise CaptureError("fewer than two conversions after valid rose")
     return results
 
 
@@ -86,7 +128,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         columns, vdd = read_run(args.folder, "ramp.dat",
-                                ["rstn", "vin"] + [f"d{bit}" for bit in range(BITS)], "clkd")
+                                ["rstn", "vin", "valid"] + [f"d{bit}" for bit in range(BITS)],
+                                "clkd")
         conversions = sample_codes(columns, vdd)
     except CaptureError as error:
         sys.exit(f"ramp: {error}")

@@ -6,7 +6,8 @@
     python3 -m keaflash.slices OUT BENCH FIGURE
 
 OUT is the folder given to signoff sim --out. Every run folder under
-OUT/spec/BENCH must hold a run.log with the figure printed once.
+OUT/spec/BENCH must hold a run.log, or a command bench's command.log, with
+the figure printed once.
 """
 
 import argparse
@@ -49,7 +50,8 @@ def group(folder, name):
     cases = defaultdict(list)
     for run in runs:
         case = SAMPLE.sub("", run.name)
-        cases[case].append(figure_of(run / "run.log", name))
+        log = run / "run.log" if (run / "run.log").exists() else run / "command.log"
+        cases[case].append(figure_of(log, name))
     return cases
 
 

@@ -18,7 +18,7 @@ endef
 
 # Runs iverilog into $(2) and prints the log only when it fails.
 define encoder_compile
-	@iverilog -g2012 -o $(2) $(3) > $(1)/iverilog.log 2>&1 \
+	@iverilog -g2012 -I tb -o $(2) $(3) > $(1)/iverilog.log 2>&1 \
 		|| { cat $(1)/iverilog.log >&2; exit 1; }
 endef
 
@@ -40,8 +40,9 @@ encoder-tb:
 encoder-reset: encoder_out = $(call encoder_dir,encoder_reset)
 encoder-reset:
 	$(call encoder_fresh,$(encoder_out))
+	@$(PYTHON) -m keaflash.encoder vectors $(encoder_out)/encoder_vectors.txt
 	$(call encoder_compile,$(encoder_out),$(encoder_out)/encoder_reset_tb.vvp,tb/encoder_reset_tb.sv $(ENCODER_RTL))
-	@vvp -n $(encoder_out)/encoder_reset_tb.vvp > $(encoder_out)/encoder_reset_tb.log 2>&1 \
+	@vvp -n $(encoder_out)/encoder_reset_tb.vvp +vectors=$(encoder_out)/encoder_vectors.txt > $(encoder_out)/encoder_reset_tb.log 2>&1 \
 		|| { cat $(encoder_out)/encoder_reset_tb.log >&2; exit 1; }
 	@cat $(encoder_out)/encoder_reset_tb.log
 

@@ -8,7 +8,8 @@ module kf_encoder (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [30:0] therm,
-    output logic [4:0]  code
+    output logic [4:0]  code,
+    output logic        valid
 );
 
     logic [30:0] therm_q;
@@ -16,6 +17,7 @@ module kf_encoder (
     logic [30:0] above;
     logic [31:0] clean;
     logic [4:0]  binary;
+    logic        loaded;
 
     // input register
     always_ff @(posedge clk or negedge rst_n)
@@ -49,5 +51,18 @@ module kf_encoder (
             code <= '0;
         else
             code <= binary;
+
+    // valid: low through reset and until code holds a real conversion. The
+    // first edge after release loads therm_q with one (loaded), the second
+    // loads code from it (valid). Code is 0 while valid is low and means
+    // nothing then; 0 would read as the deepest droop.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            loaded <= 1'b0;
+            valid  <= 1'b0;
+        end else begin
+            loaded <= 1'b1;
+            valid  <= loaded;
+        end
 
 endmodule

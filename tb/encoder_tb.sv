@@ -1,6 +1,10 @@
 // =============================================================================
 // encoder_tb.sv  kf_encoder against the reference model vectors
 // =============================================================================
+// Each vector line gives the THERM word and the reset level driven in one
+// cycle, and the code and valid that the model says the encoder holds
+// LATENCY cycles later. A vector whose code or valid differs is a mismatch;
+// the code is not judged where the model's valid is low.
 
 `timescale 1ns/1ps
 
@@ -8,17 +12,14 @@ module encoder_tb;
 
     localparam real PERIOD      = 2.5;
     localparam int  LATENCY     = 2;
-    localparam int  MAX_VECTORS = 16384;
     localparam int  SHOWN       = 10;
 
     logic        clk   = 1'b0;
     logic        rst_n = 1'b0;
     logic [30:0] therm = '0;
     logic [4:0]  code;
+    logic        valid;
 
-    logic [30:0] therms   [MAX_VECTORS];
-    logic [4:0]  expected [MAX_VECTORS];
-    int          count      = 0;
     int          checked    = 0;
     int          mismatches = 0;
 
@@ -26,36 +27,18 @@ module encoder_tb;
         .clk   (clk),
         .rst_n (rst_n),
         .therm (therm),
-        .code  (code)
+        .code  (code),
+        .valid (valid)
     );
 
     always #(PERIOD / 2) clk = ~clk;
 
-    // vector file
-    task automatic load(input string path);
-        int          file;
-        int          fields;
-        logic [30:0] word;
-        logic [4:0]  value;
+    `include "encoder_vectors.svh"
 
-        file = $fopen(path, "r");
-        if (file == 0)
-            $fatal(1, "cannot open vector file %s", path);
-        fields = $fscanf(file, "%h %h\n", word, value);
-        while (fields != -1) begin
-            if (fields != 2 || $isunknown(word) || $isunknown(value))
-                $fatal(1, "%s: vector %0d is not two hex numbers", path, count + 1);
-            if (count == MAX_VECTORS)
-                $fatal(1, "%s: more than %0d vectors", path, MAX_VECTORS);
-            therms[count]   = word;
-            expected[count] = value;
-            count++;
-            fields = $fscanf(file, "%h %h\n", word, value);
-        end
-        $fclose(file);
-        if (count == 0)
-            $fatal(1, "%s: no vectors", path);
-    endtask
+    // A mismatch is a wrong valid, or a wrong code while valid should be high.
+    function automatic logic wrong(input logic [4:0] want_code, input logic want_valid);
+        return valid !== want_valid || (want_valid && code !== want_code);
+    endfunction
 
     initial begin
         string path;
@@ -64,25 +47,35 @@ module encoder_tb;
             $fatal(1, "no +vectors=FILE given");
         load(path);
 
-        // reset over two edges
-        repeat (2) @(negedge clk);
-        rst_n = 1'b1;
+        // reset over two edges, released with the first vector
+        @(negedge clk);
 
         // Inputs change and outputs are compared at the falling edge, away
-        // from the rising edge that loads both registers.
+        // from the rising edge that loads the registers. Before the first
+        // vector's output the pipeline still fills from reset, and valid
+        // must be low.
         for (int cycle = 0; cycle < count + LATENCY; cycle++) begin
             @(negedge clk);
-            if (cycle >= LATENCY) begin
-                checked++;
-                if (code !== expected[cycle - LATENCY]) begin
+            if (cycle < LATENCY) begin
+                if (wrong('0, 1'b0)) begin
                     mismatches++;
                     if (mismatches <= SHOWN)
-                        $display("vector %0d: therm %h gives code %0d, model %0d",
-                                 cycle - LATENCY, therms[cycle - LATENCY], code,
-                                 expected[cycle - LATENCY]);
+                        $display("cycle %0d after release: valid %b while the pipeline fills, model 0",
+                                 cycle, valid);
+                end
+            end else begin
+                checked++;
+                if (wrong(expected[cycle - LATENCY], valids[cycle - LATENCY])) begin
+                    mismatches++;
+                    if (mismatches <= SHOWN)
+                        $display("vector %0d: therm %h rst_n %b gives code %0d valid %b, model code %0d valid %b",
+                                 cycle - LATENCY, therms[cycle - LATENCY],
+                                 resets[cycle - LATENCY], code, valid,
+                                 expected[cycle - LATENCY], valids[cycle - LATENCY]);
                 end
             end
             therm = cycle < count ? therms[cycle] : '0;
+            rst_n = cycle < count ? resets[cycle] : 1'b1;
         end
 
         $display("mismatches = %0d", mismatches);

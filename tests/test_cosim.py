@@ -2,35 +2,23 @@
 # test_cosim.py  kf_encoder through ngspice d_cosim
 # ==============================================================================
 
-import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from keaflash import encoder
+from keaflash import decks, encoder
 
 ROOT        = Path(__file__).resolve().parents[1]
 DECK        = ROOT / "tests" / "cases" / "cosim_smoke.sp"
 CONVERSIONS = 128
 VDD         = 1.2
-
-VVP         = ROOT / "build" / "encoder" / "kf_encoder.vvp"
-
-
-def expand(path):
-    # Inline every .include and replace $ROOT, as the sign-off does with a deck.
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        line = line.replace("$ROOT", str(ROOT))
-        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
-        if match:
-            lines += expand(ROOT / match.group(1).strip("'\""))
-        else:
-            lines.append(line)
-    return lines
-
+# Rows are taken at every multiple of 2.5 ns, midway between rising edges,
+# and row n holds what the edge before it loaded. Reset is released at 5.6 ns,
+# between row 2 and the edge at 6.25 ns that takes conversion 2, the first
+# conversion the encoder takes.
+RELEASE_ROW = 2
 
 def smoke_therms():
     counts = [n // 2 if n < 64 else (127 - n) // 2 for n in range(CONVERSIONS)]
@@ -46,10 +34,7 @@ def test_cosim_smoke(tmp_path):
     subprocess.run(["make", "-s", "-f", "mk/encoder.mk", "encoder-cosim"],
                    cwd=ROOT, check=True)
 
-    # ngspice lowercases the netlist, sim_args included, so the compiled
-    # encoder is reached through a lowercase link in the run folder
-    (tmp_path / "encoder.vvp").symlink_to(VVP)
-    deck = "\n".join(expand(DECK)).replace(str(VVP), "encoder.vvp")
+    deck = "\n".join(decks.with_encoder(decks.expand(DECK), tmp_path))
     (tmp_path / "run.sp").write_text(deck + "\n")
     run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path,
                          capture_output=True, text=True, timeout=300)
@@ -58,14 +43,35 @@ def test_cosim_smoke(tmp_path):
     assert "Unable to open" not in run.stdout + run.stderr, output
 
     # one row per multiple of 2.5 ns, time and level for each of d4 to d0
+    # and valid
     levels = np.loadtxt(tmp_path / "cosim_smoke.txt")[:, 1::2]
+    assert levels.shape[1] == encoder.BITS + 1
     assert levels.shape[0] >= CONVERSIONS + encoder.LATENCY
+    bits, valid = levels[:, :encoder.BITS], levels[:, encoder.BITS]
 
-    # no unknown level once reset is released
-    settled = levels[encoder.LATENCY:]
-    assert np.all((settled < 0.1 * VDD) | (settled > 0.9 * VDD))
+    # no unknown level anywhere
+    assert np.all((levels < 0.1 * VDD) | (levels > 0.9 * VDD))
+
+    # Reset is released at 5.6 ns; the rising edges at 6.25 ns and 8.75 ns
+    # load the input and then the output register, so valid is low in the
+    # rows at 0 to 7.5 ns and high from 10 ns to the end.
+    rises = [row for row in range(1, len(valid)) if valid[row] > VDD / 2 >= valid[row - 1]]
+    assert rises == [RELEASE_ROW + encoder.LATENCY], rises
+    assert np.all(valid[RELEASE_ROW + encoder.LATENCY:] > VDD / 2)
 
     weights = 1 << np.arange(encoder.BITS)[::-1]
-    codes = (levels > VDD / 2).astype(int) @ weights
-    expected = [encoder.encode(therm) for therm in smoke_therms()]
-    assert list(codes[encoder.LATENCY:CONVERSIONS + encoder.LATENCY]) == expected
+    codes = (bits > VDD / 2).astype(int) @ weights
+
+    # Each row holds the conversion two rows back, and the model gives the
+    # same (code, valid) for the rows where the conversions were taken
+    # during reset.
+    therms = smoke_therms()
+    resets = [0 if row < RELEASE_ROW else 1 for row in range(CONVERSIONS)]
+    model = list(encoder.pipeline(therms + [0], resets + [1]))
+    assert [int(level > VDD / 2) for level in valid[:CONVERSIONS + 1]] == \
+        [valid_ for _, valid_ in model]
+    held = [(row, code) for row, (code, valid_) in enumerate(model) if valid_]
+    assert [int(codes[row]) for row, _ in held] == [code for _, code in held]
+    expected = [encoder.encode(therm) for therm in therms[RELEASE_ROW:]]
+    valid_rows = slice(RELEASE_ROW + encoder.LATENCY, CONVERSIONS + encoder.LATENCY)
+    assert list(codes[valid_rows]) == expected

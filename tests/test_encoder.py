@@ -49,26 +49,64 @@ def test_single_bubbles_within_one_lsb():
 
 def test_two_cycle_latency():
     therms = [encoder.thermometer(count) for count in (5, 9, 31, 0, 17)]
-    assert list(encoder.pipeline(therms)) == [0, 0, 5, 9, 31]
+    assert list(encoder.pipeline(therms)) == [(0, 0), (0, 0), (5, 1), (9, 1), (31, 1)]
+
+
+def test_valid_after_reset():
+    # Reset held over the edges ending cycles 2 and 3: the outputs clear in
+    # the cycle after, and valid rises with the second edge after release.
+    therms = [encoder.thermometer(count) for count in range(1, 10)]
+    rst_n = [1, 1, 0, 0, 1, 1, 1, 1, 1]
+    assert list(encoder.pipeline(therms, rst_n)) == [
+        (0, 0), (0, 0), (1, 1), (0, 0), (0, 0), (0, 0), (5, 1), (6, 1), (7, 1)]
+
+
+def test_valid_never_rises_in_reset():
+    therms = [encoder.thermometer(31)] * 6
+    assert all(valid == 0 for _, valid in encoder.pipeline(therms, [0] * 6))
 
 
 def test_vectors_round_trip(tmp_path):
     path = tmp_path / "vectors.txt"
     encoder.main(["vectors", str(path)])
-    pairs = encoder.read_vectors(path)
-    assert len(pairs) >= 1000
-    assert pairs[:3] == [(0, 0), (1, 1), (3, 2)]
+    rows = encoder.read_vectors(path)
+    assert len(rows) >= 1000
+    assert rows[:3] == [(0, 1, 0, 1), (1, 1, 1, 1), (3, 1, 2, 1)]
+    assert all(row.code == encoder.encode(row.therm) for row in rows if row.valid)
+
+
+def test_vectors_hold_resets(tmp_path):
+    # Each reset cycle clears its own line and the line before it.
+    rows = encoder.vectors(encoder.stimulus())
+    resets = [index for index, row in enumerate(rows) if not row.rst_n]
+    assert resets
+    cleared = {index for reset in resets for index in (reset - 1, reset)}
+    assert {index for index, row in enumerate(rows) if not row.valid} == cleared
+    assert all(row.code == 0 for row in rows if not row.valid)
+
+
+def test_check_command(tmp_path, capsys):
+    path = tmp_path / "vectors.txt"
+    assert encoder.main(["vectors", str(path)]) == 0
+    assert encoder.main(["check", str(path)]) == 0
+    assert "vectors = " in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("text, message", [
-    ("00000003 02\n0000000g 01\n", "not hex"),
-    ("00000003 02\n00000007\n", "expected 2 hex fields"),
-    ("80000000 00\n", "out of range"),
-    ("00000003 05\n", "disagrees with the model"),
+    ("00000003 1 02 1\n0000000g 1 01 1\n", "not hex"),
+    ("00000003 1 02 1\n00000007 1 03\n", "expected 4 hex fields"),
+    ("00000003 02\n", "expected 4 hex fields"),
+    ("80000000 1 00 1\n", "out of range"),
+    ("00000003 2 02 1\n", "out of range"),
+    ("00000003 1 02 2\n", "out of range"),
+    ("00000003 1 05 1\n", "disagrees with the model"),
+    ("00000003 1 02 0\n", "disagrees with the model"),
+    ("00000003 0 02 1\n", "disagrees with the model"),
+    ("00000003 1 02 1\n00000007 0 03 1\n", "vectors.txt:1: .*disagrees with the model"),
     ("", "no vectors"),
 ])
 def test_garbled_vectors_rejected(tmp_path, text, message):
-    path = tmp_path / "garbled.txt"
+    path = tmp_path / "vectors.txt"
     path.write_text(text)
     with pytest.raises(encoder.VectorFileError, match=message):
         encoder.read_vectors(path)

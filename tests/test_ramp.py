@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from keaflash import ramp
-from keaflash.capture import SETTLED
+from keaflash.capture import SETTLED, crossings
 from keaflash.linearity import CaptureError
 
 X = ramp.UNKNOWN
@@ -34,8 +34,14 @@ def test_unknown_code_is_bad():
     assert ramp.code_checks([3, X, 5, 6]) == (3, 2)
 
 
-def synthetic_capture(codes, release_edge=3, steps_per_period=50):
-    """Clock, reset and code bits of a converter with two conversions of latency."""
+def synthetic_capture(codes, release_edge=3, steps_per_period=50, valid_edge=None):
+    """Clock, reset, valid and code bits of a converter with two conversions of latency.
+
+    Reset is released before CLKD edge release_edge. valid rises with the edge
+    valid_edge after the release (the second by default) and the code of the
+    first conversion comes with it.
+    """
+    valid_edge = ramp.VALID_EDGE if valid_edge is None else valid_edge
     edges = len(codes) + release_edge + ramp.LATENCY + 1
     time = np.arange(edges * steps_per_period + 1) * PERIOD / steps_per_period
     phase = (time % PERIOD) / PERIOD
@@ -43,9 +49,11 @@ def synthetic_capture(codes, release_edge=3, steps_per_period=50):
     release = (release_edge - 0.5) * PERIOD
     rstn = np.where(time > release, VDD, 0.0)
     vin = 0.6 + time * 1e6
-    columns = {"_scale": time, "clkd": clkd, "rstn": rstn, "vin": vin}
-    index = np.clip(np.floor((time / PERIOD) - 0.1).astype(int) - release_edge - ramp.LATENCY,
-                    0, len(codes) - 1)
+    # index of the last CLKD edge, the outputs following it by 0.08 periods
+    last = np.floor((time / PERIOD) - 0.1).astype(int)
+    valid = np.where(last >= release_edge + valid_edge - 1, VDD, 0.0)
+    columns = {"_scale": time, "clkd": clkd, "rstn": rstn, "vin": vin, "valid": valid}
+    index = np.clip(last - release_edge - (ramp.VALID_EDGE - 1), 0, len(codes) - 1)
     shown = np.array(codes)[index]
     for bit in range(5):
         level = ((shown >> bit) & 1) * VDD
@@ -56,7 +64,26 @@ def synthetic_capture(codes, release_edge=3, steps_per_period=50):
 def test_sampling_finds_codes_in_order():
     codes = [1, 2, 3, 3, 4, 17, 31, 30]
     found = [code for _, _, code in ramp.sample_codes(synthetic_capture(codes), VDD)]
-    assert found[:len(codes) - 1] == codes[:len(codes) - 1]
+    assert found[:len(codes)] == codes
+
+
+def test_first_code_is_the_conversion_before_release():
+    # valid rises at the second edge after release, and the code it brings
+    # was sampled at the edge before the first edge after release.
+    columns = synthetic_capture([7, 8, 9, 10])
+    edges = crossings(columns["_scale"], columns["clkd"], VDD / 2, +1)
+    (first_edge, _, code), *_ = ramp.sample_codes(columns, VDD)
+    assert code == 7
+    assert first_edge == pytest.approx(edges[3 - 1])
+
+
+def test_codes_before_valid_are_not_counted():
+    # A code 0 held through reset and the pipeline's fill would read as the
+    # deepest droop and make a bad step.
+    codes = [12, 12, 13, 14, 14, 15]
+    found = [code for _, _, code in ramp.sample_codes(synthetic_capture(codes), VDD)]
+    assert 0 not in found
+    assert ramp.code_checks(found) == (4, 0)
 
 
 def test_sampling_marks_unknown():
@@ -64,6 +91,37 @@ def test_sampling_marks_unknown():
     found = [code for _, _, code in ramp.sample_codes(synthetic_capture(codes), VDD)]
     assert X in found
     assert ramp.code_checks(found)[1] == 1
+
+
+def test_valid_never_rising_fails():
+    columns = synthetic_capture([1, 2, 3, 4, 5, 6])
+    columns["valid"] = np.zeros_like(columns["valid"])
+    with pytest.raises(CaptureError, match="valid never rises"):
+        ramp.sample_codes(columns, VDD)
+
+
+@pytest.mark.parametrize("edge", [1, 3])
+def test_valid_at_another_edge_fails(edge):
+    columns = synthetic_capture([1, 2, 3, 4, 5, 6], valid_edge=edge)
+    with pytest.raises(CaptureError, match=f"valid rises at CLKD edge {edge} after the release"):
+        ramp.sample_codes(columns, VDD)
+
+
+def test_valid_high_in_reset_fails():
+    columns = synthetic_capture([1, 2, 3, 4, 5, 6])
+    columns["valid"] = np.full_like(columns["valid"], VDD)
+    with pytest.raises(CaptureError, match="before reset is released"):
+        ramp.sample_codes(columns, VDD)
+
+
+@pytest.mark.parametrize("level, state", [(0.0, "low"), (VDD / 2, "unknown")])
+def test_valid_falling_again_fails(level, state):
+    columns = synthetic_capture([1, 2, 3, 4, 5, 6, 7, 8])
+    late = columns["_scale"] > 9.3 * PERIOD
+    columns["valid"] = np.where(late & (columns["_scale"] < 10.3 * PERIOD), level,
+                                columns["valid"])
+    with pytest.raises(CaptureError, match=f"valid is {state} again"):
+        ramp.sample_codes(columns, VDD)
 
 
 def test_capture_without_release_fails():
@@ -85,6 +143,31 @@ def test_post_script_exits_non_zero(tmp_path):
     with pytest.raises(SystemExit) as stop:
         ramp.main([str(tmp_path)])
     assert stop.value.code != 0
+
+
+def write_capture(path, columns):
+    names = ["clkd", "rstn", "vin", "d4", "d3", "d2", "d1", "d0", "valid"]
+    rows = np.column_stack([columns["_scale"]] + [columns[name] for name in names])
+    header = "time " + " ".join(names)
+    np.savetxt(path, rows, header=header, comments="")
+
+
+def test_post_script_reads_valid(tmp_path, capsys):
+    write_capture(tmp_path / "ramp.dat", synthetic_capture([3, 3, 4, 5, 5, 6, 7]))
+    ramp.main([str(tmp_path)])
+    out = capsys.readouterr().out
+    assert "codes = 5" in out
+    assert "bad_steps = 0" in out
+
+
+def test_post_script_without_valid_column_fails(tmp_path):
+    columns = synthetic_capture([3, 3, 4, 5, 5, 6, 7])
+    write_capture(tmp_path / "ramp.dat", columns)
+    lines = (tmp_path / "ramp.dat").read_text().splitlines()
+    (tmp_path / "ramp.dat").write_text(
+        "\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+    with pytest.raises(SystemExit, match="column valid missing"):
+        ramp.main([str(tmp_path)])
 
 
 def test_vin_is_read_before_the_sampling_edge():

@@ -9,7 +9,8 @@ keaflash encoder d_cosim smoke test
 .param tr  = 20p
 
 * clock and reset
-* Reset is held over the rising edges at 1.25 ns and 3.75 ns.
+* Reset is held over the rising edges at 1.25 ns and 3.75 ns, and valid
+* rises at the second edge after release, 8.75 ns.
 vclkd clkd 0 pulse(0 {vdd} 1.25n 20p 20p 1.23n 2.5n)
 vrstn rstn 0 pwl(0 0 5.6n 0 5.62n {vdd})
 
@@ -56,16 +57,16 @@ xencoder clkd rstn
 + therm22 therm21 therm20 therm19 therm18 therm17 therm16 therm15
 + therm14 therm13 therm12 therm11 therm10 therm9  therm8  therm7
 + therm6  therm5  therm4  therm3  therm2  therm1  therm0
-+ d4 d3 d2 d1 d0 kf_encoder_cosim
++ d4 d3 d2 d1 d0 valid kf_encoder_cosim
 
-.save v(d4) v(d3) v(d2) v(d1) v(d0)
+.save v(d4) v(d3) v(d2) v(d1) v(d0) v(valid)
 
 * codes at every multiple of tc, midway between rising edges
 .control
 set num_threads=1
 tran 2.5n 325n 0 10p
-linearize v(d4) v(d3) v(d2) v(d1) v(d0)
-wrdata cosim_smoke.txt v(d4) v(d3) v(d2) v(d1) v(d0)
+linearize v(d4) v(d3) v(d2) v(d1) v(d0) v(valid)
+wrdata cosim_smoke.txt v(d4) v(d3) v(d2) v(d1) v(d0) v(valid)
 .endc
 
 .end

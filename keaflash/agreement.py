@@ -1,0 +1,177 @@
+# ==============================================================================
+# agreement.py  model transitions against the transistor converter
+# ==============================================================================
+"""The agreement bench of the sign-off, a command bench.
+
+    python3 -m keaflash.agreement              in a sign-off run (SIGNOFF_* set)
+    python3 -m keaflash.agreement --table      the same, with every transition
+
+The model's DC part is built from its block runs at the sign-off's corner,
+as in the model bench: the thresholds, the gains and the latch offsets.
+Noise, apertures and regeneration do not move a DC transition and are not
+simulated here. The whole converter (kf_adc with the encoder in d_cosim) then
+converts four DC levels about each of the model's 31 transitions, at -3/16,
+-1/16, +1/16 and +3/16 LSB. Each transistor transition is placed midway
+between the two levels at the VIN node that bracket it, and the figure is
+its distance from the model's transition plus half the bracket's step.
+"""
+
+import argparse
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from keaflash import decks, model, model_bench
+from keaflash.capture import read_wrdata
+from keaflash.linearity import CaptureError
+from keaflash.ramp import BITS, UNKNOWN, sample_codes
+
+ROOT = model_bench.ROOT
+
+OFFSETS  = np.array([-3, -1, 1, 3]) / 16
+STEP     = 1 / 8
+PERIOD   = 2.5e-9
+FIRST    = 0.5e-9
+LEAD_IN  = 5
+# VIN moves 1.0 ns after each clock source edge, after the latches have
+# taken their decision and before their inputs are released.
+MOVE     = 1.0e-9
+EDGE     = 20e-12
+
+
+@dataclass
+class Transition:
+    k: int
+    model: float
+    transistor: float
+    distance: float
+    beyond: bool
+
+
+# ------------------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------------------
+
+def bracket_levels(transitions):
+    """VIN levels about each model transition, ascending, and their transition."""
+    levels = transitions[:, None] + OFFSETS[None, :] * model.LSB
+    owners = np.repeat(np.arange(1, transitions.size + 1), OFFSETS.size)
+    return levels.ravel(), owners
+
+
+def staircase(levels):
+    """PWL points: the first level through reset and the pipeline's fill, then one level a period."""
+    held = np.concatenate([np.full(LEAD_IN, levels[0]), levels])
+    points = [(0.0, held[0])]
+    for n in range(1, held.size):
+        moved = FIRST + (n - 1) * PERIOD + MOVE
+        points += [(moved, held[n - 1]), (moved + EDGE, held[n])]
+    end = FIRST + (held.size + 2) * PERIOD
+    points.append((end, held[-1]))
+    return points, end
+
+
+def source_lines(points, end):
+    text = [f"+ {time * 1e9:.4f}n {value:.7f}" for time, value in points]
+    return (["* staircase about the model's transitions",
+             "vstair STIM 0 pwl(", *text, "+ )",
+             f".csparam tstop = {end + 0.5e-9:.4e}"])
+
+
+# ------------------------------------------------------------------------------
+# Transitions
+# ------------------------------------------------------------------------------
+
+def transistor_transitions(model_transitions, conversions):
+    """Each transition of the transistor converter, placed in its bracket."""
+    model_transitions = np.asarray(model_transitions)
+    vin = np.array([level for _, level, _ in conversions])
+    codes = np.array([code for _, _, code in conversions])
+    if np.any(codes == UNKNOWN):
+        first = int(np.flatnonzero(codes == UNKNOWN)[0])
+        raise CaptureError(f"conversion {first} gave an unknown code at VIN {1e3 * vin[first]:.2f} mV")
+    step = STEP * model.LSB
+    results = []
+    for k, expected in enumerate(model_transitions, start=1):
+        near = np.abs(vin - expected) <= (OFFSETS.max() + STEP / 2) * model.LSB
+        if np.count_nonzero(near) < OFFSETS.size:
+            raise CaptureError(f"T({k}): {np.count_nonzero(near)} conversions in its bracket, "
+                               f"{OFFSETS.size} expected")
+        order = np.argsort(vin[near])
+        levels, reached = vin[near][order], codes[near][order] >= k
+
+        # A side with no conversion lies beyond the bracket, at least one
+        # step out. Codes that cross back and forth give several crossings,
+        # and the farthest counts.
+        beyond = bool(reached.all() or not reached.any())
+        if reached.all():
+            levels, reached = np.insert(levels, 0, levels[0] - step), np.insert(reached, 0, False)
+        elif not reached.any():
+            levels, reached = np.append(levels, levels[-1] + step), np.append(reached, True)
+        changes = np.flatnonzero(reached[:-1] != reached[1:])
+        placed = (levels[changes] + levels[changes + 1]) / 2
+        errors = np.abs(placed - expected) + (levels[changes + 1] - levels[changes]) / 2
+        farthest = int(np.argmax(errors))
+        placed, distance = placed[farthest], errors[farthest]
+        results.append(Transition(k, float(expected), float(placed),
+                                  float(distance / model.LSB), beyond))
+    return results
+
+
+def table(results):
+    lines = [f"{'k':>3} {'model mV':>9} {'transistor mV':>14} {'error LSB':>10}"]
+    for item in results:
+        note = "  beyond the bracket, a lower bound" if item.beyond else ""
+        lines.append(f"{item.k:>3} {1e3 * item.model:>9.3f} {1e3 * item.transistor:>14.3f} "
+                     f"{item.distance:>10.4f}{note}")
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def converter_run(setting, levels):
+    points, end = staircase(levels)
+    deck = decks.with_encoder(decks.expand(ROOT / "bench" / "agreement.sp"), setting.folder)
+    model_bench.simulate(setting, "agreement", source_lines(points, end) + deck)
+    columns = read_wrdata(setting.folder / "agreement.dat",
+                          ["clkd", "rstn", "vin", "valid"] + [f"d{bit}" for bit in range(BITS)])
+    vdd = float(np.max(columns["clkd"]))
+    return sample_codes(columns, vdd)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--table", action="store_true", help="print every transition")
+    args = parser.parse_args(argv)
+    try:
+        setting = model_bench.Setting.from_environment()
+        parameters = model_bench.extract_static(setting)
+        expected = model.transitions(parameters)
+        levels, _ = bracket_levels(expected)
+        conversions = converter_run(setting, levels)
+        results = transistor_transitions(expected, conversions)
+    except (model_bench.BenchError, CaptureError, model.ParameterError) as error:
+        sys.exit(f"agreement bench: {error}")
+
+    model.write_parameters(setting.folder / "model_parameters.json", parameters)
+    (setting.folder / "agreement_table.txt").write_text(table(results) + "\n")
+    if args.table:
+        print(table(results))
+        print()
+    worst = max(results, key=lambda item: item.distance)
+    signed = np.array([item.transistor - item.model for item in results]) / model.LSB
+    if any(item.beyond for item in results):
+        print(f"note: {sum(item.beyond for item in results)} transitions lie beyond their bracket "
+              f"and count at the next grid step, a lower bound")
+    print(f"transition_error_lsb = {worst.distance:.4f}")
+    print(f"worst_transition = {worst.k}")
+    print(f"mean_shift_lsb = {signed.mean():.4f}")
+    print(f"beyond = {sum(item.beyond for item in results)}")
+
+
+if __name__ == "__main__":
+    main()

@@ -2,7 +2,7 @@
 
 keaflash is a 5-bit, 400 MS/s interpolating flash ADC on IHP SG13G2 (sg13_lv devices). It is a supply-droop monitor: it converts a processor core rail directly, with no sample-and-hold, over 0.65 V to 1.05 V in 32 codes of 12.5 mV. It runs from 1.08 V to 1.32 V and from -40 C to 125 C, with no trim.
 
-A 16-segment rppd ladder gives 17 taps, each feeding a resistively loaded NMOS preamplifier. Two rppd strings interpolate between neighbouring preamplifier outputs, so 17 preamplifiers serve 31 StrongARM latches, and every interpolated threshold averages the offsets of two preamplifiers. A SystemVerilog encoder registers the thermometer code, removes bubbles and registers a binary code, two conversions after the sampling edge.
+A 16-segment rppd ladder gives 17 taps, each feeding a resistively loaded NMOS preamplifier. Two rppd strings interpolate between neighbouring preamplifier outputs, so 17 preamplifiers serve 31 StrongARM latches, and every interpolated threshold averages the offsets of two preamplifiers. A SystemVerilog encoder registers the thermometer code, removes bubbles and registers a binary code, two conversions after the sampling edge. Its valid output is low through reset and until the code holds the first real conversion, so that a reset never reads as the deepest droop.
 
 ```
 VREFP ─┬─[R]─┬─[R]─ ... ─[R]─┬─ VREFN        kf_ladder: 16 rppd segments, cmim on every tap
@@ -14,7 +14,7 @@ VIN ──► P16   P15   ...       P0             kf_preamp x 17 (NMOS pair, rp
            │  │        │
           L31 ...     L1                     kf_latch x 31 (continuous input stage, StrongARM, NAND SR latch)
            └──────┬────┘
-CLK ─► kf_clkbuf ─► CLKL, CLKD               THERM[30:0] ─► kf_encoder ─► D[4:0]
+CLK ─► kf_clkbuf ─► CLKL, CLKD               THERM[30:0] ─► kf_encoder ─► D[4:0], VALID
 ```
 
 ## Results
@@ -81,16 +81,19 @@ The following findings are not closed.
 ## Use
 
 ```
-make typ        # whole converter, 128-conversion ramp at typical, with its code table
-make test       # unit tests, signoff run on every configuration, pending list
-make layout     # build/gds/kf_array.gds from layout/kf_array.py
-make extraction # Magic's extraction of the array, reduced for the converter's benches
-make offsets    # offset sigma of T(16), T(29), T(30) and T(31), typical and slow_cold, 30 seeds
-make decisions  # decision time of the same slices at slow_cold, both temperature ends
-make crossings  # slice benches once at cross_fast and cross_slow
+make typ            # whole converter, 128-conversion ramp at typical, with its code table
+make test           # unit tests, signoff run on every configuration, pending list
+make layout         # build/gds/kf_array.gds from layout/kf_array.py
+make extraction     # Magic's extraction of the array, reduced for the converter's benches
+make sinad          # model bench at typical, with the model's parameters and spectrum
+make flow           # kf_encoder through the stock OpenROAD flow, with its figures
+make therm-timing   # decision and therm_delay sweeps that write flow/therm_timing.tcl
+make model-mismatch # whole converter's DNL with latch offsets, model, 30 samples at typical
+make plots          # datasheet curves from the run folders of a signoff run (RUN=...)
+make offsets        # offset sigma of T(16), T(29), T(30) and T(31), typical and slow_cold, 30 seeds
+make decisions      # decision time of the same slices at slow_cold, both temperature ends
+make crossings      # slice benches once at cross_fast and cross_slow
 ```
-
-The ramp of `make typ` takes about 20 minutes of one core on the extracted array (1199 CPU-s in a signoff sim of the ramp at typical, commit 15e6b99), and `make test` took 32.5 minutes on eight cores and 240 CPU-minutes in the CI run above (33 minutes for the whole `.ci/run`). `make hist` gives the thresholds and the endpoint DNL and INL table at typical, and `make sizing` writes the gm/ID and delay tables of every corner into build/sizing/. `make therm-delay` runs the THERM timing bench at fast_hot at both temperature ends.
 
 ## Tools
 
@@ -105,6 +108,7 @@ The project needs the tools below.
 | numpy, scipy, pytest, matplotlib | from PyPI, see requirements.txt | measurement code, tests, plots |
 | gdstk, klayout | from PyPI, see requirements.txt | array layout with the kit's PCells, kit-rule script |
 | Magic, netgen, KLayout | installed on the machine, called by signoff | extraction, LVS, DRC of the array |
+| OpenROAD flow scripts, Yosys, OpenROAD | installed on the machine (FLOW_HOME) | the encoder's place and route |
 
 `signoff run signoff/keaflash.toml` runs every bench at its corners and judges each figure against the specification's limits. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints. Every package named by the specification was served.
 
