@@ -48,8 +48,8 @@ therm-delay: extraction
 # latch's offset, 30 samples at typical, about 40 CPU-minutes.
 
 sinad: extraction
-	$(SIGNOFF) sim signoff/keaflash.toml model --corner typical --samples 0 --out build/sweeps/sinad
-	@cat build/sweeps/sinad/spec/model/typical/model_report.txt
+	$(SIGNOFF) sim signoff/keaflash.toml model --corner typical --at temp=27 --samples 0 --out build/sweeps/sinad
+	@cat build/sweeps/sinad/spec/model/typical_temp_27*/model_report.txt
 
 model-mismatch: extraction
 	$(SIGNOFF) sim signoff/keaflash.toml model_mismatch --corner typical --samples 30 \

@@ -812,8 +812,12 @@ clock edge is common to all slices and is left out. At slow_cold, -40 C,
 the direct slice sees VIN 316 ps before its clock edge, the interpolated
 T(17) 557 ps and the top slice T(29) 476 ps (signoff sim of the model
 bench), so the interpolated slices lag the direct ones by about 0.24 ns.
-The model gives each slice the aperture of its kind, and that skew costs
-about 1.2 dB of the ideal 31.65 dB.
+The model gives each slice the aperture of its kind. Of the 1.0 dB that the
+model at typical, -40 C, loses against the ideal quantiser's 31.65 dB, the
+skew accounts for 0.32 dB and the threshold errors for 0.58 dB (the same
+parameters with zero apertures, and with ideal thresholds, in
+keaflash.model; signoff sim of the model bench on the working tree of
+section 8.3).
 
 8.2 Encoder image not found outside the sign-off
 ------------------------------------------------
@@ -829,12 +833,41 @@ name (keaflash/decks.py, shared with the d_cosim smoke test), and a run
 whose log holds that warning fails. The ramp post script would have caught
 it too, since valid never rises.
 
-8.3 Model fault
+8.3 DC thresholds off at the ends
+---------------------------------
+
+The first model took its thresholds from the DC sweep of the array. With
+the encoder in place (8.2), the agreement run at typical placed T(3) to
+T(28) within 0.065 LSB to 0.08 LSB of the model, but the converter's T(1)
+lay below the lowest level of its bracket, at least 0.31 LSB under the
+model, and T(2) 0.18 LSB under it (signoff sim of the agreement bench,
+transition_error_lsb 0.3095). The latch inputs are shorted by the
+equalizer once a period and have not settled to their DC values when the
+latch samples. At the ends the DC sweep holds a pull from the one-sided
+strings (the R1 finding of the design review) that builds up through the
+long strings and is only partly there at the sampling edge: the slice
+fixture at T(1) put the latch input's zero 2.0 mV below the DC threshold,
+and at T(29) 0.11 mV above it (scratch runs of bench/model_slice.sp at
+typical).
+
+The model now takes each threshold where its latch input, read at the
+latch clock edge in the whole converter, crosses zero between the two code
+centres about it (bench/model_edges.sp, one code centre a conversion, 35
+conversions), and the gain from the same two readings. The DC sweep still
+gives the noise estimate its gains. The edge thresholds lie up to 2.6 mV
+from the DC ones at typical, -40 C, with a pattern of about +0.5 mV at
+interpolated and -0.3 mV at direct slices. The agreement bench then gave
+0.0921 LSB at typical and 0.1976 LSB at fast_hot (signoff sim of the
+agreement bench on the working tree before this commit). The edge run costs
+about 6 CPU-minutes a corner, more than the rest of the model together.
+
+8.4 Model fault
 ---------------
 
-SINAD is set by quantisation and by the aperture skew between slice kinds
-(30.45 dB at slow_cold, -40 C), so slips in one cell barely move it. Three
-were tried on the model bench at slow_cold, -40 C (scratch runs, not kept):
+SINAD is set by quantisation, the threshold errors and the aperture skew
+between slice kinds (30.45 dB at slow_cold, -40 C, with DC thresholds), so
+slips in one cell barely move it. Three were tried on the model bench at
+slow_cold, -40 C, with DC thresholds (scratch runs, not kept):
 150 fF in place of 15 fF on the route of OP16 gave 30.41 dB, a 20 um
 instead of 2 um tail in the latch input stage 30.46 dB with the noise
 estimate raised from 168 uV to 407 uV, and a 1.3 um instead of 0.13 um
@@ -845,8 +878,8 @@ without a figure.
 
 The model's own figure for metastability is the count of latch decisions
 that have not resolved at the CLKD edge that takes them, which the project
-row model_unresolved holds at zero at slow_cold, the corner of the SINAD
-row. The planted fault (tests/faults/clkbuf_encoder_phase.patch) wires the
+row model_unresolved holds at zero at slow_cold and 125 C, where the
+regeneration is slowest, in the SINAD row's own run. The planted fault (tests/faults/clkbuf_encoder_phase.patch) wires the
 last inverter of the encoder clock to CLKL instead of D1, so that CLKD
 rises at the latch reset edge. The model then has 1.13 ns instead of
 2.48 ns, and 38 decisions at -40 C and 203 at 125 C are left unresolved

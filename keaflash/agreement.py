@@ -31,13 +31,7 @@ ROOT = model_bench.ROOT
 
 OFFSETS  = np.array([-3, -1, 1, 3]) / 16
 STEP     = 1 / 8
-PERIOD   = 2.5e-9
-FIRST    = 0.5e-9
 LEAD_IN  = 5
-# VIN moves 1.0 ns after each clock source edge, after the latches have
-# taken their decision and before their inputs are released.
-MOVE     = 1.0e-9
-EDGE     = 20e-12
 
 
 @dataclass
@@ -58,25 +52,6 @@ def bracket_levels(transitions):
     levels = transitions[:, None] + OFFSETS[None, :] * model.LSB
     owners = np.repeat(np.arange(1, transitions.size + 1), OFFSETS.size)
     return levels.ravel(), owners
-
-
-def staircase(levels):
-    """PWL points: the first level through reset and the pipeline's fill, then one level a period."""
-    held = np.concatenate([np.full(LEAD_IN, levels[0]), levels])
-    points = [(0.0, held[0])]
-    for n in range(1, held.size):
-        moved = FIRST + (n - 1) * PERIOD + MOVE
-        points += [(moved, held[n - 1]), (moved + EDGE, held[n])]
-    end = FIRST + (held.size + 2) * PERIOD
-    points.append((end, held[-1]))
-    return points, end
-
-
-def source_lines(points, end):
-    text = [f"+ {time * 1e9:.4f}n {value:.7f}" for time, value in points]
-    return (["* staircase about the model's transitions",
-             "vstair STIM 0 pwl(", *text, "+ )",
-             f".csparam tstop = {end + 0.5e-9:.4e}"])
 
 
 # ------------------------------------------------------------------------------
@@ -133,9 +108,10 @@ def table(results):
 # ------------------------------------------------------------------------------
 
 def converter_run(setting, levels):
-    points, end = staircase(levels)
+    points, end = decks.staircase(levels, LEAD_IN)
     deck = decks.with_encoder(decks.expand(ROOT / "bench" / "agreement.sp"), setting.folder)
-    model_bench.simulate(setting, "agreement", source_lines(points, end) + deck)
+    model_bench.simulate(setting, "agreement",
+                         decks.source_lines(points, end, "staircase about the model's transitions") + deck)
     columns = read_wrdata(setting.folder / "agreement.dat",
                           ["clkd", "rstn", "vin", "valid"] + [f"d{bit}" for bit in range(BITS)])
     vdd = float(np.max(columns["clkd"]))

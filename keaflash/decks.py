@@ -5,6 +5,8 @@
 import re
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 VVP  = ROOT / "build" / "encoder" / "kf_encoder.vvp"
 LINK = "encoder.vvp"
@@ -38,3 +40,34 @@ def with_encoder(lines, folder):
         link.unlink()
     link.symlink_to(VVP)
     return [line.replace(str(VVP), LINK) for line in lines]
+
+
+# ------------------------------------------------------------------------------
+# Staircase stimulus
+# ------------------------------------------------------------------------------
+# The converter decks clock at 2.5 ns from 0.5 ns. VIN moves 1.0 ns after each
+# clock source edge, after the latches have taken their decision and before
+# their inputs are released.
+
+PERIOD = 2.5e-9
+FIRST  = 0.5e-9
+MOVE   = 1.0e-9
+EDGE   = 20e-12
+
+
+def staircase(levels, lead_in):
+    """PWL points: the first level through reset and lead_in conversions, then one level a period."""
+    held = np.concatenate([np.full(lead_in, levels[0]), levels])
+    points = [(0.0, held[0])]
+    for n in range(1, held.size):
+        moved = FIRST + (n - 1) * PERIOD + MOVE
+        points += [(moved, held[n - 1]), (moved + EDGE, held[n])]
+    end = FIRST + (held.size + 2) * PERIOD
+    points.append((end, held[-1]))
+    return points, end
+
+
+def source_lines(points, end, title):
+    text = [f"+ {time * 1e9:.4f}n {value:.7f}" for time, value in points]
+    return ([f"* {title}", "vstair STIM 0 pwl(", *text, "+ )",
+             f".csparam tstop = {end + 0.5e-9:.4e}"])

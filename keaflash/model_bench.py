@@ -12,6 +12,9 @@ Block runs at the sign-off's corner, each through $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, give the model its parameters:
 
     thresholds.sp     DC transitions and the gain at each
+    model_edges.sp    the whole converter's latch inputs at the latch clock
+                      edge, one code centre a conversion: the thresholds
+                      and gains that the latches see
     model_noise.sp    .noise of each output and of the latch input stage
     latch_offsets.sp  input offset of 31 latches by bisection
     model_slice.sp    latch input, decision time and aperture of T(16),
@@ -28,7 +31,7 @@ from pathlib import Path
 
 import numpy as np
 
-from keaflash import model, spectrum
+from keaflash import decks, model, spectrum
 from keaflash.capture import crossings, read_wrdata
 from keaflash.corners import spiceinit
 from keaflash.linearity import CaptureError, zero_crossing
@@ -126,6 +129,55 @@ def thresholds_and_gains(setting):
     if np.any(gains <= 0):
         raise BenchError(f"thresholds: gain at T({np.argmin(gains) + 1}) is {gains.min():.3g}")
     return levels, gains
+
+
+# ------------------------------------------------------------------------------
+# Thresholds at the sampling edge
+# ------------------------------------------------------------------------------
+# The latch inputs are emptied by the equalizer once a period and have not
+# settled to their DC values when the latch samples, which moves the end
+# thresholds by up to 2 mV from the DC sweep. The whole converter holds VIN
+# at each of the 32 code centres for one conversion, and each slice's
+# threshold is where its latch input, read at the latch clock edge, crosses
+# zero between the two centres about it.
+
+EDGE_LEAD_IN = 3
+
+
+def edge_thresholds(setting):
+    """Thresholds and gains of the 31 slices at the latch clock edge."""
+    centres = model.IDEAL[0] - model.LSB / 2 + model.LSB * np.arange(OUTPUTS + 1)
+    points, end = decks.staircase(centres, EDGE_LEAD_IN)
+    deck = decks.with_encoder(decks.expand(ROOT / "bench" / "model_edges.sp"), setting.folder)
+    simulate(setting, "model_edges", decks.source_lines(points, end, "one code centre a conversion") + deck)
+    names = ["clkl", "vin", "vdda", "vssa"] + [f"d{index}" for index in range(OUTPUTS)]
+    columns = read_wrdata(setting.folder / "model_edges.dat", names)
+    return read_edge_thresholds(columns, centres)
+
+
+def read_edge_thresholds(columns, centres):
+    time = columns["_scale"]
+    half = (columns["vdda"] + columns["vssa"]) / 2
+    edges = crossings(time, columns["clkl"] - half, 0, +1)
+    vin = np.interp(edges - SETTLED, time, columns["vin"])
+    held = []
+    for centre in centres:
+        near = np.flatnonzero(np.abs(vin - centre) < model.LSB / 8)
+        if near.size == 0:
+            raise BenchError(f"model_edges: no conversion at {1e3 * centre:.3f} mV")
+        held.append(near[-1])
+    levels, gains = [], []
+    for index in range(OUTPUTS):
+        below, above = held[index], held[index + 1]
+        inputs = np.interp(edges[[below, above]], time, columns[f"d{index}"])
+        if not inputs[0] < 0 < inputs[1]:
+            raise BenchError(f"model_edges: the latch input of T({index + 1}) does not cross zero "
+                             f"between {1e3 * vin[below]:.2f} and {1e3 * vin[above]:.2f} mV "
+                             f"({1e3 * inputs[0]:.2f}, {1e3 * inputs[1]:.2f} mV)")
+        slope = (inputs[1] - inputs[0]) / (vin[above] - vin[below])
+        levels.append(vin[below] - inputs[0] / slope)
+        gains.append(slope)
+    return np.array(levels), np.array(gains)
 
 
 # ------------------------------------------------------------------------------
@@ -294,28 +346,29 @@ def regeneration(timing):
 # ------------------------------------------------------------------------------
 
 def extract_static(setting):
-    """The model's DC part at this corner: thresholds, gains and latch offsets.
+    """The model's static part at this corner: thresholds, gains and latch offsets.
 
     Noise, apertures and regeneration do not move a DC transition, so they
     are left at the ideal set's values and not simulated.
     """
     prepare(setting)
-    levels, gains = thresholds_and_gains(setting)
+    levels, gains = edge_thresholds(setting)
     offsets = latch_offsets(setting)
     ideal = model.ideal_parameters()
     return model.Parameters(
         thresholds=levels, gains=gains, latch_offsets=offsets,
         apertures=ideal.apertures, noise=ideal.noise, regeneration=ideal.regeneration,
-        corner=f"{setting.corner}, DC part only")
+        corner=f"{setting.corner}, static part only")
 
 
 def extract(setting):
     """The model's parameters at this corner, from the block runs."""
     prepare(setting)
-    levels, gains = thresholds_and_gains(setting)
-    noise = noise_estimate(setting, levels, gains)
+    dc_levels, dc_gains = thresholds_and_gains(setting)
+    levels, gains = edge_thresholds(setting)
+    noise = noise_estimate(setting, dc_levels, dc_gains)
     offsets = latch_offsets(setting)
-    timings = {kind: slice_timing(setting, k, levels[k - 1]) for kind, k in KIND_SLICES.items()}
+    timings = {kind: slice_timing(setting, k, dc_levels[k - 1]) for kind, k in KIND_SLICES.items()}
 
     # The slowest kind sets the regeneration of every slice.
     laws = {kind: regeneration(timing) for kind, timing in timings.items()}
@@ -379,6 +432,7 @@ def main(argv=None):
     try:
         setting = Setting.from_environment()
         parameters, timings = extract(setting)
+        dc_thresholds = transitions_from_capture(setting.folder / "thresholds.dat")
         conversion, figures = sine_test(parameters)
     except (BenchError, CaptureError, model.ParameterError, model.ModelError,
             spectrum.SpectrumError) as error:
@@ -403,6 +457,7 @@ def main(argv=None):
     print(f"aperture_interpolated_ps = {1e12 * interpolated.aperture:.1f}")
     print(f"aperture_top_ps = {1e12 * top.aperture:.1f}")
     print(f"dynamic_gain_top = {top.gain:.3f}")
+    print(f"edge_shift_mv = {1e3 * np.abs(parameters.thresholds - dc_thresholds).max():.3f}")
     print(f"t0_ns = {1e9 * parameters.regeneration.t0:.4f}")
     print(f"tau_ps = {1e12 * parameters.regeneration.tau:.1f}")
 

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from keaflash import agreement, model
+from keaflash import agreement, decks, model
 from keaflash.linearity import CaptureError
 from keaflash.ramp import UNKNOWN
 
@@ -32,14 +32,14 @@ def test_brackets_sit_about_each_transition():
 
 def test_staircase_holds_each_level_for_one_sampling_edge():
     levels, _ = agreement.bracket_levels(IDEAL)
-    points, end = agreement.staircase(levels)
+    points, end = decks.staircase(levels, agreement.LEAD_IN)
     times = np.array([time for time, _ in points])
     values = np.array([value for _, value in points])
     assert np.all(np.diff(times) > 0)
-    edges = agreement.FIRST + np.arange(agreement.LEAD_IN + levels.size) * agreement.PERIOD
+    edges = decks.FIRST + np.arange(agreement.LEAD_IN + levels.size) * decks.PERIOD
     held = np.interp(edges, times, values)
     assert np.allclose(held[agreement.LEAD_IN:], levels)
-    assert end > edges[-1] + 2 * agreement.PERIOD
+    assert end > edges[-1] + 2 * decks.PERIOD
 
 
 # ------------------------------------------------------------------------------
