@@ -227,7 +227,28 @@ flow with 249 standard cells and 4052 um2 of cell area.
 8 Known limitations
 ===================
 
-TBD
+The limitations below are known and stand open.
+
+- An in-range step of 1.5 LSB or more that arrives 1.26 ns before sampling
+  can still leave interpolated slices wrong at slow_cold (project rows
+  settle and droop_decisions, unmet). A droop that arrives earlier in the
+  period is converted right.
+- The latch's input equalizer swings every preamplifier output once a
+  period, and the ladder taps are still up to 1.34 mV off at the next
+  sampling edge (project row tap_kickback, unmet against 0.625 mV). The
+  thresholds that the agreement bench measures on the whole converter
+  include this kick.
+- The model's apertures come from one slice of each kind (T(16), T(17) and
+  T(29)), and its noise is an estimate from .noise of the preamplifier
+  outputs and the latch input stage, without the clocked StrongARM stage.
+- The whole converter's mismatch DNL from the model refers each latch's
+  offset through the DC gain of its slice, which is higher than the gain
+  at the sampling edge (1.9 against 2.5 at T(29), slow_cold, -40 C), so the
+  latch share at the top is understated by about a quarter.
+- The latches, the clock buffer and the routes from the array are not
+  drawn, and their wiring is estimated.
+- In P12 to P16 the shorted dummies of the six-finger pairs sit on OUTN,
+  which carries about 11 fF more than OUTP in the extracted array.
 
 9 Runs
 ======

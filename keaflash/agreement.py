@@ -6,14 +6,15 @@
     python3 -m keaflash.agreement              in a sign-off run (SIGNOFF_* set)
     python3 -m keaflash.agreement --table      the same, with every transition
 
-The model's DC part is built from its block runs at the sign-off's corner,
-as in the model bench: the thresholds, the gains and the latch offsets.
-Noise, apertures and regeneration do not move a DC transition and are not
-simulated here. The whole converter (kf_adc with the encoder in d_cosim) then
-converts four DC levels about each of the model's 31 transitions, at -3/16,
--1/16, +1/16 and +3/16 LSB. Each transistor transition is placed midway
-between the two levels at the VIN node that bracket it, and the figure is
-its distance from the model's transition plus half the bracket's step.
+The model's static part is built from its block runs at the sign-off's
+corner, as in the model bench: the thresholds, the gains and the latch
+offsets. Noise, apertures and regeneration do not move a DC transition and
+are not simulated here. The whole converter (kf_adc with the encoder in
+d_cosim) then converts four DC levels about each of the model's 31
+transitions, at -3/16, -1/16, +1/16 and +3/16 LSB, in two windows side by
+side. Each transistor transition is placed midway between the two levels at
+the VIN node that bracket it, and the figure is its distance from the
+model's transition plus half the bracket's step.
 """
 
 import argparse
@@ -32,6 +33,9 @@ ROOT = model_bench.ROOT
 OFFSETS  = np.array([-3, -1, 1, 3]) / 16
 STEP     = 1 / 8
 LEAD_IN  = 5
+# The staircase runs as two windows side by side, T(1) to T(16) and T(17) to
+# T(31), so that the longest run of the sign-off takes half the wall time.
+WINDOWS  = 2
 
 
 @dataclass
@@ -108,14 +112,29 @@ def table(results):
 # ------------------------------------------------------------------------------
 
 def converter_run(setting, levels):
-    points, end = decks.staircase(levels, LEAD_IN)
-    deck = decks.with_encoder(decks.expand(ROOT / "bench" / "agreement.sp"), setting.folder)
-    model_bench.simulate(setting, "agreement",
-                         decks.source_lines(points, end, "staircase about the model's transitions") + deck)
-    columns = read_wrdata(setting.folder / "agreement.dat",
-                          ["clkd", "rstn", "vin", "valid"] + [f"d{bit}" for bit in range(BITS)])
-    vdd = float(np.max(columns["clkd"]))
-    return sample_codes(columns, vdd)
+    """Codes of the whole converter at the given levels, in two windows run side by side."""
+    started = []
+    try:
+        for number, half in enumerate(np.array_split(levels, WINDOWS), start=1):
+            window = model_bench.Setting(setting.folder / f"window{number}", setting.header,
+                                         setting.netlist, setting.corner)
+            model_bench.prepare(window)
+            points, end = decks.staircase(half, LEAD_IN)
+            deck = decks.with_encoder(decks.expand(ROOT / "bench" / "agreement.sp"), window.folder)
+            stimulus = decks.source_lines(points, end, "staircase about the model's transitions")
+            started.append((window, model_bench.start(window, "agreement", stimulus + deck)))
+
+        conversions = []
+        for window, run in started:
+            model_bench.finish(run)
+            columns = read_wrdata(window.folder / "agreement.dat",
+                                  ["clkd", "rstn", "vin", "valid"] + [f"d{bit}" for bit in range(BITS)])
+            conversions += sample_codes(columns, float(np.max(columns["clkd"])))
+        return conversions
+    except BaseException:
+        for _, run in started:
+            model_bench.stop(run)
+        raise
 
 
 def main(argv=None):

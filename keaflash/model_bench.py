@@ -88,8 +88,8 @@ def prepare(setting):
         spiceinit() + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
 
 
-def simulate(setting, name, lines):
-    """Runs one deck of the given body lines after the corner's header and cells."""
+def start(setting, name, lines):
+    """Starts one deck of the given body lines after the corner's header and cells."""
     deck = setting.folder / f"{name}.sp"
     deck.write_text("\n".join([f"model bench: {name}",
                                f".include {setting.header}",
@@ -97,18 +97,37 @@ def simulate(setting, name, lines):
                                *lines, ".end"]) + "\n")
     log = setting.folder / f"{name}.log"
     with open(log, "w") as handle:
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=setting.folder,
-                             stdout=handle, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=setting.folder,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+    return name, log, process
+
+
+def finish(started):
+    """Waits for a started deck and returns its log, failing on any ngspice error."""
+    name, log, process = started
+    status = process.wait()
     text = log.read_text(errors="replace")
     # A d_cosim model that cannot load its image only warns, and its outputs
     # then sit at their low level.
     errors = [line for line in text.splitlines()
               if line.lower().startswith("error") or "Unable to open" in line
               or "mismatched XSPICE/co-simulator" in line]
-    if run.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit status {run.returncode}"
+    if status != 0 or errors:
+        detail = errors[0] if errors else f"exit status {status}"
         raise BenchError(f"{name}: ngspice failed, {detail} (see {log})")
     return text
+
+
+def stop(started):
+    """Ends a started deck that is still running, after a failure elsewhere."""
+    process = started[2]
+    if process.poll() is None:
+        process.kill()
+        process.wait()
+
+
+def simulate(setting, name, lines):
+    return finish(start(setting, name, lines))
 
 
 # ------------------------------------------------------------------------------
@@ -144,18 +163,24 @@ def thresholds_and_gains(setting):
 EDGE_LEAD_IN = 3
 
 
-def edge_thresholds(setting):
-    """Thresholds and gains of the 31 slices at the latch clock edge."""
-    centres = model.IDEAL[0] - model.LSB / 2 + model.LSB * np.arange(OUTPUTS + 1)
-    points, end = decks.staircase(centres, EDGE_LEAD_IN)
+CENTRES = model.IDEAL[0] - model.LSB / 2 + model.LSB * np.arange(OUTPUTS + 1)
+
+
+def start_edges(setting):
+    points, end = decks.staircase(CENTRES, EDGE_LEAD_IN)
     deck = decks.with_encoder(decks.expand(ROOT / "bench" / "model_edges.sp"), setting.folder)
-    simulate(setting, "model_edges", decks.source_lines(points, end, "one code centre a conversion") + deck)
+    return start(setting, "model_edges", decks.source_lines(points, end, "one code centre a conversion") + deck)
+
+
+def finish_edges(setting, started):
+    """Thresholds and gains of the 31 slices at the latch clock edge."""
+    finish(started)
     names = ["clkl", "vin", "vdda", "vssa"] + [f"d{index}" for index in range(OUTPUTS)]
     columns = read_wrdata(setting.folder / "model_edges.dat", names)
-    return read_edge_thresholds(columns, centres)
+    return read_edge_thresholds(columns, CENTRES)
 
 
-def read_edge_thresholds(columns, centres):
+def read_edge_thresholds(columns, centres=CENTRES):
     time = columns["_scale"]
     half = (columns["vdda"] + columns["vssa"]) / 2
     edges = crossings(time, columns["clkl"] - half, 0, +1)
@@ -352,8 +377,13 @@ def extract_static(setting):
     are left at the ideal set's values and not simulated.
     """
     prepare(setting)
-    levels, gains = edge_thresholds(setting)
-    offsets = latch_offsets(setting)
+    edges = start_edges(setting)
+    try:
+        offsets = latch_offsets(setting)
+    except BaseException:
+        stop(edges)
+        raise
+    levels, gains = finish_edges(setting, edges)
     ideal = model.ideal_parameters()
     return model.Parameters(
         thresholds=levels, gains=gains, latch_offsets=offsets,
@@ -364,11 +394,18 @@ def extract_static(setting):
 def extract(setting):
     """The model's parameters at this corner, from the block runs."""
     prepare(setting)
-    dc_levels, dc_gains = thresholds_and_gains(setting)
-    levels, gains = edge_thresholds(setting)
-    noise = noise_estimate(setting, dc_levels, dc_gains)
-    offsets = latch_offsets(setting)
-    timings = {kind: slice_timing(setting, k, dc_levels[k - 1]) for kind, k in KIND_SLICES.items()}
+
+    # The whole-converter run is the longest, so the others run beside it.
+    edges = start_edges(setting)
+    try:
+        dc_levels, dc_gains = thresholds_and_gains(setting)
+        noise = noise_estimate(setting, dc_levels, dc_gains)
+        offsets = latch_offsets(setting)
+        timings = {kind: slice_timing(setting, k, dc_levels[k - 1]) for kind, k in KIND_SLICES.items()}
+    except BaseException:
+        stop(edges)
+        raise
+    levels, gains = finish_edges(setting, edges)
 
     # The slowest kind sets the regeneration of every slice.
     laws = {kind: regeneration(timing) for kind, timing in timings.items()}
