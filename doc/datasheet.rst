@@ -147,21 +147,272 @@ otherwise, every figure comes from run A (section 9).
      - Worst (where)
      - Source
      - Status
-   * - TBD
+   * - ramp_codes_typical, ramp_codes
+     - 32 codes
+     - 32
+     - 32 at slow_cold and fast_hot
+     - extracted
+     - met
+   * - ramp_bad_steps_typical, ramp_bad_steps
+     - 0 steps
+     - 0
+     - 0 at slow_cold and fast_hot
+     - extracted
+     - met
+   * - power
+     - 14 mW
+     - 6.46 mW
+     - 8.14 mW at fast_hot, 4.99 mW at slow_cold (no row there)
+     - extracted
+     - met
+   * - dnl, every corner, supply and temperature
+     - 0.5 LSB
+     - 0.120 LSB
+     - 0.123 LSB (cross_slow, 125 C, 1.32 V)
+     - extracted array
+     - met
+   * - inl, same
+     - 0.5 LSB
+     - 0.120 LSB
+     - 0.123 LSB (cross_slow, 125 C, 1.32 V)
+     - extracted array
+     - met
+   * - dnl_mismatch, 30 samples
+     - 0.75 LSB
      -
+     - 0.310 LSB (typical, sample 3)
+     - extracted array
+     - met
+   * - offset_sigma, 30 samples, worst slice T(29)
+     - 2.5 mV
+     - 2.14 mV
+     - 1.84 mV at slow_cold
+     - extracted
+     - met
+   * - decision, T(29), 0.5 LSB overdrive
+     - 1.0 ns
      -
+     - 0.835 ns (slow_cold, 125 C), 0.669 ns at -40 C
+     - extracted
+     - met
+   * - decision_stretch
+     - 0.7 ns
      -
+     - 0.835 ns (slow_cold, 125 C)
+     - extracted
+     - missed, stretch
+   * - tail_headroom, every tail
+     - 0 mV
      -
+     - 74.2 mV (P0, slow_cold)
+     - extracted array
+     - met
+   * - pair_headroom, every pair
+     - 0 mV
+     - 290.5 mV
+     - 22.7 mV (P7, cross_fast, 125 C, 1.08 V)
+     - extracted array
+     - met
+   * - cin, mid-scale
+     - 1.0 pF
+     - 0.858 pF
      -
+     - extracted array
+     - met
+   * - sinad, 10.06 MHz, 4096 points
+     - 28 dB
+     -
+     - 30.64 dB (slow_cold, -40 C), 30.67 dB at 125 C
+     - model
+     - met
+   * - model_agreement
+     - 0.25 LSB
+     - 0.092 LSB
+     - 0.198 LSB (fast_hot), 0.191 LSB at slow_cold
+     - model and extracted
+     - met
+   * - encoder_mismatches, encoder_vectors
+     - 0, 1000
+     - 0 of 3948
+     -
+     - logic, Icarus
+     - met
+   * - encoder_reset
+     - 0 bits
+     - 0
+     -
+     - logic, Icarus
+     - met
+   * - encoder_period, encoder_derate
+     - 2.5 ns, 5 %
+     - 2.5 ns, 5 %
+     -
+     - routed encoder
+     - met
+   * - encoder_setup_slack, encoder_hold_slack
+     - 0 ns
+     -
+     - 0.528 ns, 0.123 ns over the slow and fast libraries
+     - routed encoder
+     - met
+   * - encoder_route_violations
+     - 0
+     - 0
+     -
+     - routed encoder
+     - met
+
+The project holds further rows of its own, from the design reviews and
+the design notes, on the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 12 30 12 14
+
+   * - Row
+     - Limit
+     - Typical
+     - Worst (where)
+     - Source
+     - Status
+   * - threshold_error
+     - 6.25 mV
+     - 4.30 mV
+     - 4.62 mV (cross_slow, -40 C, 1.32 V)
+     - extracted array
+     - met
+   * - therm_hold
+     - 0 ns
+     -
+     - 0.120 ns (fast_hot, -40 C)
+     - extracted
+     - met
+   * - step_decisions
+     - 0 bits
+     - 0
+     - 0 at slow_cold and fast_hot
+     - extracted
+     - met
+   * - stress_terminal
+     - 1.6 V
+     -
+     - 1.530 V (fast_hot, -40 C)
+     - extracted
+     - met
+   * - stress_rail
+     - 300 mV
+     -
+     - 216.7 mV (fast_hot, -40 C)
+     - extracted
+     - met
+   * - encoder_valid
+     - 0 samples
+     - 0
+     -
+     - logic, Icarus
+     - met
+   * - model_unresolved
+     - 0
+     -
+     - 0 (slow_cold, 125 C)
+     - model
+     - met
+   * - tap_kickback
+     - 0.625 mV
+     - 1.34 mV
+     - 1.34 mV (typical); 1.16 mV slow_cold, 1.33 mV fast_hot
+     - extracted
+     - unmet
+   * - settle
+     - 1.25 ns
+     - 1.262 ns
+     - 1.263 ns (slow_cold); 1.261 ns fast_hot
+     - extracted
+     - unmet
+   * - droop_decisions
+     - 0 bits
+     - 0
+     - 3 bits (slow_cold); 0 at fast_hot
+     - extracted
+     - unmet
+
+The model gives the further figures below at slow_cold, -40 C and 125 C,
+from the same run. Its noise is an estimate from ngspice .noise of the
+preamplifier outputs and of the latch input stage, each integrated from
+100 kHz to 100 GHz and referred to VIN through the slice's DC gain. ngspice
+has no periodic noise analysis, so the clocked StrongARM stage is not in
+it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - -40 C
+     - 125 C
+   * - SNR, SFDR
+     - 32.12 dB, 40.24 dB
+     - 32.17 dB, 40.53 dB
+   * - ENOB
+     - 4.80 bits
+     - 4.80 bits
+   * - Input-referred comparator noise, largest slice (estimate from .noise)
+     - 168 uV rms
+     - 340 uV rms
+   * - Aperture before the latch clock edge: direct, interpolated, top
+     - 316, 557, 476 ps
+     - 293, 529, 434 ps
+   * - Decision delay at 6.25 mV (t0) and regeneration time constant
+     - 0.632 ns, 109 ps
+     - 0.792 ns, 123 ps
+   * - Time from the latch clock edge to the capture edge, less setup
+     - 2.48 ns
+     - 2.48 ns
+
+With each latch's offset in the same mismatch sample added over its
+slice's DC gain, the model gives the whole converter a mismatch DNL of
+0.403 LSB mean and 0.117 LSB sigma over 30 samples at typical, 0.756 LSB
+at worst (sample 21), against 0.310 LSB at worst for the array alone
+(run D). This is a model figure, and no row of the specification reads it.
+
+The curves below come from run A. DNL and INL are taken from the DC
+thresholds of the extracted array at each process corner at its own supply
+and temperature.
+
+.. image:: datasheet_dnl_inl.png
+   :width: 80 %
+
+The transfer of the whole converter on the 128-conversion ramp at typical
+is shown below, each code against VIN at its sampling edge.
+
+.. image:: datasheet_ramp.png
+   :width: 80 %
+
+The offset of T(29) over the 30 fixed-seed samples at typical and at
+slow_cold is shown below.
+
+.. image:: datasheet_offset.png
+   :width: 80 %
+
+The decision delay of T(29) against its input-referred overdrive at
+slow_cold is shown below, with the law that the model fits to it.
+
+.. image:: datasheet_decision.png
+   :width: 80 %
+
+The model's spectrum of the 4096-point sine at slow_cold, -40 C, is shown
+below.
+
+.. image:: datasheet_spectrum.png
+   :width: 80 %
 
 5 Timing
 ========
 
-The rising edge of CLK samples VIN. The clock buffer's CLKL reaches the
-latches about 0.33 ns after the CLK edge at the pin, and each slice sees VIN
-from 0.3 ns to 0.56 ns before its CLKL edge (section 4, aperture). The
-latch decides and sets its SR output, and CLKD, which follows CLKL by
-0.17 ns at slow_cold, registers THERM one period later. The binary code
+The rising edge of CLK samples VIN. At slow_cold the clock buffer's CLKL
+reaches the latches about 0.33 ns after the CLK edge at the pin, and each
+slice sees VIN from 0.29 ns to 0.56 ns before its CLKL edge (section 4,
+aperture). The latch decides and sets its SR output, and CLKD, which
+follows CLKL by 0.17 ns at slow_cold, registers THERM one period later. The binary code
 appears after the CLKD edge that follows, two periods after its sampling
 edge. The encoder's timing figures are listed below.
 
@@ -253,4 +504,30 @@ The limitations below are known and stand open.
 9 Runs
 ======
 
-TBD
+Every figure names the run that made it. The runs are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Run
+     - Command and state
+   * - A
+     - `signoff run signoff/keaflash.toml --release` in the working copy,
+       started on commit 2155a8d. The agreement runs and the later model
+       runs took the code of commit e46888d, which only runs the agreement
+       staircase in two windows side by side and the model's block runs
+       beside its whole-converter run. SIGNOFF FAIL for the release, with
+       settle, droop_decisions and tap_kickback open; 30 of 33 spec items
+       passed.
+   * - B
+     - `signoff run signoff/keaflash_array.toml --release` after run A:
+       the drawn array on its own (DRC, LVS, extraction, array_dnl).
+   * - C
+     - `.ci/run` repeats runs A and B on each commit, in a fresh clone with
+       an empty HOME, without the release bars.
+   * - D
+     - `signoff sim signoff/keaflash.toml model_mismatch --corner typical
+       --samples 30` on the working tree before commit 4a96cc1, whose
+       mismatch path (DC thresholds and latch offsets) is unchanged since
+       (`make model-mismatch` runs it).

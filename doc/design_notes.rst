@@ -910,3 +910,20 @@ slow_cold, T(29), 125 C) and 0.120 ns (earliest_ns of the therm_delay
 bench at fast_hot, -40 C), the worst setup path is the release of rst_n,
 and hold repair puts a delay cell on rst_n at the fast corner, because its
 earliest input delay is 0.
+
+10 CI beyond its 30-minute aim
+==============================
+
+Run A (`signoff run signoff/keaflash.toml --release` on eight cores, see
+the datasheet) took 52 min 28 s of wall time and 349 CPU-minutes, of which
+the spec check took 2743 s and the faults 405 s, against 29 min 31 s and
+216 CPU-minutes for the CI of commit bed4dbc. The sign-off starts the runs
+in the order of the rows, and the agreement rows come late, so the three
+agreement runs began 18 to 20 minutes in and took 23 to 26 minutes each,
+beside the ramp, settle and stress runs. The agreement staircase already
+runs as two windows side by side, and the model's block runs beside its
+whole-converter run, which took the agreement from about 35 to about 25
+minutes of wall time each. The CPU time, 349 minutes, still puts eight
+cores past 43 minutes, so the aim is not met. Each agreement run costs
+about one 128-conversion ramp plus the model's static part, and each model
+run about 10 CPU-minutes, most of it in the whole-converter run of 8.3.

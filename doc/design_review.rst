@@ -64,7 +64,9 @@ pending has not been made yet and stands on the pending list.
      - serious
      - Model and agreement benches split, 1 mV threshold steps, offset by
        bisection, 128 conversions in one ramp.
-     - the stage times that .ci/run prints
+     - the stage times that .ci/run prints; with the model and agreement
+       benches a whole sign-off takes about 52 minutes and 349 CPU-minutes
+       on eight cores, beyond the 30-minute aim (design notes 10)
    * - R7
      - Ramps on a 1/8 LSB grid cannot resolve a 0.25 LSB agreement.
      - serious

@@ -59,9 +59,10 @@ def corner_run(root, bench, corner, vdd=None, temp=None):
         name = path.name
         if not (name == corner or name.startswith(corner + "_")) or "_sample_" in name:
             continue
-        if vdd is not None and f"vdd_{vdd}" not in name:
+        padded = name + "_"
+        if vdd is not None and f"_vdd_{vdd:g}_" not in padded:
             continue
-        if temp is not None and f"temp_{temp}" not in name:
+        if temp is not None and f"_temp_{temp:g}_" not in padded:
             continue
         found.append(path)
     if len(found) != 1:

@@ -19,30 +19,31 @@ CLK ─► kf_clkbuf ─► CLKL, CLKD               THERM[30:0] ─► kf_encod
 
 ## Results
 
-The table below gives every row of the specification with its figure from the `.ci/run` of commit bed4dbc in a fresh clone with an empty HOME (report of `signoff run signoff/keaflash.toml`, which ended in SIGNOFF OPEN with every failing row in signoff/pending). Every transistor bench of that run simulates the extracted array, reduced by layout/reduce_extraction.py (fingers merged, floating resistor bodies removed, design notes 6.1), with the latches, clock buffer and the estimated routes to the array's ports (cir/kf_array_wiring.inc) from their schematics. The slices other than T(29) come from signoff sim on the same extracted array before that commit (design notes 5.8).
+The tables below give every row with its figure from run A: `signoff run signoff/keaflash.toml --release` in the working copy, started on commit 2155a8d, with the agreement and later model runs on the code of commit e46888d (which only changes how those runs are scheduled). The release verdict was SIGNOFF FAIL, because the rows settle, droop_decisions and tap_kickback stay open; without the release bars these are the pending rows of SIGNOFF OPEN. Every transistor bench simulates the extracted array, reduced by layout/reduce_extraction.py (fingers merged, floating resistor bodies removed, design notes 6.1), with the latches, the clock buffer and the estimated routes to the array's ports (cir/kf_array_wiring.inc) from their schematics. Model figures come from the behavioural model (keaflash/model.py), whose parameters the model bench takes from block runs at the same corner. doc/datasheet.rst gives the same figures with the datasheet's curves.
 
-| Row | Limit | Typical | Worst (where) | Bench | Status |
+| Row | Limit | Typical | Worst (where) | Source | Status |
 |---|---|---|---|---|---|
-| ramp_codes_typical, ramp_codes | 32 codes | 32 | 32 (slow_cold, fast_hot) | ramp | met |
-| ramp_bad_steps_typical, ramp_bad_steps | 0 steps | 0 | 0 (slow_cold, fast_hot) | ramp | met |
-| power | 14 mW | 6.46 mW | 8.14 mW (fast_hot) | ramp | met |
-| dnl | 0.5 LSB | | 0.123 LSB (cross_slow, 125 C, 1.32 V) | thresholds | met |
-| inl | 0.5 LSB | | 0.123 LSB (cross_slow, 125 C, 1.32 V) | thresholds | met |
-| dnl_mismatch, 30 samples | 0.75 LSB | | 0.310 LSB (typical, sample 3) | thresholds | met |
-| offset_sigma, 30 samples, worst slice T(29) | 2.5 mV | 2.14 mV | 1.84 mV (slow_cold); T(30) 2.15, T(31) 1.79, T(16) 1.85 mV at typical by signoff sim with seven bisection steps | offset (design notes 5.8 and 6.5) | met |
-| decision, T(29) | 1.0 ns | | 0.835 ns (slow_cold, 125 C), 0.669 ns at -40 C; T(31) 0.833 ns, T(30) 0.816 ns, T(16) 0.773 ns by signoff sim | decision (design notes 5.8) | met |
-| decision_stretch | 0.7 ns | | 0.835 ns (slow_cold, 125 C) | decision | missed, stretch |
-| tail_headroom, every tail | 0 mV | | 74.2 mV (P0, slow_cold) | headroom | met |
-| pair_headroom, every pair | 0 mV | | 22.7 mV (P7, cross_fast, 125 C, 1.08 V) | headroom | met |
-| cin | 1.0 pF | 0.858 pF | | cin | met |
-| sinad | 28 dB | | | model | open, not built |
-| model_agreement | 0.25 LSB | | | agreement | open, not built |
-| encoder_mismatches | 0 | 0 of 3903 vectors | | encoder_tb | met |
-| encoder_vectors | 1000 | 3903 | | encoder_tb | met |
-| encoder_reset | 0 bits | 0 | | encoder_reset | met |
-| encoder_period, derate, setup and hold slack, route violations | | | | encoder_flow | open, not built |
+| ramp_codes_typical, ramp_codes | 32 codes | 32 | 32 (slow_cold, fast_hot) | extracted | met |
+| ramp_bad_steps_typical, ramp_bad_steps | 0 steps | 0 | 0 (slow_cold, fast_hot) | extracted | met |
+| power | 14 mW | 6.46 mW | 8.14 mW at fast_hot (no row there) | extracted | met |
+| dnl | 0.5 LSB | 0.120 LSB | 0.123 LSB (cross_slow, 125 C, 1.32 V) | extracted array | met |
+| inl | 0.5 LSB | 0.120 LSB | 0.123 LSB (cross_slow, 125 C, 1.32 V) | extracted array | met |
+| dnl_mismatch, 30 samples | 0.75 LSB | | 0.310 LSB (typical, sample 3) | extracted array | met |
+| offset_sigma, 30 samples, worst slice T(29) | 2.5 mV | 2.14 mV | 1.84 mV (slow_cold); T(30) 2.15, T(31) 1.79, T(16) 1.85 mV at typical by signoff sim (design notes 5.8) | extracted | met |
+| decision, T(29) | 1.0 ns | | 0.835 ns (slow_cold, 125 C), 0.669 ns at -40 C | extracted | met |
+| decision_stretch | 0.7 ns | | 0.835 ns (slow_cold, 125 C) | extracted | missed, stretch |
+| tail_headroom, every tail | 0 mV | | 74.2 mV (P0, slow_cold) | extracted array | met |
+| pair_headroom, every pair | 0 mV | 290.5 mV | 22.7 mV (P7, cross_fast, 125 C, 1.08 V) | extracted array | met |
+| cin | 1.0 pF | 0.858 pF | | extracted array | met |
+| sinad | 28 dB | | 30.64 dB (slow_cold, -40 C), 30.67 dB at 125 C | model | met |
+| model_agreement | 0.25 LSB | 0.092 LSB | 0.198 LSB (fast_hot), 0.191 LSB at slow_cold | model against extracted | met |
+| encoder_mismatches, encoder_vectors | 0, 1000 | 0 of 3948 vectors | | Icarus | met |
+| encoder_reset | 0 bits | 0 | | Icarus | met |
+| encoder_period, encoder_derate | 2.5 ns, 5 % | 2.5 ns, 5 % | | routed encoder | met |
+| encoder_setup_slack, encoder_hold_slack | 0 ns | | 0.528 ns and 0.123 ns over the slow and fast libraries | routed encoder | met |
+| encoder_route_violations | 0 | 0 | | routed encoder | met |
 
-The drawn array is judged on its own by `signoff run signoff/keaflash_array.toml`, which ended in SIGNOFF PASS in the same run (DRC clean in the kit's KLayout deck, LVS matched in netgen with 183 devices and 68 ports, 2253 fF of extracted wiring). The table below gives that configuration's rows.
+The drawn array is judged on its own by `signoff run signoff/keaflash_array.toml` (run B, after run A): DRC clean in the kit's KLayout deck, LVS matched in netgen with 183 devices and 68 ports, 2253 fF of extracted wiring, and the rows below.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
@@ -50,22 +51,26 @@ The drawn array is judged on its own by `signoff run signoff/keaflash_array.toml
 | lu_b | 0 | 0 | met |
 | wide_space | 0 | 0 | met |
 
-The project adds rows of its own, which follow from the design reviews and from the design notes. Their figures come from the same run, on the extracted array.
+The project adds rows of its own, which follow from the design reviews and from the design notes. Their figures come from run A.
 
-| Row | Limit | Typical | Worst (where) | Bench | Status |
+| Row | Limit | Typical | Worst (where) | Source | Status |
 |---|---|---|---|---|---|
-| threshold_error | 6.25 mV | | 4.62 mV (cross_slow, -40 C, 1.32 V) | thresholds | met |
-| therm_hold | 0 ns | | 0.120 ns (fast_hot, -40 C) | therm_delay | met |
-| step_decisions | 0 bits | 0 | 0 (slow_cold, fast_hot) | therm_delay | met |
-| tap_kickback, every inner tap, three VIN levels | 0.625 mV | 1.34 mV | 1.34 mV (typical); slow_cold 1.16, fast_hot 1.33 | kickback | unmet, pending |
-| settle | 1.25 ns | 1.262 ns | 1.263 ns (slow_cold); fast_hot 1.261 | settle | unmet, pending |
-| droop_decisions | 0 bits | 0 bits | 3 bits (slow_cold); fast_hot 0 | settle | unmet, pending |
-| stress_terminal | 1.6 V | | 1.530 V (fast_hot, -40 C) | stress | met |
-| stress_rail | 300 mV | | 217 mV (fast_hot, -40 C) | stress | met |
+| threshold_error | 6.25 mV | 4.30 mV | 4.62 mV (cross_slow, -40 C, 1.32 V) | extracted array | met |
+| therm_hold | 0 ns | | 0.120 ns (fast_hot, -40 C) | extracted | met |
+| step_decisions | 0 bits | 0 | 0 (slow_cold, fast_hot) | extracted | met |
+| stress_terminal | 1.6 V | | 1.530 V (fast_hot, -40 C) | extracted | met |
+| stress_rail | 300 mV | | 217 mV (fast_hot, -40 C) | extracted | met |
+| encoder_valid | 0 samples | 0 | | Icarus | met |
+| model_unresolved | 0 decisions | | 0 (slow_cold, 125 C) | model | met |
+| tap_kickback, every inner tap, three VIN levels | 0.625 mV | 1.34 mV | 1.34 mV (typical); slow_cold 1.16, fast_hot 1.33 | extracted | unmet, pending |
+| settle | 1.25 ns | 1.262 ns | 1.263 ns (slow_cold); fast_hot 1.261 | extracted | unmet, pending |
+| droop_decisions | 0 bits | 0 bits | 3 bits (slow_cold); fast_hot 0 | extracted | unmet, pending |
+
+The model's noise is an estimate from ngspice .noise of the preamplifier outputs and the latch input stage, since ngspice has no periodic noise analysis: at most 168 uV rms input-referred at slow_cold, -40 C, and 340 uV at 125 C (run A). With each latch's offset added over its slice's DC gain, the model gives the whole converter a mismatch DNL of 0.756 LSB at worst over 30 samples at typical (mean 0.403 LSB), against 0.310 LSB for the array alone (`signoff sim` of the model_mismatch bench, `make model-mismatch`, on the working tree before commit 4a96cc1). That figure is the model's, and no row reads it.
 
 The slice benches were also run once at cross_fast and cross_slow on the extracted array with graded strings (`make crossings`, design notes 7): the rows met at the process corners are met there too, and tap kickback (2.18 mV at cross_fast) and the settle rows miss there as they do at the process corners.
 
-The references must have 10 ohm or less of source resistance each, which every bench uses. The planted faults are a preamplifier wired to the wrong tap in the schematic and the layout alike (row dnl), a bubble window off by one in the encoder (row encoder_mismatches), and a load length typed with a slipped decimal in the layout script (LVS of the array).
+The references must have 10 ohm or less of source resistance each, which every bench uses. The planted faults are a preamplifier wired to the wrong tap in the schematic and the layout alike (row dnl), a bubble window off by one in the encoder (row encoder_mismatches), a load length typed with a slipped decimal in the layout script (LVS of the array), and the encoder clock's last inverter wired to CLKL, which the model sees as unresolved decisions (row model_unresolved).
 
 ## Known limitations
 
@@ -73,10 +78,12 @@ The following findings are not closed.
 
 - Interpolated slices 1.5 LSB from VIN read wrong after an in-range step at slow_cold, even when the step arrives half a period before sampling (rows settle and droop_decisions, pending).
 - The latch's input equalizer swings every preamplifier output once a period, which reaches the ladder taps through the pairs' Cgd and leaves them 1.34 mV off at the next sampling edge at typical (row tap_kickback, pending; 0.41 mV without the equalizer in a scratch run on the extracted array, where step_decisions then counts 25 wrong bits after full-scale steps, design notes 5.6 and 5.8).
+- The model takes the aperture of each slice kind from one slice (T(16), T(17), T(29)), and refers latch offsets through DC gains, which understates the latch share of the mismatch DNL at the top by about a quarter (design notes 8).
+- CI takes longer than its 30-minute aim on eight cores: the agreement bench adds a whole-converter run at each of three corners, and the model a shorter one at each of its runs (design notes 10).
 - The routes from the array's ports to the latches and from the VIN pin are not drawn; cir/kf_array_wiring.inc holds estimates that also count the array's own port wiring, on the safe side.
 - The latch input stage takes its tail current from a device whose gate is at VDDA, so its current follows process, supply and temperature (15 uA to 58 uA) instead of the bench's bias.
 - In P12 to P16 the shorted dummies of the six-finger pairs sit on OUTN, which carries about 11 fF more than OUTP in the extracted array.
-- The SR latches start between states after power-up, so the first conversion is not used by any bench.
+- The SR latches start between states after power-up, so the first conversion is not used by any bench, and VALID stays low until the second CLKD edge after reset.
 
 ## Use
 
@@ -94,6 +101,8 @@ make offsets        # offset sigma of T(16), T(29), T(30) and T(31), typical and
 make decisions      # decision time of the same slices at slow_cold, both temperature ends
 make crossings      # slice benches once at cross_fast and cross_slow
 ```
+
+The ramp of `make typ` takes about 20 minutes of one core on the extracted array (1199 CPU-s in a signoff sim of the ramp at typical, commit 15e6b99). A model bench run takes about 10 CPU-minutes, most of it in the whole-converter run that gives the thresholds at the latch clock edge, and an agreement run about 35 CPU-minutes. `make hist` gives the thresholds and the endpoint DNL and INL table at typical, and `make sizing` writes the gm/ID and delay tables of every corner into build/sizing/. `make therm-delay` runs the THERM timing bench at fast_hot at both temperature ends.
 
 ## Tools
 
@@ -122,9 +131,10 @@ The sources are placed as follows.
 |---|---|
 | cir/ | hand-written subcircuits, one block a file |
 | rtl/, tb/ | encoder and its Icarus benches |
+| flow/ | the encoder's stock OpenROAD flow: script, configuration, constraints, generated THERM timing |
 | bench/ | ngspice decks, one bench each, and the shared slice fixture |
 | layout/ | gdstk script of the array, kit-rule script, layout view |
-| keaflash/ | sizing tables, measurement code and encoder model in Python |
+| keaflash/ | sizing tables, measurement code, encoder model, behavioural model, spectrum and datasheet plots in Python |
 | signoff/ | sign-off configuration, the specification's limits, pending list |
 | tests/ | unit tests, cases written here, planted faults |
-| doc/ | design review table and design notes |
+| doc/ | datasheet with its curves, design review table and design notes |
