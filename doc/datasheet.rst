@@ -314,7 +314,7 @@ the design notes, on the same run.
    * - model_unresolved
      - 0
      -
-     - 0 (slow_cold, 125 C)
+     - 0 (slow_cold, -40 C and 125 C)
      - model
      - met
    * - tap_kickback

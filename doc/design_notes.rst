@@ -878,13 +878,27 @@ without a figure.
 
 The model's own figure for metastability is the count of latch decisions
 that have not resolved at the CLKD edge that takes them, which the project
-row model_unresolved holds at zero at slow_cold and 125 C, where the
-regeneration is slowest, in the SINAD row's own run. The planted fault (tests/faults/clkbuf_encoder_phase.patch) wires the
+row model_unresolved holds at zero in the SINAD row's own runs, slow_cold
+at -40 C and 125 C. For one commit (2155a8d) the row took 125 C alone,
+where the regeneration is slowest, to save a model run in the fault's
+check; it was put back to both ends, since a row is not narrowed to save
+CPU time. The planted fault (tests/faults/clkbuf_encoder_phase.patch) wires the
 last inverter of the encoder clock to CLKL instead of D1, so that CLKD
 rises at the latch reset edge. The model then has 1.13 ns instead of
 2.48 ns, and 38 decisions at -40 C and 203 at 125 C are left unresolved
 over the sine, against none without it (signoff sim of the model bench on
 a patched copy).
+
+8.5 Analyses that drop the loop's vectors
+-----------------------------------------
+
+The first noise and latch-offset decks kept their loop values as vectors,
+and each noise or transient analysis made a new current plot, so the next
+lines found no common level or decision and ngspice printed errors for
+every slice. Values that must outlive an analysis are now kept as
+variables (`set`) in bench/model_noise.sp, and bench/latch_offsets.sp
+updates its bisection bounds with indexed `let` before the next analysis.
+The model bench fails a run whose log holds an ngspice error.
 
 9 Encoder valid and flow
 ========================
@@ -927,3 +941,9 @@ minutes of wall time each. The CPU time, 349 minutes, still puts eight
 cores past 43 minutes, so the aim is not met. Each agreement run costs
 about one 128-conversion ramp plus the model's static part, and each model
 run about 10 CPU-minutes, most of it in the whole-converter run of 8.3.
+
+Two cheaper solver settings were tried on the first 60 ns of the ramp deck
+at typical (scratch runs, not kept): the KLU solver took 214 s against
+244 s, and a 100 ps step limit 227 s. Neither saves enough to meet the aim,
+and neither was checked against the codes and power of the present
+settings, so both were left out.

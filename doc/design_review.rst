@@ -56,7 +56,8 @@ pending has not been made yet and stands on the pending list.
        encoder_setup_slack and encoder_hold_slack, with the THERM input
        delays taken from the decision and therm_delay benches
        (flow/therm_timing.tcl); the model's unresolved decisions, project
-       row model_unresolved at slow_cold, and its planted fault
+       row model_unresolved at slow_cold, both temperature ends, and its
+       planted fault
        clkbuf_encoder_phase
    * - R6
      - A model bench with a transistor ramp inside makes CI run 63 to 118

@@ -70,6 +70,14 @@ def corner_run(root, bench, corner, vdd=None, temp=None):
     return found[0]
 
 
+def finish(figure, axis, xlabel, ylabel, path, legend=8):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=legend)
+    save(figure, path)
+
+
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
@@ -114,11 +122,7 @@ def ramp_plot(root, out):
     figure, axis = plt.subplots(figsize=SIZE)
     axis.step(1e3 * vin, codes, where="post", label="converter, typical")
     axis.plot(1e3 * vin, ideal, linestyle=":", color="grey", label="ideal")
-    axis.set_xlabel("VIN at the sampling edge (mV)")
-    axis.set_ylabel("code")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=8)
-    save(figure, out / "datasheet_ramp.png")
+    finish(figure, axis, "VIN at the sampling edge (mV)", "code", out / "datasheet_ramp.png")
 
 
 def offset_plot(root, out):
@@ -131,11 +135,7 @@ def offset_plot(root, out):
         sigma = np.std(values, ddof=1)
         axis.hist(values, bins=np.arange(-7, 7.5, 1.0), alpha=0.55,
                   label=f"{corner}, {len(values)} samples, sigma {sigma:.2f} mV")
-    axis.set_xlabel("offset of T(29) (mV)")
-    axis.set_ylabel("samples")
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    save(figure, out / "datasheet_offset.png")
+    finish(figure, axis, "offset of T(29) (mV)", "samples", out / "datasheet_offset.png")
 
 
 def decision_plot(root, out):
@@ -152,11 +152,8 @@ def decision_plot(root, out):
         axis.plot(1e3 * span, 1e9 * (t0 + tau * np.log(v_ref / span)), color=shown[0].get_color(),
                   linewidth=0.8, label=f"t0 {1e9 * t0:.3f} ns, tau {1e12 * tau:.0f} ps")
     axis.set_xscale("log")
-    axis.set_xlabel("overdrive at VIN (mV)")
-    axis.set_ylabel("CLKL to later SR output (ns)")
-    axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=7)
-    save(figure, out / "datasheet_decision.png")
+    finish(figure, axis, "overdrive at VIN (mV)", "CLKL to later SR output (ns)",
+           out / "datasheet_decision.png", legend=7)
 
 
 def spectrum_plot(root, out):

@@ -46,8 +46,8 @@ KIND_SLICES = {"direct": 16, "interpolated": 17, "top": 29}
 HELD       = (-10e-3, 3e-3, -3e-3, 1e-3, -1e-3, 10e-3)
 RAMPS      = (7, 8)
 SLOPE      = 5e6
-SETTLED    = 0.1e-9
-PERIOD     = 2.5e-9
+BEFORE_EDGE = 0.1e-9
+PERIOD      = decks.PERIOD
 
 # Setup of the encoder's input flip-flop at the slow library, which the
 # latch output must meet at the CLKD edge that follows the conversion.
@@ -184,7 +184,7 @@ def read_edge_thresholds(columns, centres=CENTRES):
     time = columns["_scale"]
     half = (columns["vdda"] + columns["vssa"]) / 2
     edges = crossings(time, columns["clkl"] - half, 0, +1)
-    vin = np.interp(edges - SETTLED, time, columns["vin"])
+    vin = np.interp(edges - BEFORE_EDGE, time, columns["vin"])
     held = []
     for centre in centres:
         near = np.flatnonzero(np.abs(vin - centre) < model.LSB / 8)
@@ -302,7 +302,7 @@ def read_slice_timing(path, k, threshold):
     if edges.size < RAMPS[-1] + 1 or clocks.size < RAMPS[-1] + 1:
         raise BenchError(f"{path.name}: {edges.size} latch clock edges, {RAMPS[-1] + 1} expected")
     latch_input = np.interp(edges, time, columns["latch_input"])
-    vin = np.interp(edges - SETTLED, time, columns["vin"])
+    vin = np.interp(edges - BEFORE_EDGE, time, columns["vin"])
 
     # dynamic gain and zero from the held conversions
     held = np.arange(1, len(HELD) + 1)
@@ -384,11 +384,15 @@ def extract_static(setting):
         stop(edges)
         raise
     levels, gains = finish_edges(setting, edges)
+    return static_parameters(levels, gains, offsets, f"{setting.corner}, static part only")
+
+
+def static_parameters(levels, gains, offsets, corner):
     ideal = model.ideal_parameters()
     return model.Parameters(
         thresholds=levels, gains=gains, latch_offsets=offsets,
         apertures=ideal.apertures, noise=ideal.noise, regeneration=ideal.regeneration,
-        corner=f"{setting.corner}, static part only")
+        corner=corner)
 
 
 def extract(setting):
@@ -438,9 +442,9 @@ def mismatch_linearity(setting):
     prepare(setting)
     levels, gains = thresholds_and_gains(setting)
     offsets = latch_offsets(setting)
-    converter = levels + offsets / gains
+    converter = model.transitions(static_parameters(levels, gains, offsets, "mismatch sample"))
     array_dnl, array_inl = model.endpoint_linearity(levels)
-    dnl, inl = model.endpoint_linearity(np.sort(converter))
+    dnl, inl = model.endpoint_linearity(converter)
     return {
         "dnl_lsb": np.abs(dnl).max(),
         "inl_lsb": np.abs(inl).max(),

@@ -61,7 +61,7 @@ The project adds rows of its own, which follow from the design reviews and from 
 | stress_terminal | 1.6 V | | 1.530 V (fast_hot, -40 C) | extracted | met |
 | stress_rail | 300 mV | | 217 mV (fast_hot, -40 C) | extracted | met |
 | encoder_valid | 0 samples | 0 | | Icarus | met |
-| model_unresolved | 0 decisions | | 0 (slow_cold, 125 C) | model | met |
+| model_unresolved | 0 decisions | | 0 (slow_cold, -40 C and 125 C) | model | met |
 | tap_kickback, every inner tap, three VIN levels | 0.625 mV | 1.34 mV | 1.34 mV (typical); slow_cold 1.16, fast_hot 1.33 | extracted | unmet, pending |
 | settle | 1.25 ns | 1.262 ns | 1.263 ns (slow_cold); fast_hot 1.261 | extracted | unmet, pending |
 | droop_decisions | 0 bits | 0 bits | 3 bits (slow_cold); fast_hot 0 | extracted | unmet, pending |
