@@ -947,3 +947,31 @@ at typical (scratch runs, not kept): the KLU solver took 214 s against
 244 s, and a 100 ps step limit 227 s. Neither saves enough to meet the aim,
 and neither was checked against the codes and power of the present
 settings, so both were left out.
+
+11 Converter under a fast droop
+===============================
+
+11.1 First droop run against the slow apertures
+-----------------------------------------------
+
+The droop bench (keaflash/droop.py, bench/droop.sp) lets VIN fall at
+50 mV/ns through a sampling edge from a rest 80 mV above its level there,
+one case every two conversions, and converts eight cases 1/16 LSB apart
+about each of the model's code transitions under that droop. Its first run
+took the model's parameters of a model bench run at slow_cold, -40 C (commit
+c0f0364, one aperture a slice kind from the 5 mV/ns ramps) and ran T(1) to
+T(3) and T(16) to T(19) (scratch run of the bench's functions, extracted
+array, method=gear reltol=1e-4, 112 cases in 2597 CPU-s).
+
+Every transistor transition lay beyond the model's eight cases, so the bench
+looked further out on a 1/4 LSB grid. The slices' decisions gave lags of
+0.615 ns to 0.644 ns at the direct slices and 0.771 ns to 0.839 ns at the
+interpolated ones, against the model's 0.316 ns and 0.557 ns, and the codes
+gave DNL of -0.749, +0.842 and -0.624 LSB for codes 16 to 18 and +0.781 and
+-0.749 LSB for codes 1 and 2. The model's code transitions lay 0.96 LSB to
+1.41 LSB above the transistors' ones. The lags agree with the review's
+whole-converter run at the same corner (0.62 ns to 0.74 ns and 0.87 ns to
+0.99 ns). The model therefore takes its apertures from runs at the droop
+slew, and the bench resolves the middle slices T(16) to T(18) and the pair
+of neighbours with the model's largest aperture step, so that two
+temperatures stay within 30 CPU-minutes.
