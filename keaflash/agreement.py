@@ -7,9 +7,11 @@
     python3 -m keaflash.agreement --table      the same, with every transition
 
 The model's static part is built from its block runs at the sign-off's
-corner, as in the model bench: the thresholds, the gains and the latch
-offsets. Noise, apertures and regeneration do not move a DC transition and
-are not simulated here. The whole converter (kf_adc with the encoder in
+corner, as in the model bench: the thresholds and gains at the latch clock
+edge from the array with its latch input loads on held levels, and the
+latch offsets behind their sources. No run of the whole converter goes into
+it. Noise, apertures and regeneration do not move a DC transition and are
+not simulated here. The whole converter (kf_adc with the encoder in
 d_cosim) then converts four DC levels about each of the model's 31
 transitions, at -3/16, -1/16, +1/16 and +3/16 LSB, in two windows side by
 side. Each transistor transition is placed midway between the two levels at
@@ -24,11 +26,12 @@ from dataclasses import dataclass
 import numpy as np
 
 from keaflash import decks, model, model_bench
+from keaflash.decks import DeckError, Setting
 from keaflash.capture import read_wrdata
 from keaflash.linearity import CaptureError
 from keaflash.ramp import BITS, UNKNOWN, sample_codes
 
-ROOT = model_bench.ROOT
+ROOT = decks.ROOT
 
 OFFSETS  = np.array([-3, -1, 1, 3]) / 16
 STEP     = 1 / 8
@@ -113,27 +116,29 @@ def table(results):
 
 def converter_run(setting, levels):
     """Codes of the whole converter at the given levels, in two windows run side by side."""
+    runs = []
+    for number, half in enumerate(np.array_split(levels, WINDOWS), start=1):
+        window = setting.below(f"window{number}")
+        decks.prepare(window)
+        points, end = decks.staircase(half, LEAD_IN)
+        deck = decks.with_encoder(decks.expand(ROOT / "bench" / "agreement.sp"), window.folder)
+        stimulus = decks.source_lines(points, end, "staircase about the model's transitions")
+        runs.append((window, stimulus + deck))
+
     started = []
     try:
-        for number, half in enumerate(np.array_split(levels, WINDOWS), start=1):
-            window = model_bench.Setting(setting.folder / f"window{number}", setting.header,
-                                         setting.netlist, setting.corner)
-            model_bench.prepare(window)
-            points, end = decks.staircase(half, LEAD_IN)
-            deck = decks.with_encoder(decks.expand(ROOT / "bench" / "agreement.sp"), window.folder)
-            stimulus = decks.source_lines(points, end, "staircase about the model's transitions")
-            started.append((window, model_bench.start(window, "agreement", stimulus + deck)))
-
+        for window, lines in runs:
+            started.append(decks.start(window, "agreement", lines))
         conversions = []
-        for window, run in started:
-            model_bench.finish(run)
-            columns = read_wrdata(window.folder / "agreement.dat",
+        for run in started:
+            decks.finish(run)
+            columns = read_wrdata(run.setting.folder / "agreement.dat",
                                   ["clkd", "rstn", "vin", "valid"] + [f"d{bit}" for bit in range(BITS)])
             conversions += sample_codes(columns, float(np.max(columns["clkd"])))
         return conversions
     except BaseException:
-        for _, run in started:
-            model_bench.stop(run)
+        for run in started:
+            decks.stop(run)
         raise
 
 
@@ -143,13 +148,14 @@ def main(argv=None):
     parser.add_argument("--table", action="store_true", help="print every transition")
     args = parser.parse_args(argv)
     try:
-        setting = model_bench.Setting.from_environment()
+        setting = Setting.from_environment()
         parameters = model_bench.extract_static(setting)
+        static_cpu = setting.cpu_seconds()
         expected = model.transitions(parameters)
         levels, _ = bracket_levels(expected)
         conversions = converter_run(setting, levels)
         results = transistor_transitions(expected, conversions)
-    except (model_bench.BenchError, CaptureError, model.ParameterError) as error:
+    except (DeckError, CaptureError, model.ParameterError) as error:
         sys.exit(f"agreement bench: {error}")
 
     model.write_parameters(setting.folder / "model_parameters.json", parameters)
@@ -166,6 +172,8 @@ def main(argv=None):
     print(f"worst_transition = {worst.k}")
     print(f"mean_shift_lsb = {signed.mean():.4f}")
     print(f"beyond = {sum(item.beyond for item in results)}")
+    print(f"model_cpu_s = {static_cpu:.1f}")
+    print(f"converter_cpu_s = {setting.cpu_seconds() - static_cpu:.1f}")
 
 
 if __name__ == "__main__":
