@@ -1,11 +1,17 @@
-* model_slice: latch input, decision time and aperture of one slice
+* model_slice: transition of one slice under a droop, by its own decisions
 * ==============================================================================
 * model_slice.sp  slice timing for the behavioural model
 * ==============================================================================
-* The caller sets the parameters slice (k of T(k)) and threshold (its DC
-* transition in V) and includes the cells ahead of this deck.
+* The caller sets the parameters slice (k of T(k)), droop_level (the edge
+* level at which the array run puts its transition under the droop),
+* window, droops and tstop, drives node VSHAPE with the droop shapes and
+* includes the cells ahead of this deck.
 
-.csparam slice = {slice}
+.csparam slice       = {slice}
+.csparam droop_level = {droop_level}
+.csparam window      = {window}
+.csparam droops      = {droops}
+.csparam tstop       = {tstop}
 
 .include bench/slice.inc
 
@@ -13,52 +19,65 @@
 * Input
 * ------------------------------------------------------------------------------
 
-* VIN moves 1.0 ns after each clock source edge, about 0.7 ns after the
-* latches have sampled and 0.6 ns before their inputs are released, so the
-* preamplifier has settled when the latch input builds up again. Conversions
-* 1 to 6 hold VIN at -10, +3, -3, +1, -1 and +10 mV about the threshold, so
-* the SR outputs switch in each. Conversions 7 and 8 take VIN through the
-* threshold on a rising and a falling ramp of 5 mV/ns, close to the latch
-* clock edge.
-.param slope = 5e6
-.param rise  = 18.13n
-.param fall  = 20.63n
-
-vin  VINS 0 pwl(
-+  0      {threshold + 10m}   1.30n  {threshold + 10m}
-+  1.32n  {threshold - 10m}   3.80n  {threshold - 10m}
-+  3.82n  {threshold + 3m}    6.30n  {threshold + 3m}
-+  6.32n  {threshold - 3m}    8.80n  {threshold - 3m}
-+  8.82n  {threshold + 1m}    11.30n {threshold + 1m}
-+  11.32n {threshold - 1m}    13.80n {threshold - 1m}
-+  13.82n {threshold + 10m}   16.30n {threshold + 10m}
-+  16.32n {threshold + slope * (16.32n - rise)}
-+  18.80n {threshold + slope * (18.80n - rise)}
-+  18.82n {threshold - slope * (18.82n - fall)}
-+  21.30n {threshold - slope * (21.30n - fall)}
-+  22n    {threshold - slope * (21.30n - fall)})
-rin  VINS VIN 10
+* VIN is the held level of vlevel plus the shape. Conversion 0 holds VIN at
+* the start of the first droop. Conversions 1 to droops fall at 50 mV/ns
+* through the sampling edge and are bisected on their edge level.
+vlevel   VINS    VSHAPE {droop_level}
+rin      VINS    VIN    10
 
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
 
+* The run stops 0.9 ns after each clock edge, reads the droop's decision
+* from the StrongARM outputs before the shape moves on, sets the next edge
+* level and clears the breakpoint before it resumes. Under the droop the
+* overdrive grows after the edge, so a decision is far along by then.
 .control
 let latch = slice - 1
-save v(clkm) v(clkd) v(vin) v(vdda) v(vssa) v(q$&latch) v(qb$&latch) v(op$&latch) v(on$&latch)
-tran 10p 22n
+set cell = "xl$&latch"
+save v(clkm) v(vin) v(vdda) v(vssa) v({$cell}.outp) v({$cell}.outn) v(op$&latch) v(on$&latch)
+
+let low = droop_level - window
+let high = droop_level + window
+let level = droop_level
+let split = 0
+let n = 0
+
+stop when time > 1.4n
+tran 20p $&tstop
+while n < droops
+  * decision of droop n, then the edge level of droop n + 1
+  let last = length(time) - 1
+  let split = v({$cell}.outp)[last] - v({$cell}.outn)[last]
+  if n > 0
+    if split gt 0
+      let high = level
+    else
+      let low = level
+    end
+    echo "droop $&n $&level $&split"
+  end
+  let level = (low + high) / 2
+  alter vlevel dc = $&level
+  delete all
+  let n = n + 1
+  let next = 0.3n + n * 2.5n + 1.1n
+  stop when time > $&next
+  resume
+end
+let last = length(time) - 1
+let split = v({$cell}.outp)[last] - v({$cell}.outn)[last]
+echo "droop $&n $&level $&split"
 
 set wr_singlescale
 set wr_vecnames
 let clkm = v(clkm)
-let clkd = v(clkd)
 let vin = v(vin)
 let vdda = v(vdda)
 let vssa = v(vssa)
-let q = v(q$&latch)
-let qb = v(qb$&latch)
 let latch_input = v(op$&latch) - v(on$&latch)
-wrdata model_slice.dat clkm clkd vin vdda vssa q qb latch_input
+wrdata model_slice.dat clkm vin vdda vssa latch_input
 .endc
 
 .end

@@ -19,7 +19,8 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from keaflash import linearity, model, model_bench, spectrum  # noqa: E402
+from keaflash import linearity, model, model_blocks, spectrum  # noqa: E402
+from keaflash.decks import DeckError  # noqa: E402
 from keaflash.capture import read_wrdata  # noqa: E402
 from keaflash.linearity import CaptureError  # noqa: E402
 from keaflash.ramp import BITS, UNKNOWN, sample_codes  # noqa: E402
@@ -142,17 +143,19 @@ def decision_plot(root, out):
     figure, axis = plt.subplots(figsize=SIZE)
     for temp in (-40.0, 125.0):
         run = corner_run(root, "model", "slow_cold", temp=temp)
-        parameters = model.read_parameters(run / "model_parameters.json")
-        timing = model_bench.read_slice_timing(run / "model_slice_29.dat", 29,
-                                               parameters.thresholds[28])
-        t0, tau, v_ref = model_bench.regeneration(timing)
-        shown = axis.plot(1e3 * np.abs(timing.overdrives), 1e9 * timing.delays, "o",
-                          label=f"T(29), slow_cold, {temp:g} C")
-        span = np.geomspace(0.1e-3, 20e-3, 50)
+        latches = model_blocks.read_offsets((run / "latch_offsets.log").read_text(errors="replace"),
+                                            run / "latch_offsets.dat", model_blocks.DEADLINE_STEPS)
+        law = model_blocks.regeneration(latches)
+        t0, tau, v_ref = law.t0, law.tau, law.v_ref
+        taken = latches.tests & latches.taken
+        shown = axis.plot(1e3 * np.abs(latches.overdrives[taken]), 1e9 * latches.delays[taken], "o",
+                          markersize=3, label=f"31 latches, slow_cold, {temp:g} C")
+        axis.axhline(1e9 * law.t_available, color=shown[0].get_color(), linestyle=":", linewidth=0.8)
+        span = np.geomspace(1e-6, 20e-3, 50)
         axis.plot(1e3 * span, 1e9 * (t0 + tau * np.log(v_ref / span)), color=shown[0].get_color(),
                   linewidth=0.8, label=f"t0 {1e9 * t0:.3f} ns, tau {1e12 * tau:.0f} ps")
     axis.set_xscale("log")
-    finish(figure, axis, "overdrive at VIN (mV)", "CLKL to later SR output (ns)",
+    finish(figure, axis, "overdrive at the latch input (mV)", "CLKL to later SR output (ns)",
            out / "datasheet_decision.png", legend=7)
 
 
@@ -185,7 +188,7 @@ def main(argv=None):
         for plot in (linearity_plot, ramp_plot, offset_plot, decision_plot, spectrum_plot):
             plot(args.run, out)
     except (PlotError, CaptureError, model.ParameterError, spectrum.SpectrumError,
-            model_bench.BenchError, OSError) as error:
+            DeckError, OSError) as error:
         sys.exit(f"datasheet plots: {error}")
 
 

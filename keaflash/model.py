@@ -8,13 +8,19 @@ its threshold plus its latch offset referred to VIN:
 
     v_k(n) = VIN(t_n + aperture_k) + noise_k x_k(n) - (threshold_k + latch_offset_k / gain_k)
 
-where x_k(n) are standard normal draws from a fixed seed. The latch needs
+where x_k(n) are standard normal draws from a fixed seed, and threshold_k,
+gain_k and latch_offset_k are taken at the latch clock edge. The latch sees
+gain_k v_k(n) at its input and needs
 
-    t_d(v) = t0 + tau ln(v_ref / |v|)
+    t_d = t0 + tau ln(v_ref / |gain_k v_k(n)|)
 
-to decide. When t_d exceeds t_available the THERM bit keeps its value from
-the previous conversion, as the SR latch holds it. Otherwise the bit is
-v_k > 0, and the code is the encoder model's code of the thermometer word.
+from the sampling edge to its later SR output. t_available is the longest
+such delay at which the SR latch still takes the new bit: the StrongARM is
+precharged at the latch clock's falling edge, and a decision not made by
+then leaves the SR latch on its previous bit, so a THERM bit whose t_d
+exceeds t_available keeps its value from the previous conversion. Otherwise
+the bit is v_k(n) > 0, and the code is the encoder model's code of the
+thermometer word.
 """
 
 import json
@@ -48,7 +54,7 @@ UNITS = {
     "latch_offsets": "V at the latch input",
     "apertures":     "s after the sampling edge",
     "noise":         "V rms input-referred, estimated by ngspice .noise",
-    "regeneration":  {"t0": "s", "tau": "s", "v_ref": "V", "t_available": "s"},
+    "regeneration":  {"t0": "s", "tau": "s", "v_ref": "V at the latch input", "t_available": "s"},
 }
 
 
@@ -118,7 +124,7 @@ class Regeneration:
             raise ParameterError(f"regeneration v_ref is {self.v_ref}, it must be above zero")
 
     def delay(self, overdrive):
-        """Decision delay, infinite at zero overdrive."""
+        """Decision delay at an overdrive at the latch input, infinite at zero overdrive."""
         with np.errstate(divide="ignore"):
             return self.t0 + self.tau * np.log(self.v_ref / np.abs(overdrive))
 
@@ -293,7 +299,7 @@ def convert(parameters, vin, instants, seed=SEED, initial=0):
     overdrive = (slice_inputs(vin, times) + parameters.noise * draws
                  - parameters.effective_thresholds())
     decided = overdrive > 0
-    resolved = parameters.regeneration.resolved(overdrive)
+    resolved = parameters.regeneration.resolved(parameters.gains * overdrive)
 
     # Unresolved latches hold
     bits = np.empty_like(decided)
