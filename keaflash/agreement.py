@@ -123,12 +123,12 @@ def converter_run(setting, levels):
         points, end = decks.staircase(half, LEAD_IN)
         deck = decks.with_encoder(decks.expand(ROOT / "bench" / "agreement.sp"), window.folder)
         stimulus = decks.source_lines(points, end, "staircase about the model's transitions")
-        runs.append((window, stimulus + deck))
+        runs.append((window, f"agreement_{number}", stimulus + deck))
 
     started = []
     try:
-        for window, lines in runs:
-            started.append(decks.start(window, "agreement", lines))
+        for window, name, lines in runs:
+            started.append(decks.start(window, name, lines))
         conversions = []
         for run in started:
             decks.finish(run)
