@@ -4,15 +4,12 @@
 * ==============================================================================
 * The caller sets common1 to common31 (each latch's input level in the
 * converter at its transition, V), source1 to source31 (the array's
-* differential output resistance there, ohm), steps, law, first (the
-* first step's differential, V) and tstop, and includes the cells ahead of
-* this deck. Each input is driven through half that
+* differential output resistance there, ohm), steps and tstop, and
+* includes the cells ahead of this deck. Each input is driven through half that
 * resistance. The supplies and the clock buffer are those of the converter,
 * and the clock buffer drives all 31 latches at their pins, as in kf_adc.
 
 .csparam steps = {steps}
-.csparam law   = {law}
-.csparam first = {first}
 
 * ------------------------------------------------------------------------------
 * Supplies and clock
@@ -32,219 +29,219 @@ cwclkd   CLKD    VSSA   40f
 * ------------------------------------------------------------------------------
 * Latches behind their sources
 * ------------------------------------------------------------------------------
-vp0   SP0   0      {common1 + first / 2}
+vp0   SP0   0      {common1}
 rp0   SP0   INP0   {source1 / 2}
-vn0   SN0   0      {common1 - first / 2}
+vn0   SN0   0      {common1}
 rn0   SN0   INN0   {source1 / 2}
 xl0   VDDA VSSA CLKL INP0   INN0   Q0   QB0   kf_latch
 cwq0   Q0   VSSA  10f
 
-vp1   SP1   0      {common2 + first / 2}
+vp1   SP1   0      {common2}
 rp1   SP1   INP1   {source2 / 2}
-vn1   SN1   0      {common2 - first / 2}
+vn1   SN1   0      {common2}
 rn1   SN1   INN1   {source2 / 2}
 xl1   VDDA VSSA CLKL INP1   INN1   Q1   QB1   kf_latch
 cwq1   Q1   VSSA  10f
 
-vp2   SP2   0      {common3 + first / 2}
+vp2   SP2   0      {common3}
 rp2   SP2   INP2   {source3 / 2}
-vn2   SN2   0      {common3 - first / 2}
+vn2   SN2   0      {common3}
 rn2   SN2   INN2   {source3 / 2}
 xl2   VDDA VSSA CLKL INP2   INN2   Q2   QB2   kf_latch
 cwq2   Q2   VSSA  10f
 
-vp3   SP3   0      {common4 + first / 2}
+vp3   SP3   0      {common4}
 rp3   SP3   INP3   {source4 / 2}
-vn3   SN3   0      {common4 - first / 2}
+vn3   SN3   0      {common4}
 rn3   SN3   INN3   {source4 / 2}
 xl3   VDDA VSSA CLKL INP3   INN3   Q3   QB3   kf_latch
 cwq3   Q3   VSSA  10f
 
-vp4   SP4   0      {common5 + first / 2}
+vp4   SP4   0      {common5}
 rp4   SP4   INP4   {source5 / 2}
-vn4   SN4   0      {common5 - first / 2}
+vn4   SN4   0      {common5}
 rn4   SN4   INN4   {source5 / 2}
 xl4   VDDA VSSA CLKL INP4   INN4   Q4   QB4   kf_latch
 cwq4   Q4   VSSA  10f
 
-vp5   SP5   0      {common6 + first / 2}
+vp5   SP5   0      {common6}
 rp5   SP5   INP5   {source6 / 2}
-vn5   SN5   0      {common6 - first / 2}
+vn5   SN5   0      {common6}
 rn5   SN5   INN5   {source6 / 2}
 xl5   VDDA VSSA CLKL INP5   INN5   Q5   QB5   kf_latch
 cwq5   Q5   VSSA  10f
 
-vp6   SP6   0      {common7 + first / 2}
+vp6   SP6   0      {common7}
 rp6   SP6   INP6   {source7 / 2}
-vn6   SN6   0      {common7 - first / 2}
+vn6   SN6   0      {common7}
 rn6   SN6   INN6   {source7 / 2}
 xl6   VDDA VSSA CLKL INP6   INN6   Q6   QB6   kf_latch
 cwq6   Q6   VSSA  10f
 
-vp7   SP7   0      {common8 + first / 2}
+vp7   SP7   0      {common8}
 rp7   SP7   INP7   {source8 / 2}
-vn7   SN7   0      {common8 - first / 2}
+vn7   SN7   0      {common8}
 rn7   SN7   INN7   {source8 / 2}
 xl7   VDDA VSSA CLKL INP7   INN7   Q7   QB7   kf_latch
 cwq7   Q7   VSSA  10f
 
-vp8   SP8   0      {common9 + first / 2}
+vp8   SP8   0      {common9}
 rp8   SP8   INP8   {source9 / 2}
-vn8   SN8   0      {common9 - first / 2}
+vn8   SN8   0      {common9}
 rn8   SN8   INN8   {source9 / 2}
 xl8   VDDA VSSA CLKL INP8   INN8   Q8   QB8   kf_latch
 cwq8   Q8   VSSA  10f
 
-vp9   SP9   0      {common10 + first / 2}
+vp9   SP9   0      {common10}
 rp9   SP9   INP9   {source10 / 2}
-vn9   SN9   0      {common10 - first / 2}
+vn9   SN9   0      {common10}
 rn9   SN9   INN9   {source10 / 2}
 xl9   VDDA VSSA CLKL INP9   INN9   Q9   QB9   kf_latch
 cwq9   Q9   VSSA  10f
 
-vp10  SP10  0      {common11 + first / 2}
+vp10  SP10  0      {common11}
 rp10  SP10  INP10  {source11 / 2}
-vn10  SN10  0      {common11 - first / 2}
+vn10  SN10  0      {common11}
 rn10  SN10  INN10  {source11 / 2}
 xl10  VDDA VSSA CLKL INP10  INN10  Q10  QB10  kf_latch
 cwq10  Q10  VSSA  10f
 
-vp11  SP11  0      {common12 + first / 2}
+vp11  SP11  0      {common12}
 rp11  SP11  INP11  {source12 / 2}
-vn11  SN11  0      {common12 - first / 2}
+vn11  SN11  0      {common12}
 rn11  SN11  INN11  {source12 / 2}
 xl11  VDDA VSSA CLKL INP11  INN11  Q11  QB11  kf_latch
 cwq11  Q11  VSSA  10f
 
-vp12  SP12  0      {common13 + first / 2}
+vp12  SP12  0      {common13}
 rp12  SP12  INP12  {source13 / 2}
-vn12  SN12  0      {common13 - first / 2}
+vn12  SN12  0      {common13}
 rn12  SN12  INN12  {source13 / 2}
 xl12  VDDA VSSA CLKL INP12  INN12  Q12  QB12  kf_latch
 cwq12  Q12  VSSA  10f
 
-vp13  SP13  0      {common14 + first / 2}
+vp13  SP13  0      {common14}
 rp13  SP13  INP13  {source14 / 2}
-vn13  SN13  0      {common14 - first / 2}
+vn13  SN13  0      {common14}
 rn13  SN13  INN13  {source14 / 2}
 xl13  VDDA VSSA CLKL INP13  INN13  Q13  QB13  kf_latch
 cwq13  Q13  VSSA  10f
 
-vp14  SP14  0      {common15 + first / 2}
+vp14  SP14  0      {common15}
 rp14  SP14  INP14  {source15 / 2}
-vn14  SN14  0      {common15 - first / 2}
+vn14  SN14  0      {common15}
 rn14  SN14  INN14  {source15 / 2}
 xl14  VDDA VSSA CLKL INP14  INN14  Q14  QB14  kf_latch
 cwq14  Q14  VSSA  10f
 
-vp15  SP15  0      {common16 + first / 2}
+vp15  SP15  0      {common16}
 rp15  SP15  INP15  {source16 / 2}
-vn15  SN15  0      {common16 - first / 2}
+vn15  SN15  0      {common16}
 rn15  SN15  INN15  {source16 / 2}
 xl15  VDDA VSSA CLKL INP15  INN15  Q15  QB15  kf_latch
 cwq15  Q15  VSSA  10f
 
-vp16  SP16  0      {common17 + first / 2}
+vp16  SP16  0      {common17}
 rp16  SP16  INP16  {source17 / 2}
-vn16  SN16  0      {common17 - first / 2}
+vn16  SN16  0      {common17}
 rn16  SN16  INN16  {source17 / 2}
 xl16  VDDA VSSA CLKL INP16  INN16  Q16  QB16  kf_latch
 cwq16  Q16  VSSA  10f
 
-vp17  SP17  0      {common18 + first / 2}
+vp17  SP17  0      {common18}
 rp17  SP17  INP17  {source18 / 2}
-vn17  SN17  0      {common18 - first / 2}
+vn17  SN17  0      {common18}
 rn17  SN17  INN17  {source18 / 2}
 xl17  VDDA VSSA CLKL INP17  INN17  Q17  QB17  kf_latch
 cwq17  Q17  VSSA  10f
 
-vp18  SP18  0      {common19 + first / 2}
+vp18  SP18  0      {common19}
 rp18  SP18  INP18  {source19 / 2}
-vn18  SN18  0      {common19 - first / 2}
+vn18  SN18  0      {common19}
 rn18  SN18  INN18  {source19 / 2}
 xl18  VDDA VSSA CLKL INP18  INN18  Q18  QB18  kf_latch
 cwq18  Q18  VSSA  10f
 
-vp19  SP19  0      {common20 + first / 2}
+vp19  SP19  0      {common20}
 rp19  SP19  INP19  {source20 / 2}
-vn19  SN19  0      {common20 - first / 2}
+vn19  SN19  0      {common20}
 rn19  SN19  INN19  {source20 / 2}
 xl19  VDDA VSSA CLKL INP19  INN19  Q19  QB19  kf_latch
 cwq19  Q19  VSSA  10f
 
-vp20  SP20  0      {common21 + first / 2}
+vp20  SP20  0      {common21}
 rp20  SP20  INP20  {source21 / 2}
-vn20  SN20  0      {common21 - first / 2}
+vn20  SN20  0      {common21}
 rn20  SN20  INN20  {source21 / 2}
 xl20  VDDA VSSA CLKL INP20  INN20  Q20  QB20  kf_latch
 cwq20  Q20  VSSA  10f
 
-vp21  SP21  0      {common22 + first / 2}
+vp21  SP21  0      {common22}
 rp21  SP21  INP21  {source22 / 2}
-vn21  SN21  0      {common22 - first / 2}
+vn21  SN21  0      {common22}
 rn21  SN21  INN21  {source22 / 2}
 xl21  VDDA VSSA CLKL INP21  INN21  Q21  QB21  kf_latch
 cwq21  Q21  VSSA  10f
 
-vp22  SP22  0      {common23 + first / 2}
+vp22  SP22  0      {common23}
 rp22  SP22  INP22  {source23 / 2}
-vn22  SN22  0      {common23 - first / 2}
+vn22  SN22  0      {common23}
 rn22  SN22  INN22  {source23 / 2}
 xl22  VDDA VSSA CLKL INP22  INN22  Q22  QB22  kf_latch
 cwq22  Q22  VSSA  10f
 
-vp23  SP23  0      {common24 + first / 2}
+vp23  SP23  0      {common24}
 rp23  SP23  INP23  {source24 / 2}
-vn23  SN23  0      {common24 - first / 2}
+vn23  SN23  0      {common24}
 rn23  SN23  INN23  {source24 / 2}
 xl23  VDDA VSSA CLKL INP23  INN23  Q23  QB23  kf_latch
 cwq23  Q23  VSSA  10f
 
-vp24  SP24  0      {common25 + first / 2}
+vp24  SP24  0      {common25}
 rp24  SP24  INP24  {source25 / 2}
-vn24  SN24  0      {common25 - first / 2}
+vn24  SN24  0      {common25}
 rn24  SN24  INN24  {source25 / 2}
 xl24  VDDA VSSA CLKL INP24  INN24  Q24  QB24  kf_latch
 cwq24  Q24  VSSA  10f
 
-vp25  SP25  0      {common26 + first / 2}
+vp25  SP25  0      {common26}
 rp25  SP25  INP25  {source26 / 2}
-vn25  SN25  0      {common26 - first / 2}
+vn25  SN25  0      {common26}
 rn25  SN25  INN25  {source26 / 2}
 xl25  VDDA VSSA CLKL INP25  INN25  Q25  QB25  kf_latch
 cwq25  Q25  VSSA  10f
 
-vp26  SP26  0      {common27 + first / 2}
+vp26  SP26  0      {common27}
 rp26  SP26  INP26  {source27 / 2}
-vn26  SN26  0      {common27 - first / 2}
+vn26  SN26  0      {common27}
 rn26  SN26  INN26  {source27 / 2}
 xl26  VDDA VSSA CLKL INP26  INN26  Q26  QB26  kf_latch
 cwq26  Q26  VSSA  10f
 
-vp27  SP27  0      {common28 + first / 2}
+vp27  SP27  0      {common28}
 rp27  SP27  INP27  {source28 / 2}
-vn27  SN27  0      {common28 - first / 2}
+vn27  SN27  0      {common28}
 rn27  SN27  INN27  {source28 / 2}
 xl27  VDDA VSSA CLKL INP27  INN27  Q27  QB27  kf_latch
 cwq27  Q27  VSSA  10f
 
-vp28  SP28  0      {common29 + first / 2}
+vp28  SP28  0      {common29}
 rp28  SP28  INP28  {source29 / 2}
-vn28  SN28  0      {common29 - first / 2}
+vn28  SN28  0      {common29}
 rn28  SN28  INN28  {source29 / 2}
 xl28  VDDA VSSA CLKL INP28  INN28  Q28  QB28  kf_latch
 cwq28  Q28  VSSA  10f
 
-vp29  SP29  0      {common30 + first / 2}
+vp29  SP29  0      {common30}
 rp29  SP29  INP29  {source30 / 2}
-vn29  SN29  0      {common30 - first / 2}
+vn29  SN29  0      {common30}
 rn29  SN29  INN29  {source30 / 2}
 xl29  VDDA VSSA CLKL INP29  INN29  Q29  QB29  kf_latch
 cwq29  Q29  VSSA  10f
 
-vp30  SP30  0      {common31 + first / 2}
+vp30  SP30  0      {common31}
 rp30  SP30  INP30  {source31 / 2}
-vn30  SN30  0      {common31 - first / 2}
+vn30  SN30  0      {common31}
 rn30  SN30  INN30  {source31 / 2}
 xl30  VDDA VSSA CLKL INP30  INN30  Q30  QB30  kf_latch
 cwq30  Q30  VSSA  10f
@@ -257,13 +254,10 @@ cwq30  Q30  VSSA  10f
 * the middle of its new bracket and resumes, so the inputs settle through
 * their resistance for 1.3 ns before the next edge, as the array outputs do
 * after the equalizer lets them go. The window is 16 mV either side at the
-* latch input; six steps leave 0.5 mV of it for the offsets. Where law is
-* set, the first law steps instead put every latch 8 mV, -4 mV, 2 mV and so
-* on from zero, so that each decision of a latch near zero offset changes
-* its bit and its delay can be read, and the bisection goes on inside the
-* bracket that they leave. Steps beyond the offsets' six bring each latch
-* to within microvolts of its balance, where its decisions come as late as
-* the SR latch still takes them, or later. The latch input at each clock
+* latch input; six steps leave 0.5 mV of it for the offsets. Steps beyond
+* the offsets' six bring each latch to within microvolts of its balance,
+* where its decisions come as late as the SR latch still takes them, or
+* later. The latch input at each clock
 * edge and the SR outputs are written out.
 .control
 save v(clkl) v(clkd) v(vdda) v(vssa)
@@ -284,8 +278,7 @@ save v(xl0.outp) v(xl0.outn) v(xl1.outp) v(xl1.outn) v(xl2.outp) v(xl2.outn) v(x
 + v(xl30.outp) v(xl30.outn)
 let low = vector(31) * 0 - 0.016
 let high = vector(31) * 0 + 0.016
-let middle = vector(31) * 0 + first
-let lawmid = first
+let middle = vector(31) * 0
 let step = 0
 stop when time > 1.7n
 tran 20p $&tstop
@@ -298,27 +291,18 @@ while step < steps
     let split = v({$latch}.outp)[last] - v({$latch}.outn)[last]
     echo "step $&step $&k $&mid $&split"
     if split gt 0
-      if mid lt high[k]
-        let high[k] = mid
-      end
+      let high[k] = mid
     else
-      if mid gt low[k]
-        let low[k] = mid
-      end
+      let low[k] = mid
     end
     let k = k + 1
   end
   let step = step + 1
-  let lawmid = -lawmid / 2
   if step < steps
     let k = 0
     while k < 31
       let number = k + 1
-      if step < law
-        let mid = lawmid
-      else
-        let mid = (low[k] + high[k]) / 2
-      end
+      let mid = (low[k] + high[k]) / 2
       let middle[k] = mid
       let plus = common$&number + mid / 2
       let minus = common$&number - mid / 2

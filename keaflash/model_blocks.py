@@ -263,8 +263,6 @@ def droop_transition(index, at_edge, readings):
 OFFSET_WINDOW  = 16e-3
 OFFSET_STEPS   = 6
 DEADLINE_STEPS = 14
-LAW_STEPS      = 5
-LAW_FIRST      = 8e-3
 OFFSET_FIRST   = 0.5e-9
 OFFSET_STOP    = 1.2e-9
 
@@ -281,13 +279,10 @@ def offsets_lines(common_levels, resistances, steps=OFFSET_STEPS):
     took by 0.09 ns, so the deadline's run keeps the sign-off's settings.
     """
     tstop = OFFSET_FIRST + (steps - 1) * PERIOD + OFFSET_STOP + 0.6e-9
-    deadline = steps > OFFSET_STEPS
-    law, first = (LAW_STEPS, LAW_FIRST) if deadline else (0, 0.0)
-    looser = [] if deadline else [".option reltol=1e-3"]
+    looser = [".option reltol=1e-3"] if steps <= OFFSET_STEPS else []
     return (decks.parameter_lines("common", common_levels, netlist=True) +
             decks.parameter_lines("source", resistances, netlist=True) + looser +
-            [f".param steps = {steps}", f".param law = {law}", f".param first = {first:g}",
-             f".csparam tstop = {tstop:.4e}", include("latch_offsets.sp")])
+            [f".param steps = {steps}", f".csparam tstop = {tstop:.4e}", include("latch_offsets.sp")])
 
 
 @dataclass
@@ -353,9 +348,9 @@ def read_offsets(text, path, steps=OFFSET_STEPS):
             sources.append(middle)
             splits.append(split)
             if split > 0:
-                high = min(high, middle)
+                high = middle
             else:
-                low = max(low, middle)
+                low = middle
         if low == -OFFSET_WINDOW or high == OFFSET_WINDOW:
             raise DeckError(f"latch_offsets: the latch of T({index + 1}) reached the edge of the "
                             f"{1e3 * OFFSET_WINDOW:.0f} mV window")
@@ -403,11 +398,10 @@ def read_offsets(text, path, steps=OFFSET_STEPS):
 def regeneration(run):
     """t0 and tau of t_d = t0 + tau ln(v_ref / |v|) at the latch input, and the deadline.
 
-    Each latch's taken decisions are fitted on their own, and the latch that
-    is slowest at the smallest overdrive that any latch resolved sets the
-    law for every slice. The deadline is the longest delay of a decision
-    that the SR latch took, where some decision came too late for it, or
-    the CLKD edge that takes the conversion less the setup, where that comes
+    The decisions that the SR latches took are fitted together, since the
+    31 latches are one cell. The deadline is the longest delay of a decision
+    that the SR latch took, where some decision came too late for it, or the
+    CLKD edge that takes the conversion less the setup, where that comes
     first.
     """
     v_ref = model.LSB / 2
@@ -416,20 +410,12 @@ def regeneration(run):
     if not lost.any():
         raise DeckError("latch_offsets: every decision reached the SR latch in time, so the run "
                         "did not find the deadline")
-    smallest = np.abs(run.overdrives[use]).min()
-    laws = []
-    for index in range(OUTPUTS):
-        points = use[index]
-        if np.count_nonzero(points) < 4:
-            raise DeckError(f"latch_offsets: {np.count_nonzero(points)} decisions of the latch of "
-                            f"T({index + 1}) switched the SR latch, 4 needed for its decision delay")
-        slope, t0 = np.polyfit(np.log(v_ref / np.abs(run.overdrives[index][points])),
-                               run.delays[index][points], 1)
-        if slope <= 0:
-            raise DeckError(f"latch_offsets: decision delay of T({index + 1}) does not grow at "
-                            f"smaller overdrive")
-        laws.append((t0 + slope * np.log(v_ref / smallest), t0, slope))
-    _, t0, tau = max(laws)
+    if np.count_nonzero(use) < 10:
+        raise DeckError(f"latch_offsets: {np.count_nonzero(use)} decisions switched an SR latch, "
+                        f"10 needed for the decision delay")
+    tau, t0 = np.polyfit(np.log(v_ref / np.abs(run.overdrives[use])), run.delays[use], 1)
+    if tau <= 0:
+        raise DeckError("latch_offsets: decision delay does not grow at smaller overdrive")
     available = min(run.latest(), run.capture)
     return model.Regeneration(t0=t0, tau=tau, v_ref=v_ref, t_available=available)
 

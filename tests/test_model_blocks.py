@@ -193,7 +193,7 @@ def latch_delay(overdrive):
         return T0 + TAU * np.log(LSB / 2 / np.abs(overdrive))
 
 
-def offset_run(tmp_path, offsets, ratio=0.8, steps=model_blocks.OFFSET_STEPS, law=0,
+def offset_run(tmp_path, offsets, ratio=0.8, steps=model_blocks.OFFSET_STEPS,
                window=model_blocks.OFFSET_WINDOW, clkd_delay=0.1e-9):
     """Log and capture of the bisection on latches with a known offset, delay law and deadline.
 
@@ -203,19 +203,16 @@ def offset_run(tmp_path, offsets, ratio=0.8, steps=model_blocks.OFFSET_STEPS, la
     """
     low = np.full(31, -window)
     high = np.full(31, window)
-    middle = np.full(31, model_blocks.LAW_FIRST if law else 0.0)
+    middle = np.zeros(31)
     lines, sources, decisions = [], [], []
     for step in range(steps):
         sources.append(middle.copy())
         split = np.where(ratio * middle > offsets, 0.9, -0.9)
         decisions.append(split > 0)
         lines += [f"step {step} {index} {middle[index]:.9g} {split[index]:g}" for index in range(31)]
-        high = np.where(split > 0, np.minimum(high, middle), high)
-        low = np.where(split > 0, low, np.maximum(low, middle))
-        if step + 1 < law:
-            middle = np.full(31, model_blocks.LAW_FIRST * (-0.5) ** (step + 1))
-        else:
-            middle = (low + high) / 2
+        high = np.where(split > 0, middle, high)
+        low = np.where(split > 0, low, middle)
+        middle = (low + high) / 2
     sources, decisions = np.array(sources), np.array(decisions)
 
     time = np.arange(0, model_blocks.OFFSET_FIRST + steps * decks.PERIOD, 5e-12)
@@ -271,8 +268,7 @@ def test_offsets_with_a_missing_decision_fail(tmp_path):
 def deadline_run(tmp_path, clkd_delay=0.1e-9):
     offsets = np.linspace(-0.3e-3, 0.3e-3, 31)
     steps = model_blocks.DEADLINE_STEPS
-    text, path = offset_run(tmp_path, offsets, steps=steps, law=model_blocks.LAW_STEPS,
-                            clkd_delay=clkd_delay)
+    text, path = offset_run(tmp_path, offsets, steps=steps, clkd_delay=clkd_delay)
     return model_blocks.read_offsets(text, path, steps)
 
 
