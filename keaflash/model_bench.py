@@ -208,6 +208,15 @@ def mismatch_linearity(setting):
     }
 
 
+def law_floor(regeneration):
+    """Smallest latch input overdrive that the delay law resolves within t_available."""
+    return regeneration.v_ref * np.exp(-(regeneration.t_available - regeneration.t0) / regeneration.tau)
+
+
+def cpu_table(setting):
+    return "\n".join(f"{name:<24} {seconds:8.1f}" for name, seconds in setting.cpu.items())
+
+
 def report_lines(parameters, part, result, setting, conversion, figures):
     kinds = {kind: [k - 1 for k in range(1, model.SLICES + 1) if model.slice_kind(k) == kind] for kind in KINDS}
     latches = part.latches
@@ -236,6 +245,8 @@ def report_lines(parameters, part, result, setting, conversion, figures):
         f"capture_less_setup_ns = {1e9 * latches.capture:.4f}",
         f"deadline_tests = {np.count_nonzero(latches.tests)}",
         f"deadline_lost = {np.count_nonzero(latches.tests & ~latches.taken)}",
+        f"lost_overdrive_uv = {1e6 * np.abs(latches.overdrives[latches.tests & ~latches.taken]).max():.2f}",
+        f"law_resolves_uv = {1e6 * law_floor(parameters.regeneration):.4f}",
         f"block_cpu_s = {setting.cpu_seconds():.1f}",
     ]
     return lines
@@ -251,11 +262,13 @@ def main(argv=None):
     failures = (DeckError, CaptureError, model.ParameterError, model.ModelError, spectrum.SpectrumError)
     if args.mismatch:
         try:
-            figures = mismatch_linearity(Setting.from_environment())
+            setting = Setting.from_environment()
+            figures = mismatch_linearity(setting)
         except failures as error:
             sys.exit(f"model bench: {error}")
         for name, value in figures.items():
             print(f"{name} = {value:.4f}")
+        (setting.folder / "block_cpu.txt").write_text(cpu_table(setting) + "\n")
         return
     try:
         setting = Setting.from_environment()
@@ -268,6 +281,7 @@ def main(argv=None):
     np.savetxt(setting.folder / "sine_codes.txt", conversion.codes, fmt="%d")
     report = model.table(parameters) + "\n\n" + spectrum.report(figures, model.CYCLES, model.SAMPLES)
     (setting.folder / "model_report.txt").write_text(report + "\n")
+    (setting.folder / "block_cpu.txt").write_text(cpu_table(setting) + "\n")
     if args.table:
         print(report.replace("=", " "))
         print()

@@ -452,8 +452,8 @@ def read_noise(text, gains):
 # source rises at 0.3 ns.
 
 SLICE_FIRST       = 0.3e-9
-DROOP_CASES       = 4
-DROOP_WINDOW      = 4e-3
+DROOP_CASES       = 5
+DROOP_WINDOW      = 12e-3
 SLICE_DROOP_START = 70e-3
 SLICE_SHAPE_EDGE  = 0.1e-9
 SLICE_STOP        = 1.15e-9

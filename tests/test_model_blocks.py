@@ -344,18 +344,18 @@ def droop_capture(tmp_path, levels):
 
 
 def test_droop_transition_from_the_fixture_decisions(tmp_path):
-    levels = [0.8200, 0.8180, 0.8190, 0.8195]
+    levels = [0.8200, 0.8180, 0.8190, 0.8195, 0.81925]
     path = droop_capture(tmp_path, levels)
-    result = model_blocks.read_slice(droop_log(levels, [True, False, False, True]), path, 16)
-    assert result.droop_level == pytest.approx(0.81925, abs=2e-6)
+    result = model_blocks.read_slice(droop_log(levels, [True, False, False, True, True]), path, 16)
+    assert result.droop_level == pytest.approx(0.819125, abs=2e-6)
     assert result.slew == pytest.approx(50e6, rel=1e-3)
 
 
 def test_droops_all_one_way_fail(tmp_path):
-    levels = [0.8200, 0.8180, 0.8170, 0.8165]
+    levels = [0.8200, 0.8180, 0.8170, 0.8165, 0.8160]
     path = droop_capture(tmp_path, levels)
     with pytest.raises(DeckError, match="every droop decided above"):
-        model_blocks.read_slice(droop_log(levels, [True] * 4), path, 16)
+        model_blocks.read_slice(droop_log(levels, [True] * 5), path, 16)
 
 
 def test_kind_correction_moves_every_slice_of_its_kind():
