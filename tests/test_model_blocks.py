@@ -336,7 +336,8 @@ def droop_capture(tmp_path, levels):
     times, values = np.array(points).T
     time = np.arange(0, times[-1], 5e-12)
     phase = (time - model_blocks.SLICE_FIRST - model_blocks.SLICE_CLOCK_DELAY) % decks.PERIOD
-    clock = np.where(phase < 1.25e-9, 1.08, 0.0)
+    started = time >= model_blocks.SLICE_FIRST + model_blocks.SLICE_CLOCK_DELAY - 1e-12
+    clock = np.where((phase < 1.25e-9) & started, 1.08, 0.0)
     columns = {"time": time, "clkm": clock, "vin": np.interp(time, times, values),
                "vdda": np.full(time.size, 1.08), "vssa": np.zeros(time.size),
                "latch_input": np.zeros(time.size)}
