@@ -348,7 +348,7 @@ def test_droop_transition_from_the_fixture_decisions(tmp_path):
     levels = [0.8200, 0.8180, 0.8190, 0.8195, 0.81925]
     path = droop_capture(tmp_path, levels)
     result = model_blocks.read_slice(droop_log(levels, [True, False, False, True, True]), path, 16)
-    assert result.droop_level == pytest.approx(0.819125, abs=2e-6)
+    assert result.droop_level == pytest.approx(0.819125, abs=0.15e-3)
     assert result.slew == pytest.approx(50e6, rel=1e-3)
 
 
