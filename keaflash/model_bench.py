@@ -213,6 +213,12 @@ def law_floor(regeneration):
     return regeneration.v_ref * np.exp(-(regeneration.t_available - regeneration.t0) / regeneration.tau)
 
 
+def lost_overdrive(latches):
+    """Largest latch input overdrive of a decision that came too late for its SR latch, uV; zero if none."""
+    lost = latches.tests & ~latches.taken
+    return 1e6 * np.abs(latches.overdrives[lost]).max() if lost.any() else 0.0
+
+
 def cpu_table(setting):
     return "\n".join(f"{name:<24} {seconds:8.1f}" for name, seconds in setting.cpu.items())
 
@@ -245,7 +251,7 @@ def report_lines(parameters, part, result, setting, conversion, figures):
         f"capture_less_setup_ns = {1e9 * latches.capture:.4f}",
         f"deadline_tests = {np.count_nonzero(latches.tests)}",
         f"deadline_lost = {np.count_nonzero(latches.tests & ~latches.taken)}",
-        f"lost_overdrive_uv = {1e6 * np.abs(latches.overdrives[latches.tests & ~latches.taken]).max():.2f}",
+        f"lost_overdrive_uv = {lost_overdrive(latches):.2f}",
         f"law_resolves_uv = {1e6 * law_floor(parameters.regeneration):.4f}",
         f"block_cpu_s = {setting.cpu_seconds():.1f}",
     ]
@@ -285,6 +291,9 @@ def main(argv=None):
     if args.table:
         print(report.replace("=", " "))
         print()
+    if not np.any(part.latches.tests & ~part.latches.taken):
+        print("note: no decision of the latch run came too late for its SR latch, so t_available "
+              "is the longest delay taken, a lower bound of the latch deadline")
     for line in report_lines(parameters, part, result, setting, conversion, figures):
         print(line)
 

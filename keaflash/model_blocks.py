@@ -400,16 +400,14 @@ def regeneration(run):
 
     The decisions that the SR latches took are fitted together, since the
     31 latches are one cell. The deadline is the longest delay of a decision
-    that the SR latch took, where some decision came too late for it, or the
-    CLKD edge that takes the conversion less the setup, where that comes
-    first.
+    that the SR latch took, or the CLKD edge that takes the conversion less
+    the setup, where that comes first. Where no decision came too late for
+    its SR latch, the longest delay taken is only a lower bound of the
+    latch deadline, which counts more decisions unresolved, and the bench
+    says so.
     """
     v_ref = model.LSB / 2
     use = run.tests & run.taken & np.isfinite(run.delays) & (np.abs(run.overdrives) > 0)
-    lost = run.tests & ~run.taken
-    if not lost.any():
-        raise DeckError("latch_offsets: every decision reached the SR latch in time, so the run "
-                        "did not find the deadline")
     if np.count_nonzero(use) < 10:
         raise DeckError(f"latch_offsets: {np.count_nonzero(use)} decisions switched an SR latch, "
                         f"10 needed for the decision delay")

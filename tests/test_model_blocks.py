@@ -292,11 +292,19 @@ def test_encoder_clock_before_the_deadline_bounds_it(tmp_path):
     assert model_blocks.regeneration(run).t_available == pytest.approx(run.capture)
 
 
-def test_a_run_that_never_lost_a_bit_fails():
+def test_a_run_that_never_lost_a_bit_bounds_the_deadline_from_below():
     tests = np.ones((31, 4), dtype=bool)
     overdrives = np.tile([6e-3, -2e-3, 0.6e-3, -0.2e-3], (31, 1))
     run = model_blocks.LatchRun(np.zeros(31), overdrives, tests, latch_delay(overdrives), tests, tests, 2.3e-9)
-    with pytest.raises(DeckError, match="did not find the deadline"):
+    assert model_blocks.regeneration(run).t_available == pytest.approx(latch_delay(0.2e-3))
+
+
+def test_too_few_decisions_for_the_law_fail():
+    tests = np.zeros((31, 4), dtype=bool)
+    tests[0] = True
+    overdrives = np.tile([6e-3, -2e-3, 0.6e-3, -0.2e-3], (31, 1))
+    run = model_blocks.LatchRun(np.zeros(31), overdrives, tests, latch_delay(overdrives), tests, tests, 2.3e-9)
+    with pytest.raises(DeckError, match="10 needed"):
         model_blocks.regeneration(run)
 
 
