@@ -57,9 +57,10 @@ xarray   VDDA VSSA VIN VREFP VREFN IBIAS
 * Run
 * ------------------------------------------------------------------------------
 
-* The inputs move smoothly and nothing regenerates, so a relative tolerance
-* of 1e-3 and a 100 ps step limit leave the readings within 0.03 mV of the
-* sign-off's settings at a third of the CPU time (design notes 8.6).
+* Nothing regenerates here. A relative tolerance of 1e-3, a 100 ps step
+* limit and VIN moves of 200 ps left the thresholds at the edge within
+* 0.09 mV of the sign-off's settings with 20 ps moves, at 42 % of the CPU
+* time (design notes 8.6).
 .option reltol=1e-3
 
 .control

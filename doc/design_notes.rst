@@ -790,14 +790,19 @@ process corners.
 ===================
 
 The model (keaflash/model.py) takes every parameter from block runs at the
-corner of its bench: the DC thresholds and the gain at each from the
-thresholds deck, the latch offsets by bisection on 31 latches behind the
-clock buffer (bench/latch_offsets.sp), a noise estimate from .noise of each
-preamplifier output and of the latch input stage (bench/model_noise.sp),
-and the dynamic gain, aperture and decision delay of T(16), T(17) and
-T(29), one slice of each kind, in the slice fixture (bench/model_slice.sp).
-One model run takes about 4 CPU-minutes at slow_cold (signoff sim of the
-model bench).
+corner of its bench (keaflash/model_blocks.py, each deck with its reader,
+run through keaflash/decks.py): the DC transfer of the array
+(bench/model_dc.sp), the source resistance of every latch input pair at
+its transition (bench/model_sources.sp), the thresholds and gains at the
+latch clock edge and every slice's transition under a 50 mV/ns droop from
+the array with its latch input loads (bench/model_static.sp), the latch
+offsets, decision delays and latch deadline from 31 latches behind their
+array sources (bench/latch_offsets.sp), a noise estimate from .noise of
+each preamplifier output and of the latch input stage
+(bench/model_noise.sp), and the droop transition of T(16), T(17) and T(29)
+by their own decisions in the slice fixture (bench/model_slice.sp). No run
+of the whole converter goes into it. Subsections 8.1 to 8.5 record the
+earlier model; 8.6 on describe the present one.
 
 8.1 Aperture taken from the latch input
 ---------------------------------------
