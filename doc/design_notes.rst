@@ -905,6 +905,167 @@ variables (`set`) in bench/model_noise.sp, and bench/latch_offsets.sp
 updates its bisection bounds with indexed `let` before the next analysis.
 The model bench fails a run whose log holds an ngspice error.
 
+8.6 Static part from block runs
+-------------------------------
+
+The thresholds and gains at the latch clock edge come from the array with
+its extracted wiring and a load on every output pair that keeps the
+devices of kf_latch that the array sees while VIN is held: the input stage
+with its sizes and the input equalizer (bench/latch_input_load.inc). One
+equalizer device of each load has its gate on the inverted latch clock, so
+the inputs are shorted from the clock edge to the reset edge, where in
+kf_latch the short starts at the decision. Supplies, clock buffer, power
+grid and references are those of the converter benches. VIN holds every
+other code centre and both ends for two conversions each, and the reading
+at the second clock edge is taken as a scaled and shifted copy of the
+slice's DC transfer (bench/model_dc.sp) through the two held levels about
+its transition. The DC sweep also gives each slice's common level at its
+transition, and a transfer-function analysis there its differential source
+resistance (bench/model_sources.sp), for the latch offsets of 8.9.
+
+Three loads were tried against the whole-converter edge run of 8.3 at
+slow_cold, -40 C (32 code centres, one conversion each, sign-off solver
+settings, scratch runs on the code of commit c0f0364). The table below
+gives the largest threshold difference and CPU time of each.
+
+===================================================  ===========  ===========  ======
+Load on each output pair                             threshold    gain         CPU
+===================================================  ===========  ===========  ======
+kf_latch without cross-coupled pair and SR latch     0.21 mV      1.4 %        196 s
+input stage and equalizer                            0.53 mV      5.4 %        118 s
+72 fF per input and equalizer                        0.88 mV      5.8 %        53 s
+whole converter without encoder (6 conversions)                                58 s
+===================================================  ===========  ===========  ======
+
+The second load was kept. With a relative tolerance of 1e-3, a 100 ps step
+limit and 200 ps moves of VIN it read within 0.09 mV of the sign-off's
+settings in 49 CPU-s. The converter benches move VIN 1.0 ns after the clock
+source edge, which leaves the ladder's slowest mode little time: held
+levels 2 LSB apart read the middle thresholds up to 0.82 mV (T(13)) higher
+at their first edge than at their second, and 1 LSB apart up to 0.44 mV
+higher. The static run therefore moves VIN 0.45 ns after the clock source
+edge and reads the second of two conversions at each level. The edge run of
+8.3 carried the same memory. Against it the static part now lies 0.01 mV
+to 1.11 mV lower (most at the lower interpolated slices) with gains within
+-4.4 % and +2.7 %, and the agreement bench at slow_cold placed all 31
+transistor transitions within 1/16 LSB of the model, 0.097 LSB against
+0.1905 LSB with the edge run (signoff sim of the agreement bench at
+slow_cold, both on this work's code; the edge run's table had T(1), T(3),
+T(7), T(9), T(11), T(13) and T(15) one step low).
+
+8.7 Apertures under the droop
+-----------------------------
+
+The static run continues with 18 droops, one a conversion, each falling at
+50 mV/ns from 80 mV above its edge level, 1.6 ns before the latch clock
+edge, with edge levels every 2 LSB from 65 mV below T(1). The latch input
+of each slice at the edge of the two droops about its zero gives the edge
+level at which it changes sign, and that level's distance from the slice's
+threshold over the slew gives the slice's aperture as the array run sees
+it. The slice fixture then runs T(16), T(17) and T(29) on five droops each,
+bisected on the edge level by the latch's own decision, read from the
+StrongARM outputs 0.9 ns after the edge. The difference from the array
+run's aperture at that slice is added to every slice of its kind. VIN is
+read over the half nanosecond before each edge and carried on to it,
+because the latches kick it at the edge.
+
+At slow_cold, -40 C (signoff sim of the model bench) the kinds'
+corrections are -142 ps (direct), -126 ps (interpolated) and -122 ps
+(top), so the decision lags the latch input at the edge by about 0.13 ns
+under the droop. The runs do not separate the cause; the input stage's
+delay from the latch inputs to the StrongARM pair is one candidate. The apertures average -488 ps (direct), -747 ps
+(interpolated) and -541 ps (top), the largest step between neighbours is
+278 ps and the latest slice is T(3) at -786 ps. At 125 C the corrections
+are -250 ps, -128 ps and -155 ps, the apertures -574 ps, -708 ps and
+-530 ps, and the largest step 204 ps. The apertures are measured from the
+latch clock edge at the latch pins, which at slow_cold, -40 C rises 0.28 ns
+after the clock source edge; a lag measured from the clock input is
+larger by that delay. The early 4 mV bisection window missed the fixture's
+transition at 125 C, so the window is 12 mV either side.
+
+8.8 Latch deadline
+------------------
+
+The StrongARM is precharged when the latch clock falls, and a decision not
+made by then leaves the SR latch on its previous bit, so the model's
+t_available is the longest delay from the clock edge to the later SR output
+of a decision that the SR latch still took. The latch run of 8.9 bisects
+all 31 latches for 14 steps, to within 2 uV of their balance, and a
+decision that chose the bit that its SR latch did not hold is a test of the
+deadline: taken where the SR latch holds that bit at the end of the
+period. The CLKD edge that takes THERM, less the slow library's setup,
+bounds t_available where it comes first. The decision-delay law is fitted
+over every taken test of the 31 latches with the overdrive at the latch
+input, and the model applies it to each slice's overdrive times its gain.
+
+At slow_cold, -40 C the run made 195 tests, 28 of them lost, and the
+longest taken delay is 1.404 ns, against 2.469 ns for the CLKD edge less
+the setup, so t_available is 1.404 ns. The law is t0 0.740 ns at 6.25 mV
+with tau 55.4 ps, which resolves every overdrive above 0.04 uV within
+t_available, but the run lost decisions at up to 16.4 uV, so the model's
+count of unresolved decisions (0 over the sine) is a lower bound: below
+about 0.1 mV the simulated delays no longer follow a logarithm and spread
+from 1.0 ns to beyond the deadline, set by what the last step left in the
+inputs. With a relative tolerance of 1e-3 the same run took its latest
+decision at 1.493 ns, so the deadline run keeps the sign-off's settings.
+
+Two searches failed before this one. A fixture run of T(29) that asked the
+SR latch for the other bit at each conversion and moved VIN 1.0 ns before
+the edge found a boundary set by the previous level, where the delays
+stayed below 0.9 ns for one polarity (scratch run at slow_cold, -40 C). A
+latch run that first set every latch 8 mV, -4 mV, 2 mV and so on from zero
+flipped every later decision and lost none, with delays below 1.17 ns
+(signoff sim of the model bench, which stopped at its deadline check).
+
+At 125 C the StrongARM outputs read 0.9 ns after the edge had not resolved
+for latches near balance, so the bisection did not converge: 31 tests, none
+lost, the longest taken delay 0.811 ns, and with it as t_available (a lower
+bound, printed as such) the model counts 1963 unresolved decisions (signoff
+sim of the model bench on commit 07d65e8). The deadline run now
+reads the outputs 0.1 ns before the latch clock falls and moves the
+sources 0.3 ns after it.
+
+8.9 Latch offsets behind their sources
+--------------------------------------
+
+Each latch input is driven through half its pair's differential source
+resistance at the array (2.6 kohm to 20.5 kohm at slow_cold, -40 C) from a
+source at its common level at its transition (0.804 V to 0.952 V), with the
+converter's supplies and clock buffer driving all 31 latches at their
+pins. One transient bisects all 31 at once: the run stops after each
+decision, moves every latch's sources to the middle of its bracket and
+resumes, so the inputs settle through their resistance as the array outputs
+do after the equalizer lets them go. The offset is read as the latch input
+at the clock edge at the middle of the last bracket, through the line that
+the steps' sources and edge readings follow, and the model refers it to
+VIN through the slice's gain at the edge. Six steps leave 0.5 mV of the
++-16 mV window. For offsets alone the run takes a relative tolerance of
+1e-3, which gave the same offsets within 8 uV.
+
+The project row mismatch_dnl_converter holds the model's endpoint DNL with
+these offsets at 0.75 LSB over 30 fixed seeds at typical.
+
+8.10 ngspice control traps
+--------------------------
+
+The new decks met four traps, each fixed in the deck:
+
+- A .csparam is not a netlist parameter: the latch run's sources printed
+  'Undefined parameter [common1]'. The caller now writes a .param and a
+  .csparam for each.
+- A loop index does not substitute into a subcircuit node name:
+  v(xl$&k.outp) gives '&k.outp: no such variable', and v(${cell}.outp)
+  fails inside let. A string variable in braces, v({$cell}.outp), works.
+- A run stopped by 'stop when' stops again at once on resume unless the
+  breakpoint is cleared with 'delete all' first.
+- The vector that tf leaves has parentheses and a comma in its name and is
+  read quoted, "output_impedance_at_v(op1,on1)".
+
+8.11 CPU time of the model's runs
+---------------------------------
+
+CPU_TABLE_PLACEHOLDER
+
 9 Encoder valid and flow
 ========================
 
