@@ -1021,9 +1021,10 @@ At 125 C the StrongARM outputs read 0.9 ns after the edge had not resolved
 for latches near balance, so the bisection did not converge: 31 tests, none
 lost, the longest taken delay 0.811 ns, and with it as t_available (a lower
 bound, printed as such) the model counts 1963 unresolved decisions (signoff
-sim of the model bench on commit 07d65e8). The deadline run now
-reads the outputs 0.1 ns before the latch clock falls and moves the
-sources 0.3 ns after it.
+sim of the model bench on commit 07d65e8). Reading the outputs 0.1 ns
+before the latch clock falls, with the sources moved 0.3 ns after it, is
+the next step; it was written but not run before this work's final runs,
+so it is not in, and the deadline at 125 C stays open.
 
 8.9 Latch offsets behind their sources
 --------------------------------------
