@@ -1065,7 +1065,28 @@ The new decks met four traps, each fixed in the deck:
 8.11 CPU time of the model's runs
 ---------------------------------
 
-CPU_TABLE_PLACEHOLDER
+The table below gives the CPU time of each block run of the model bench
+(signoff sim of the model bench at slow_cold on commit 07d65e8, booked per
+deck by keaflash/decks.py; the machine was shared with other sign-off runs,
+which moved single figures by up to a third between repeats).
+
+=====================  ===========  ===========
+Block run              -40 C        125 C
+=====================  ===========  ===========
+model_dc               2.1 s        2.3 s
+model_sources          7.6 s        3.5 s
+latch_offsets (14)     103.3 s      90.8 s
+model_noise            30.3 s       10.1 s
+model_static           49.0 s       54.4 s
+model_slice, 3 runs    135.5 s      93.7 s
+all blocks             327.8 s      254.9 s
+=====================  ===========  ===========
+
+The whole model bench took 332.8 CPU-s at -40 C and 260.1 CPU-s at 125 C,
+against about 10 CPU-minutes with the edge run, but above the 4 CPU-minutes
+that the bench was given. The static part alone, as the agreement bench
+runs it (six bisection steps at a relative tolerance of 1e-3), took
+71.8 CPU-s at slow_cold.
 
 9 Encoder valid and flow
 ========================
