@@ -4,12 +4,13 @@
 * ==============================================================================
 * The caller sets common1 to common31 (each latch's input level in the
 * converter at its transition, V), source1 to source31 (the array's
-* differential output resistance there, ohm), steps and tstop, and
+* differential output resistance there, ohm), steps, late and tstop, and
 * includes the cells ahead of this deck. Each input is driven through half that
 * resistance. The supplies and the clock buffer are those of the converter,
 * and the clock buffer drives all 31 latches at their pins, as in kf_adc.
 
 .csparam steps = {steps}
+.csparam late  = {late}
 
 * ------------------------------------------------------------------------------
 * Supplies and clock
@@ -257,7 +258,9 @@ cwq30  Q30  VSSA  10f
 * latch input; six steps leave 0.5 mV of it for the offsets. Steps beyond
 * the offsets' six bring each latch to within microvolts of its balance,
 * where its decisions come as late as the SR latch still takes them, or
-* later. The latch input at each clock
+* later. With late set, the StrongARM outputs are read 0.1 ns before the
+* latch clock falls instead, so that slow decisions near balance have gone
+* as far as they will, and the sources move 0.3 ns after it. The latch input at each clock
 * edge and the SR outputs are written out.
 .control
 save v(clkl) v(clkd) v(vdda) v(vssa)
@@ -282,7 +285,15 @@ let middle = vector(31) * 0
 let step = 0
 stop when time > 1.7n
 tran 20p $&tstop
+let half = (v(vdda)[0] + v(vssa)[0]) / 2
+meas tran rise0 when v(clkl)=$&half rise=1
 while step < steps
+  if late > 0
+    let read = rise0 + step * 2.5n + 1.15n
+    delete all
+    stop when time > $&read
+    resume
+  end
   let last = length(time) - 1
   let k = 0
   while k < 31
@@ -299,6 +310,12 @@ while step < steps
   end
   let step = step + 1
   if step < steps
+    if late > 0
+      let next = rise0 + (step - 1) * 2.5n + 1.55n
+      delete all
+      stop when time > $&next
+      resume
+    end
     let k = 0
     while k < 31
       let number = k + 1
@@ -310,10 +327,12 @@ while step < steps
       alter vn$&k dc = $&minus
       let k = k + 1
     end
-    delete all
-    let next = 0.5n + step * 2.5n + 1.2n
-    stop when time > $&next
-    resume
+    if late eq 0
+      delete all
+      let next = 0.5n + step * 2.5n + 1.2n
+      stop when time > $&next
+      resume
+    end
   end
 end
 

@@ -278,11 +278,13 @@ def offsets_lines(common_levels, resistances, steps=OFFSET_STEPS):
     third less CPU time, but moved the latest decision that the SR latch
     took by 0.09 ns, so the deadline's run keeps the sign-off's settings.
     """
-    tstop = OFFSET_FIRST + (steps - 1) * PERIOD + OFFSET_STOP + 0.6e-9
-    looser = [".option reltol=1e-3"] if steps <= OFFSET_STEPS else []
+    deadline = steps > OFFSET_STEPS
+    tstop = OFFSET_FIRST + (steps - 1) * PERIOD + OFFSET_STOP + (1.0e-9 if deadline else 0.6e-9)
+    looser = [] if deadline else [".option reltol=1e-3"]
     return (decks.parameter_lines("common", common_levels, netlist=True) +
             decks.parameter_lines("source", resistances, netlist=True) + looser +
-            [f".param steps = {steps}", f".csparam tstop = {tstop:.4e}", include("latch_offsets.sp")])
+            [f".param steps = {steps}", f".param late = {int(deadline)}", f".csparam tstop = {tstop:.4e}",
+             include("latch_offsets.sp")])
 
 
 @dataclass
