@@ -950,8 +950,11 @@ to 1.11 mV lower (most at the lower interpolated slices) with gains within
 -4.4 % and +2.7 %, and the agreement bench at slow_cold placed all 31
 transistor transitions within 1/16 LSB of the model, 0.097 LSB against
 0.1905 LSB with the edge run (signoff sim of the agreement bench at
-slow_cold, both on this work's code; the edge run's table had T(1), T(3),
-T(7), T(9), T(11), T(13) and T(15) one step low).
+slow_cold, on the code of commits 55293da and c0f0364; the edge run's
+table had T(1), T(3), T(7), T(9), T(11), T(13) and T(15) one step low). At
+typical every transition but T(31) lies within 1/16 LSB, and T(31) one step
+high, 0.1569 LSB against 0.092 LSB with the edge run (signoff sim on commit
+31c031a).
 
 8.7 Apertures under the droop
 -----------------------------
@@ -1025,6 +1028,13 @@ sim of the model bench on commit 07d65e8). Reading the outputs 0.1 ns
 before the latch clock falls, with the sources moved 0.3 ns after it, is
 the next step; it was written but not run before this work's final runs,
 so it is not in, and the deadline at 125 C stays open.
+
+The planted encoder clock fault still moves the figure: on a patched copy
+of commit 2d6e806 the CLKD edge less the setup comes 1.1325 ns after the
+sampling edge, before the latch deadline (1.468 ns in that run), so
+t_available falls from 1.404 ns to 1.1325 ns and the model leaves 2
+decisions unresolved over the sine at slow_cold, -40 C, against none
+(signoff sim of the model bench at slow_cold, -40 C).
 
 8.9 Latch offsets behind their sources
 --------------------------------------
