@@ -260,7 +260,10 @@ cwq30  Q30  VSSA  10f
 * where its decisions come as late as the SR latch still takes them, or
 * later. With late set, the StrongARM outputs are read 0.1 ns before the
 * latch clock falls instead, so that slow decisions near balance have gone
-* as far as they will, and the sources move 0.3 ns after it. The latch input at each clock
+* as far as they will, and the sources move 0.3 ns after it; and the first
+* step, which starts from the operating point with no decision before it,
+* is a lead-in that moves no bracket, since at slow_cold, 125 C its
+* decision set a boundary that no later decision came back to. The latch input at each clock
 * edge and the SR outputs are written out.
 .control
 save v(clkl) v(clkd) v(vdda) v(vssa)
@@ -301,10 +304,12 @@ while step < steps
     set latch = "xl$&k"
     let split = v({$latch}.outp)[last] - v({$latch}.outn)[last]
     echo "step $&step $&k $&mid $&split"
-    if split gt 0
-      let high[k] = mid
-    else
-      let low[k] = mid
+    if (late eq 0) or (step gt 0)
+      if split gt 0
+        let high[k] = mid
+      else
+        let low[k] = mid
+      end
     end
     let k = k + 1
   end

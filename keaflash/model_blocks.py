@@ -262,7 +262,7 @@ def droop_transition(index, at_edge, readings):
 
 OFFSET_WINDOW  = 16e-3
 OFFSET_STEPS   = 6
-DEADLINE_STEPS = 14
+DEADLINE_STEPS = 15
 OFFSET_FIRST   = 0.5e-9
 OFFSET_STOP    = 1.2e-9
 
@@ -341,6 +341,8 @@ def read_offsets(text, path, steps=OFFSET_STEPS):
         raise DeckError(f"{path.name}: {edges.size} latch clock edges, {steps} expected")
     edges = edges[:steps]
 
+    # The deadline's run takes its first step as a lead-in.
+    first = 1 if steps > OFFSET_STEPS else 0
     offsets, overdrives, decisions, delays, tests, taken, firsts = [], [], [], [], [], [], []
     for index in range(OUTPUTS):
         low, high = -OFFSET_WINDOW, OFFSET_WINDOW
@@ -349,6 +351,8 @@ def read_offsets(text, path, steps=OFFSET_STEPS):
             middle, split = found[step, index]
             sources.append(middle)
             splits.append(split)
+            if step < first:
+                continue
             if split > 0:
                 high = middle
             else:

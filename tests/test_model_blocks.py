@@ -210,8 +210,9 @@ def offset_run(tmp_path, offsets, ratio=0.8, steps=model_blocks.OFFSET_STEPS,
         split = np.where(ratio * middle > offsets, 0.9, -0.9)
         decisions.append(split > 0)
         lines += [f"step {step} {index} {middle[index]:.9g} {split[index]:g}" for index in range(31)]
-        high = np.where(split > 0, middle, high)
-        low = np.where(split > 0, low, middle)
+        if steps <= model_blocks.OFFSET_STEPS or step > 0:
+            high = np.where(split > 0, middle, high)
+            low = np.where(split > 0, low, middle)
         middle = (low + high) / 2
     sources, decisions = np.array(sources), np.array(decisions)
 
