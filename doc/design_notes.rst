@@ -1007,8 +1007,8 @@ k    kind          array run    model        fixture        difference
 
 T(30) is the one direct slice of the top kind, whose correction comes from
 the interpolated T(29); its own correction, -168 ps, is close to the
-direct kind's. Giving T(30) the direct kind's correction would leave it
-within 20 ps.
+direct kind's. With the direct kind's correction T(30) would lie 26 ps
+from the fixture.
 
 8.8 Latch deadline
 ------------------
