@@ -186,7 +186,7 @@ def table(parameters):
                      f"{parameters.gains[index]:>6.2f} {1e3 * parameters.latch_offsets[index]:>9.3f} "
                      f"{1e12 * parameters.apertures[index]:>12.1f} {1e6 * parameters.noise[index]:>31.1f}")
     regeneration = parameters.regeneration
-    lines.append(f"t0 {1e12 * regeneration.t0:.1f} ps at {1e3 * regeneration.v_ref:.3f} mV, "
+    lines.append(f"t0 {1e12 * regeneration.t0:.1f} ps at {1e3 * regeneration.v_ref:.3f} mV at the latch input, "
                  f"tau {1e12 * regeneration.tau:.1f} ps, t_available {1e12 * regeneration.t_available:.1f} ps")
     return "\n".join(lines)
 

@@ -9,7 +9,7 @@ import numpy as np
 from keaflash import decks, model
 from keaflash.capture import crossings, read_wrdata
 from keaflash.decks import ROOT, DeckError
-from keaflash.linearity import CaptureError, zero_crossing
+from keaflash.linearity import zero_crossing
 from keaflash.thresholds import OUTPUTS
 
 BENCH = ROOT / "bench"
