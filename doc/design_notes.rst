@@ -1078,7 +1078,40 @@ VIN through the slice's gain at the edge. Six steps leave 0.5 mV of the
 1e-3, which gave the same offsets within 8 uV.
 
 The project row mismatch_dnl_converter holds the model's endpoint DNL with
-these offsets at 0.75 LSB over 30 fixed seeds at typical.
+these offsets at 0.75 LSB over 30 fixed seeds at typical. It misses:
+0.267 LSB to 0.900 LSB, over the limit at sample 17 (0.900 LSB) and sample
+21 (0.772 LSB), against 0.137 LSB to 0.310 LSB for the array alone, with
+each latch's share of its threshold 1.00 mV to 2.16 mV sigma over the 31
+slices of a sample (signoff sim of the model_mismatch bench at typical, 30
+samples, on commit dffa198). The run took 2615 CPU-s, 75 CPU-s to 99 CPU-s
+of block runs a sample on the shared machine (60 CPU-s to 63 CPU-s in a
+two-sample run before it), against about 70 CPU-s a sample for the earlier
+bench, which had no run at the clock edge. The table below gives every
+sample's figure.
+
+======  ==========  ==========  ======  ==========  ==========
+sample  converter   array       sample  converter   array
+======  ==========  ==========  ======  ==========  ==========
+1       0.3838      0.1630      16      0.4392      0.1900
+2       0.3964      0.1882      17      0.9004      0.2433
+3       0.4265      0.3099      18      0.2672      0.1663
+4       0.4628      0.1684      19      0.3814      0.1797
+5       0.3871      0.2916      20      0.3634      0.1551
+6       0.3650      0.2110      21      0.7720      0.2102
+7       0.3114      0.1647      22      0.3710      0.2085
+8       0.6517      0.2498      23      0.5308      0.1552
+9       0.4629      0.2135      24      0.3889      0.1706
+10      0.4726      0.1915      25      0.3918      0.2415
+11      0.6286      0.2167      26      0.4880      0.1370
+12      0.5143      0.2535      27      0.4732      0.1890
+13      0.5148      0.2047      28      0.4596      0.1729
+14      0.4990      0.2122      29      0.5242      0.2665
+15      0.5302      0.1717      30      0.3994      0.2099
+======  ==========  ==========  ======  ==========  ==========
+
+DNL figures are in LSB, the converter's from the model with each latch's
+offset over its slice's gain at the clock edge, the array's from the DC
+transitions alone.
 
 8.10 ngspice control traps
 --------------------------
