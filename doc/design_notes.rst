@@ -1017,41 +1017,53 @@ The StrongARM is precharged when the latch clock falls, and a decision not
 made by then leaves the SR latch on its previous bit, so the model's
 t_available is the longest delay from the clock edge to the later SR output
 of a decision that the SR latch still took. The latch run of 8.9 bisects
-all 31 latches for 14 steps, to within 2 uV of their balance, and a
-decision that chose the bit that its SR latch did not hold is a test of the
-deadline: taken where the SR latch holds that bit at the end of the
-period. The CLKD edge that takes THERM, less the slow library's setup,
-bounds t_available where it comes first. The decision-delay law is fitted
-over every taken test of the 31 latches with the overdrive at the latch
-input, and the model applies it to each slice's overdrive times its gain.
+all 31 latches to within 2 uV of their balance (15 steps, the first a
+lead-in from the operating point), reading each decision from the
+StrongARM outputs 0.1 ns before the latch clock falls and moving the
+sources 0.3 ns after it. A decision that chose the bit that its SR latch
+did not hold is a test of the deadline, taken where the SR latch holds
+that bit at the end of the period. The CLKD edge that takes THERM, less
+the slow library's setup, bounds t_available where it comes first. The
+decision-delay law is fitted over every taken test of the 31 latches with
+the overdrive at the latch input, and the model applies it to each slice's
+overdrive times its gain. The table below gives the figures of the model
+bench at slow_cold (signoff sim of the model bench on commit 465e7cd).
 
-At slow_cold, -40 C the run made 195 tests, 28 of them lost, and the
-longest taken delay is 1.404 ns, against 2.469 ns for the CLKD edge less
-the setup, so t_available is 1.404 ns. The law is t0 0.740 ns at 6.25 mV
-with tau 55.4 ps, which resolves every overdrive above 0.04 uV within
-t_available, but the run lost decisions at up to 16.4 uV, so the model's
-count of unresolved decisions (0 over the sine) is a lower bound: below
-about 0.1 mV the simulated delays no longer follow a logarithm and spread
-from 1.0 ns to beyond the deadline, set by what the last step left in the
-inputs. With a relative tolerance of 1e-3 the same run took its latest
-decision at 1.493 ns, so the deadline run keeps the sign-off's settings.
+===================================  ===========  ===========
+Figure                               -40 C        125 C
+===================================  ===========  ===========
+tests, lost                          257, 17      115, 66
+longest delay taken                  1.483 ns     1.433 ns
+CLKD edge less setup                 2.469 ns     2.471 ns
+t0 at 6.25 mV at the latch input     0.790 ns     0.794 ns
+tau                                  47.9 ps      87.4 ps
+largest overdrive of a lost test     53.6 uV      36.1 uV
+smallest overdrive the law resolves  0.003 uV     4.2 uV
+unresolved over the sine             0            1
+===================================  ===========  ===========
 
-Two searches failed before this one. A fixture run of T(29) that asked the
-SR latch for the other bit at each conversion and moved VIN 1.0 ns before
-the edge found a boundary set by the previous level, where the delays
-stayed below 0.9 ns for one polarity (scratch run at slow_cold, -40 C). A
-latch run that first set every latch 8 mV, -4 mV, 2 mV and so on from zero
-flipped every later decision and lost none, with delays below 1.17 ns
-(signoff sim of the model bench, which stopped at its deadline check).
+The law resolves far smaller overdrives than the run lost, so the model's
+count of unresolved decisions is a lower bound: below about 0.1 mV the
+simulated delays no longer follow a logarithm and spread from 1.0 ns to
+beyond the deadline, set by what the previous steps left in the inputs and
+in the latch. With a relative tolerance of 1e-3 the run took its latest
+decision 0.09 ns later, so the deadline run keeps the sign-off's settings.
 
-At 125 C the StrongARM outputs read 0.9 ns after the edge had not resolved
-for latches near balance, so the bisection did not converge: 31 tests, none
-lost, the longest taken delay 0.811 ns, and with it as t_available (a lower
-bound, printed as such) the model counts 1963 unresolved decisions (signoff
-sim of the model bench on commit 07d65e8). Reading the outputs 0.1 ns
-before the latch clock falls, with the sources moved 0.3 ns after it, is
-the next step; it was written but not run before this work's final runs,
-so it is not in, and the deadline at 125 C stays open.
+Four searches failed before this one. A fixture run of T(29) that asked
+the SR latch for the other bit at each conversion and moved VIN 1.0 ns
+before the edge found a boundary set by the previous level, where the
+delays stayed below 0.9 ns for one polarity (scratch run at slow_cold,
+-40 C). A latch run that first set every latch 8 mV, -4 mV, 2 mV and so on
+from zero flipped every later decision and lost none, with delays below
+1.17 ns (signoff sim at -40 C, which stopped at its deadline check). A run
+that read the decisions 0.9 ns after the edge found the deadline at -40 C
+(1.404 ns, 28 lost) but not at 125 C, where those reads came before slow
+decisions had resolved: 31 tests, none lost, and 0.811 ns as a lower bound
+gave 1963 unresolved decisions (commit 07d65e8). With the later read alone
+the 125 C run still made 31 tests and lost none, because the first step,
+taken from the operating point, decided low at zero input, and every later
+step then decided high down to 2 uV; the lead-in step removed it
+(commit 7583772 against dffa198).
 
 The planted encoder clock fault still moves the figure: on a patched copy
 of commit 2d6e806 the CLKD edge less the setup comes 1.1325 ns after the
@@ -1133,27 +1145,28 @@ The new decks met four traps, each fixed in the deck:
 ---------------------------------
 
 The table below gives the CPU time of each block run of the model bench
-(signoff sim of the model bench at slow_cold on commit 07d65e8, booked per
+(signoff sim of the model bench at slow_cold on commit 465e7cd, booked per
 deck by keaflash/decks.py; the machine was shared with other sign-off runs,
 which moved single figures by up to a third between repeats).
 
 =====================  ===========  ===========
 Block run              -40 C        125 C
 =====================  ===========  ===========
-model_dc               2.1 s        2.3 s
-model_sources          7.6 s        3.5 s
-latch_offsets (14)     103.3 s      90.8 s
-model_noise            30.3 s       10.1 s
-model_static           49.0 s       54.4 s
-model_slice, 3 runs    135.5 s      93.7 s
-all blocks             327.8 s      254.9 s
+model_dc               2.1 s        1.4 s
+model_sources          7.2 s        2.3 s
+latch_offsets (15)     130.2 s      100.2 s
+model_noise            22.3 s       14.7 s
+model_static           56.5 s       54.5 s
+model_slice, 3 runs    122.0 s      123.6 s
+all blocks             340.3 s      296.7 s
 =====================  ===========  ===========
 
-The whole model bench took 332.8 CPU-s at -40 C and 260.1 CPU-s at 125 C,
-against about 10 CPU-minutes with the edge run, but above the 4 CPU-minutes
-that the bench was given. The static part alone, as the agreement bench
-runs it (six bisection steps at a relative tolerance of 1e-3), took
-71.8 CPU-s at slow_cold.
+The whole model bench took 346.0 CPU-s at -40 C and 302.4 CPU-s at 125 C,
+against 773 CPU-s with the edge run (signoff sim on commit c0f0364's code
+at -40 C), but above the 4 CPU-minutes that the bench was given. The static
+part as the agreement bench runs it (six bisection steps at a relative
+tolerance of 1e-3) took 71.8 CPU-s at slow_cold, 62.4 CPU-s at typical and
+53.7 CPU-s at fast_hot, within its 2 CPU-minutes.
 
 9 Encoder valid and flow
 ========================
