@@ -790,14 +790,19 @@ process corners.
 ===================
 
 The model (keaflash/model.py) takes every parameter from block runs at the
-corner of its bench: the DC thresholds and the gain at each from the
-thresholds deck, the latch offsets by bisection on 31 latches behind the
-clock buffer (bench/latch_offsets.sp), a noise estimate from .noise of each
-preamplifier output and of the latch input stage (bench/model_noise.sp),
-and the dynamic gain, aperture and decision delay of T(16), T(17) and
-T(29), one slice of each kind, in the slice fixture (bench/model_slice.sp).
-One model run takes about 4 CPU-minutes at slow_cold (signoff sim of the
-model bench).
+corner of its bench (keaflash/model_blocks.py, each deck with its reader,
+run through keaflash/decks.py): the DC transfer of the array
+(bench/model_dc.sp), the source resistance of every latch input pair at
+its transition (bench/model_sources.sp), the thresholds and gains at the
+latch clock edge and every slice's transition under a 50 mV/ns droop from
+the array with its latch input loads (bench/model_static.sp), the latch
+offsets, decision delays and latch deadline from 31 latches behind their
+array sources (bench/latch_offsets.sp), a noise estimate from .noise of
+each preamplifier output and of the latch input stage
+(bench/model_noise.sp), and the droop transition of T(16), T(17) and T(29)
+by their own decisions in the slice fixture (bench/model_slice.sp). No run
+of the whole converter goes into it. Subsections 8.1 to 8.5 record the
+earlier model; 8.6 on describe the present one.
 
 8.1 Aperture taken from the latch input
 ---------------------------------------
@@ -899,6 +904,269 @@ every slice. Values that must outlive an analysis are now kept as
 variables (`set`) in bench/model_noise.sp, and bench/latch_offsets.sp
 updates its bisection bounds with indexed `let` before the next analysis.
 The model bench fails a run whose log holds an ngspice error.
+
+8.6 Static part from block runs
+-------------------------------
+
+The thresholds and gains at the latch clock edge come from the array with
+its extracted wiring and a load on every output pair that keeps the
+devices of kf_latch that the array sees while VIN is held: the input stage
+with its sizes and the input equalizer (bench/latch_input_load.inc). One
+equalizer device of each load has its gate on the inverted latch clock, so
+the inputs are shorted from the clock edge to the reset edge, where in
+kf_latch the short starts at the decision. Supplies, clock buffer, power
+grid and references are those of the converter benches. VIN holds every
+other code centre and both ends for two conversions each, and the reading
+at the second clock edge is taken as a scaled and shifted copy of the
+slice's DC transfer (bench/model_dc.sp) through the two held levels about
+its transition. The DC sweep also gives each slice's common level at its
+transition, and a transfer-function analysis there its differential source
+resistance (bench/model_sources.sp), for the latch offsets of 8.9.
+
+Three loads were tried against the whole-converter edge run of 8.3 at
+slow_cold, -40 C (32 code centres, one conversion each, sign-off solver
+settings, scratch runs on the code of commit c0f0364). The table below
+gives the largest threshold difference and CPU time of each.
+
+===================================================  ===========  ===========  ======
+Load on each output pair                             threshold    gain         CPU
+===================================================  ===========  ===========  ======
+kf_latch without cross-coupled pair and SR latch     0.21 mV      1.4 %        196 s
+input stage and equalizer                            0.53 mV      5.4 %        118 s
+72 fF per input and equalizer                        0.88 mV      5.8 %        53 s
+whole converter without encoder (6 conversions)                                58 s
+===================================================  ===========  ===========  ======
+
+The second load was kept. With a relative tolerance of 1e-3, a 100 ps step
+limit and 200 ps moves of VIN it read within 0.09 mV of the sign-off's
+settings in 49 CPU-s. The converter benches move VIN 1.0 ns after the clock
+source edge, which leaves the ladder's slowest mode little time: held
+levels 2 LSB apart read the middle thresholds up to 0.82 mV (T(13)) higher
+at their first edge than at their second, and 1 LSB apart up to 0.44 mV
+higher. The static run therefore moves VIN 0.45 ns after the clock source
+edge and reads the second of two conversions at each level. The edge run of
+8.3 carried the same memory. Against it the static part now lies 0.01 mV
+to 1.11 mV lower (most at the lower interpolated slices) with gains within
+-4.4 % and +2.7 %, and the agreement bench at slow_cold placed all 31
+transistor transitions within 1/16 LSB of the model, 0.097 LSB against
+0.1905 LSB with the edge run (signoff sim of the agreement bench at
+slow_cold, on the code of commits 55293da and c0f0364; the edge run's
+table had T(1), T(3), T(7), T(9), T(11), T(13) and T(15) one step low). At
+typical every transition but T(31) lies within 1/16 LSB, and T(31) one step
+high, 0.1569 LSB against 0.092 LSB with the edge run (signoff sim on commit
+31c031a).
+
+8.7 Apertures under the droop
+-----------------------------
+
+The static run continues with 18 droops, one a conversion, each falling at
+50 mV/ns from 80 mV above its edge level, 1.6 ns before the latch clock
+edge, with edge levels every 2 LSB from 65 mV below T(1). The latch input
+of each slice at the edge of the two droops about its zero gives the edge
+level at which it changes sign, and that level's distance from the slice's
+threshold over the slew gives the slice's aperture as the array run sees
+it. The slice fixture then runs T(16), T(17) and T(29) on five droops each,
+bisected on the edge level by the latch's own decision, read from the
+StrongARM outputs 0.9 ns after the edge. The difference from the array
+run's aperture at that slice is added to every slice of its kind. VIN is
+read over the half nanosecond before each edge and carried on to it,
+because the latches kick it at the edge.
+
+At slow_cold, -40 C (signoff sim of the model bench) the kinds'
+corrections are -142 ps (direct), -126 ps (interpolated) and -122 ps
+(top), so the decision lags the latch input at the edge by about 0.13 ns
+under the droop. The runs do not separate the cause; the input stage's
+delay from the latch inputs to the StrongARM pair is one candidate. The apertures average -488 ps (direct), -747 ps
+(interpolated) and -541 ps (top), the largest step between neighbours is
+278 ps and the latest slice is T(3) at -786 ps. At 125 C the corrections
+are -250 ps, -128 ps and -155 ps, the apertures -574 ps, -708 ps and
+-530 ps, and the largest step 204 ps. The apertures are measured from the
+latch clock edge at the latch pins, which at slow_cold, -40 C rises 0.28 ns
+after the clock source edge; a lag measured from the clock input is
+larger by that delay. The early 4 mV bisection window missed the fixture's
+transition at 125 C, so the window is 12 mV either side.
+
+The fixture was run once more at seven other slices, each on five droops
+about the level that the array run gives it, at slow_cold, -40 C (scratch
+runs on the parameters of the model bench run of commit 7583772, 358 CPU-s
+in all). The table below compares the model's aperture, array run plus
+kind correction, with the one that the fixture's decisions give; the
+fixture's last bracket is 15 ps wide.
+
+===  ============  ===========  ===========  =============  ============
+k    kind          array run    model        fixture        difference
+===  ============  ===========  ===========  =============  ============
+1    interpolated  -615.7 ps    -741.2 ps    -742.3 ps      1.1 ps
+2    direct        -368.1 ps    -510.0 ps    -495.8 ps      -14.2 ps
+8    direct        -365.4 ps    -507.3 ps    -507.7 ps      0.4 ps
+9    interpolated  -655.6 ps    -781.0 ps    -781.5 ps      0.5 ps
+24   direct        -327.8 ps    -469.7 ps    -482.9 ps      13.2 ps
+30   top           -284.5 ps    -406.9 ps    -452.6 ps      45.7 ps
+31   top           -451.0 ps    -573.3 ps    -573.1 ps      -0.2 ps
+===  ============  ===========  ===========  =============  ============
+
+T(30) is the one direct slice of the top kind, whose correction comes from
+the interpolated T(29); its own correction, -168 ps, is close to the
+direct kind's. With the direct kind's correction T(30) would lie 26 ps
+from the fixture.
+
+8.8 Latch deadline
+------------------
+
+The StrongARM is precharged when the latch clock falls, and a decision not
+made by then leaves the SR latch on its previous bit, so the model's
+t_available is the longest delay from the clock edge to the later SR output
+of a decision that the SR latch still took. The latch run of 8.9 bisects
+all 31 latches to within 2 uV of their balance (15 steps, the first a
+lead-in from the operating point), reading each decision from the
+StrongARM outputs 0.1 ns before the latch clock falls and moving the
+sources 0.3 ns after it. A decision that chose the bit that its SR latch
+did not hold is a test of the deadline, taken where the SR latch holds
+that bit at the end of the period. The CLKD edge that takes THERM, less
+the slow library's setup, bounds t_available where it comes first. The
+decision-delay law is fitted over every taken test of the 31 latches with
+the overdrive at the latch input, and the model applies it to each slice's
+overdrive times its gain. The table below gives the figures of the model
+bench at slow_cold (signoff sim of the model bench on commit 465e7cd).
+
+===================================  ===========  ===========
+Figure                               -40 C        125 C
+===================================  ===========  ===========
+tests, lost                          257, 17      115, 66
+longest delay taken                  1.483 ns     1.433 ns
+CLKD edge less setup                 2.469 ns     2.471 ns
+t0 at 6.25 mV at the latch input     0.790 ns     0.794 ns
+tau                                  47.9 ps      87.4 ps
+largest overdrive of a lost test     53.6 uV      36.1 uV
+smallest overdrive the law resolves  0.003 uV     4.2 uV
+unresolved over the sine             0            1
+===================================  ===========  ===========
+
+The law resolves far smaller overdrives than the run lost, so the model's
+count of unresolved decisions is a lower bound: below about 0.1 mV the
+simulated delays no longer follow a logarithm and spread from 1.0 ns to
+beyond the deadline, set by what the previous steps left in the inputs and
+in the latch. With a relative tolerance of 1e-3 the run took its latest
+decision 0.09 ns later, so the deadline run keeps the sign-off's settings.
+
+Four searches failed before this one. A fixture run of T(29) that asked
+the SR latch for the other bit at each conversion and moved VIN 1.0 ns
+before the edge found a boundary set by the previous level, where the
+delays stayed below 0.9 ns for one polarity (scratch run at slow_cold,
+-40 C). A latch run that first set every latch 8 mV, -4 mV, 2 mV and so on
+from zero flipped every later decision and lost none, with delays below
+1.17 ns (signoff sim at -40 C, which stopped at its deadline check). A run
+that read the decisions 0.9 ns after the edge found the deadline at -40 C
+(1.404 ns, 28 lost) but not at 125 C, where those reads came before slow
+decisions had resolved: 31 tests, none lost, and 0.811 ns as a lower bound
+gave 1963 unresolved decisions (commit 07d65e8). With the later read alone
+the 125 C run still made 31 tests and lost none, because the first step,
+taken from the operating point, decided low at zero input, and every later
+step then decided high down to 2 uV; the lead-in step removed it
+(commit 7583772 against dffa198).
+
+The planted encoder clock fault still moves the figure: on a patched copy
+of commit 2d6e806 the CLKD edge less the setup comes 1.1325 ns after the
+sampling edge, before the latch deadline (1.468 ns in that run), so
+t_available falls from 1.404 ns to 1.1325 ns and the model leaves 2
+decisions unresolved over the sine at slow_cold, -40 C, against none
+(signoff sim of the model bench at slow_cold, -40 C).
+
+8.9 Latch offsets behind their sources
+--------------------------------------
+
+Each latch input is driven through half its pair's differential source
+resistance at the array (2.6 kohm to 20.5 kohm at slow_cold, -40 C) from a
+source at its common level at its transition (0.804 V to 0.952 V), with the
+converter's supplies and clock buffer driving all 31 latches at their
+pins. One transient bisects all 31 at once: the run stops after each
+decision, moves every latch's sources to the middle of its bracket and
+resumes, so the inputs settle through their resistance as the array outputs
+do after the equalizer lets them go. The offset is read as the latch input
+at the clock edge at the middle of the last bracket, through the line that
+the steps' sources and edge readings follow, and the model refers it to
+VIN through the slice's gain at the edge. Six steps leave 0.5 mV of the
++-16 mV window. For offsets alone the run takes a relative tolerance of
+1e-3, which gave the same offsets within 8 uV.
+
+The project row mismatch_dnl_converter holds the model's endpoint DNL with
+these offsets at 0.75 LSB over 30 fixed seeds at typical. It misses:
+0.267 LSB to 0.900 LSB, over the limit at sample 17 (0.900 LSB) and sample
+21 (0.772 LSB), against 0.137 LSB to 0.310 LSB for the array alone, with
+each latch's share of its threshold 1.00 mV to 2.16 mV sigma over the 31
+slices of a sample (signoff sim of the model_mismatch bench at typical, 30
+samples, on commit dffa198). The run took 2615 CPU-s, 75 CPU-s to 99 CPU-s
+of block runs a sample on the shared machine (60 CPU-s to 63 CPU-s in a
+two-sample run before it), against about 70 CPU-s a sample for the earlier
+bench, which had no run at the clock edge. The table below gives every
+sample's figure.
+
+======  ==========  ==========  ======  ==========  ==========
+sample  converter   array       sample  converter   array
+======  ==========  ==========  ======  ==========  ==========
+1       0.3838      0.1630      16      0.4392      0.1900
+2       0.3964      0.1882      17      0.9004      0.2433
+3       0.4265      0.3099      18      0.2672      0.1663
+4       0.4628      0.1684      19      0.3814      0.1797
+5       0.3871      0.2916      20      0.3634      0.1551
+6       0.3650      0.2110      21      0.7720      0.2102
+7       0.3114      0.1647      22      0.3710      0.2085
+8       0.6517      0.2498      23      0.5308      0.1552
+9       0.4629      0.2135      24      0.3889      0.1706
+10      0.4726      0.1915      25      0.3918      0.2415
+11      0.6286      0.2167      26      0.4880      0.1370
+12      0.5143      0.2535      27      0.4732      0.1890
+13      0.5148      0.2047      28      0.4596      0.1729
+14      0.4990      0.2122      29      0.5242      0.2665
+15      0.5302      0.1717      30      0.3994      0.2099
+======  ==========  ==========  ======  ==========  ==========
+
+DNL figures are in LSB, the converter's from the model with each latch's
+offset over its slice's gain at the clock edge, the array's from the DC
+transitions alone.
+
+8.10 ngspice control traps
+--------------------------
+
+The new decks met four traps, each fixed in the deck:
+
+- A .csparam is not a netlist parameter: the latch run's sources printed
+  'Undefined parameter [common1]'. The caller now writes a .param and a
+  .csparam for each.
+- A loop index does not substitute into a subcircuit node name:
+  v(xl$&k.outp) gives '&k.outp: no such variable', and v(${cell}.outp)
+  fails inside let. A string variable in braces, v({$cell}.outp), works.
+- A run stopped by 'stop when' stops again at once on resume unless the
+  breakpoint is cleared with 'delete all' first.
+- The vector that tf leaves has parentheses and a comma in its name and is
+  read quoted, "output_impedance_at_v(op1,on1)".
+
+8.11 CPU time of the model's runs
+---------------------------------
+
+The table below gives the CPU time of each block run of the model bench
+(signoff sim of the model bench at slow_cold on commit 465e7cd, booked per
+deck by keaflash/decks.py; the machine was shared with other sign-off runs,
+which moved single figures by up to a third between repeats).
+
+=====================  ===========  ===========
+Block run              -40 C        125 C
+=====================  ===========  ===========
+model_dc               2.1 s        1.4 s
+model_sources          7.2 s        2.3 s
+latch_offsets (15)     130.2 s      100.2 s
+model_noise            22.3 s       14.7 s
+model_static           56.5 s       54.5 s
+model_slice, 3 runs    122.0 s      123.6 s
+all blocks             340.3 s      296.7 s
+=====================  ===========  ===========
+
+The whole model bench took 346.0 CPU-s at -40 C and 302.4 CPU-s at 125 C,
+against 773 CPU-s with the edge run (signoff sim on commit c0f0364's code
+at -40 C), but above the 4 CPU-minutes that the bench was given. The static
+part as the agreement bench runs it (six bisection steps at a relative
+tolerance of 1e-3) took 71.8 CPU-s at slow_cold, 62.4 CPU-s at typical and
+53.7 CPU-s at fast_hot, within its 2 CPU-minutes.
 
 9 Encoder valid and flow
 ========================
