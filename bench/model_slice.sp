@@ -20,8 +20,9 @@
 * ------------------------------------------------------------------------------
 
 * VIN is the held level of vlevel plus the shape. Conversion 0 holds VIN at
-* the start of the first droop. Conversions 1 to droops fall at 50 mV/ns
-* through the sampling edge and are bisected on their edge level.
+* the start of the first droop. Droop n falls at 50 mV/ns through the
+* sampling edge of conversion 2n - 1 and is bisected on its edge level, and
+* each later droop follows a conversion held at its start.
 vlevel   VINS    VSHAPE {droop_level}
 rin      VINS    VIN    10
 
@@ -29,7 +30,7 @@ rin      VINS    VIN    10
 * Run
 * ------------------------------------------------------------------------------
 
-* The run stops 0.9 ns after each clock edge, reads the droop's decision
+* The run stops 0.9 ns after each droop's clock edge, reads its decision
 * from the StrongARM outputs before the shape moves on, sets the next edge
 * level and clears the breakpoint before it resumes. Under the droop the
 * overdrive grows after the edge, so a decision is far along by then.
@@ -62,7 +63,7 @@ while n < droops
   alter vlevel dc = $&level
   delete all
   let n = n + 1
-  let next = 0.3n + n * 2.5n + 1.1n
+  let next = 0.3n + (2 * n - 1) * 2.5n + 1.1n
   stop when time > $&next
   resume
 end

@@ -25,20 +25,25 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from keaflash import decks, model, model_bench
+from keaflash.decks import DeckError, Setting
 from keaflash.capture import crossings, read_wrdata
 from keaflash.encoder import encode
 from keaflash.linearity import CaptureError
 
-ROOT = model_bench.ROOT
+ROOT = decks.ROOT
 
 SLEW    = 50e6
 DROP    = 80e-3
-# cases about each transition, 1/16 LSB apart; the outer ones lie past the
-# 0.25 LSB agreement limit less half a step, so a transition beyond them
-# counts as a miss
-OFFSETS = (np.arange(8) - 3.5) / 16
-# a transition beyond its bracket is looked for further out on a coarser grid
-COARSE  = (np.arange(1, 9)) / 4
+# cases 1/16 LSB apart over 5/32 LSB either side of each model transition,
+# windows that overlap merged
+STEP    = 1 / 16
+WINDOW  = 5 / 32
+# a transition beyond the cases is looked for further out, SEARCH cases on
+# a coarser grid, and a bracket wider than a step is filled in, with a
+# bounded number of further runs
+COARSE  = 1 / 4
+SEARCH  = 6
+PASSES  = 3
 MIDDLE  = (16, 17, 18)
 # VIN is read this long before the edge, clear of the latch kick, and
 # carried on along the slew
@@ -67,7 +72,17 @@ class Placed:
     expected: float
     placed: float
     distance: float
-    beyond: bool
+    side: int
+    low: float
+    high: float
+
+    @property
+    def beyond(self):
+        return self.side != 0
+
+    @property
+    def width(self):
+        return self.high - self.low
 
 
 # ------------------------------------------------------------------------------
@@ -122,12 +137,13 @@ def resolved_slices(parameters):
 def place(k, levels, reached, expected, step):
     """A transition placed midway between the two levels that bracket it.
 
-    A side with no case lies beyond the bracket, at least one step out. Where
-    the outcome changes more than once the farthest change counts.
+    A side with no case lies beyond the cases, at least one step out (side
+    -1 below them, +1 above). Where the outcome changes more than once the
+    farthest change counts.
     """
     order = np.argsort(levels)
     levels, reached = np.asarray(levels, dtype=float)[order], np.asarray(reached, dtype=bool)[order]
-    beyond = bool(reached.all() or not reached.any())
+    side = -1 if reached.all() else (1 if not reached.any() else 0)
     if reached.all():
         levels, reached = np.insert(levels, 0, levels[0] - step), np.insert(reached, 0, False)
     elif not reached.any():
@@ -136,26 +152,63 @@ def place(k, levels, reached, expected, step):
     placed = (levels[changes] + levels[changes + 1]) / 2
     errors = np.abs(placed - expected) + (levels[changes + 1] - levels[changes]) / 2
     farthest = int(np.argmax(errors))
-    return Placed(k, float(expected), float(placed[farthest]),
-                  float(errors[farthest] / model.LSB), beyond)
+    change = changes[farthest]
+    return Placed(k, float(expected), float(placed[farthest]), float(errors[farthest] / model.LSB),
+                  side, float(levels[change]), float(levels[change + 1]))
 
 
-def near(cases, expected, reach):
-    return [case for case in cases if abs(case.level - expected) <= reach]
+def case_levels(expected, slices):
+    """Levels STEP apart or closer over WINDOW about each resolved transition, overlaps merged."""
+    step, reach = STEP * model.LSB, WINDOW * model.LSB
+    spans = []
+    for low, high in sorted((expected[k - 1] - reach, expected[k - 1] + reach) for k in slices):
+        if spans and low <= spans[-1][1] + step:
+            spans[-1][1] = max(spans[-1][1], high)
+        else:
+            spans.append([low, high])
+    levels = []
+    for low, high in spans:
+        count = int(np.ceil((high - low) / step - 1e-9)) + 1
+        levels += list(np.linspace(low, high, count))
+    return np.array(levels)
 
 
-def code_transition(cases, k, expected, step, reach):
-    chosen = near(cases, expected, reach)
-    if len(chosen) < 2:
-        raise CaptureError(f"T({k}): {len(chosen)} cases about its droop transition, 2 needed")
-    return place(k, [case.level for case in chosen], [case.code >= k for case in chosen], expected, step)
+def code_transition(cases, k, expected):
+    if len(cases) < 2:
+        raise CaptureError(f"T({k}): {len(cases)} cases, 2 needed")
+    return place(k, [case.level for case in cases], [case.code >= k for case in cases],
+                 expected, STEP * model.LSB)
 
 
-def decision_transition(cases, k, expected, step, reach):
-    chosen = near(cases, expected, reach)
-    if len(chosen) < 2:
-        raise CaptureError(f"T({k}): {len(chosen)} cases about its droop transition, 2 needed")
-    return place(k, [case.level for case in chosen], [case.decided(k) for case in chosen], expected, step)
+def decision_transition(cases, k, expected):
+    if len(cases) < 2:
+        raise CaptureError(f"T({k}): {len(cases)} cases, 2 needed")
+    return place(k, [case.level for case in cases], [case.decided(k) for case in cases],
+                 expected, STEP * model.LSB)
+
+
+def further_levels(found):
+    """Levels that the transitions need next: out past the cases on a coarse grid, or inside a wide bracket."""
+    step, coarse = STEP * model.LSB, COARSE * model.LSB
+    wanted = []
+    for item in found:
+        if item.beyond:
+            edge = item.high if item.side < 0 else item.low
+            wanted += list(edge + item.side * coarse * np.arange(1, SEARCH + 1))
+        elif item.width > 1.5 * coarse:
+            # from the bracket end nearer the model's transition
+            outward = 1 if abs(item.low - item.expected) <= abs(item.high - item.expected) else -1
+            edge = item.low if outward > 0 else item.high
+            search = edge + outward * coarse * np.arange(1, SEARCH + 1)
+            wanted += [level for level in search if item.low < level < item.high]
+        elif item.width > 1.5 * step:
+            count = int(np.ceil(item.width / step - 1e-9))
+            wanted += list(item.low + item.width * np.arange(1, count) / count)
+    unique = []
+    for level in sorted(wanted):
+        if not unique or level - unique[-1] > step / 4:
+            unique.append(level)
+    return np.array(unique)
 
 
 # ------------------------------------------------------------------------------
@@ -184,38 +237,36 @@ def read_cases(columns, vdd, count):
 
 
 def converter_run(setting, levels, tag):
-    """Cases at the given levels, in windows run side by side."""
+    """Cases at the given levels, in windows run side by side, each in a folder of its own."""
     started = []
     try:
-        for number, part in enumerate(np.array_split(np.asarray(levels), WINDOWS), start=1):
+        windows = min(WINDOWS, int(np.ceil(len(levels) / 8)))
+        for number, part in enumerate(np.array_split(np.asarray(levels), windows), start=1):
             if part.size == 0:
                 continue
-            window = model_bench.Setting(setting.folder / f"{tag}{number}", setting.header,
-                                         setting.netlist, setting.corner)
-            model_bench.prepare(window)
             body = decks.expand(ROOT / "bench" / "droop.sp")
             control = body.index(".control") + 1
             listed = " ".join(f"{level:.7f}" for level in part)
             body[control:control] = [f"set levels = ( {listed} )"]
             lines = [f".csparam slew = {SLEW:.6g}", f".csparam drop = {DROP:.6g}"] + body
-            started.append((window, part.size, model_bench.start(window, "droop", lines)))
+            started.append((part.size, decks.start(setting.below(f"{tag}{number}"), f"droop_{tag}{number}", lines)))
         cases = []
-        for window, count, run in started:
-            model_bench.finish(run)
+        for count, run in started:
+            decks.finish(run)
             names = ["clkl", "stim", "vin"] + [f"t{line}" for line in range(LINES)]
-            columns = read_wrdata(window.folder / "droop.dat", names)
-            cases += read_cases(columns, setting_vdd(), count)
+            columns = read_wrdata(run.setting.folder / "droop.dat", names)
+            cases += read_cases(columns, supply(), count)
         return cases
     except BaseException:
-        for _, _, run in started:
-            model_bench.stop(run)
+        for _, run in started:
+            decks.stop(run)
         raise
 
 
-def setting_vdd():
+def supply():
     value = os.environ.get("SIGNOFF_VDD")
     if not value:
-        raise model_bench.BenchError("SIGNOFF_VDD is not set")
+        raise DeckError("SIGNOFF_VDD is not set")
     return float(value)
 
 
@@ -227,25 +278,22 @@ def measure(setting, parameters):
     """Transistor and model transitions of the resolved slices."""
     expected = model_transitions(parameters)
     slices = resolved_slices(parameters)
-    reach = (OFFSETS.max() + 1 / 32) * model.LSB
-    step = model.LSB / 16
-    levels = np.concatenate([expected[k - 1] + OFFSETS * model.LSB for k in slices])
-    cases = converter_run(setting, levels, "fine")
+    cases = converter_run(setting, case_levels(expected, slices), "cases")
 
-    # A transition beyond its bracket gets a coarse search outward.
-    codes = {k: code_transition(cases, k, expected[k - 1], step, reach) for k in slices}
-    missed = [k for k in slices if codes[k].beyond]
-    if missed:
-        outward = []
-        for k in missed:
-            side = -1 if all(case.code >= k for case in near(cases, expected[k - 1], reach)) else 1
-            outward.append(expected[k - 1] + side * (OFFSETS.max() * model.LSB + COARSE * model.LSB))
-        cases += converter_run(setting, np.concatenate(outward), "coarse")
-        wide = reach + COARSE.max() * model.LSB
-        for k in missed:
-            codes[k] = code_transition(cases, k, expected[k - 1], model.LSB / 4, wide)
-    reach_all = reach + (COARSE.max() * model.LSB if missed else 0)
-    decisions = {k: decision_transition(cases, k, expected[k - 1], step, reach_all) for k in slices}
+    for number in range(1, PASSES + 1):
+        codes = {k: code_transition(cases, k, expected[k - 1]) for k in slices}
+        decisions = {k: decision_transition(cases, k, expected[k - 1]) for k in slices}
+        wanted = further_levels([*codes.values(), *decisions.values()])
+        if wanted.size == 0:
+            return slices, expected, codes, decisions, cases
+        cases += converter_run(setting, wanted, f"further{number}")
+    codes = {k: code_transition(cases, k, expected[k - 1]) for k in slices}
+    decisions = {k: decision_transition(cases, k, expected[k - 1]) for k in slices}
+    open_items = [item.k for item in [*codes.values(), *decisions.values()]
+                  if item.beyond or item.width > 1.5 * STEP * model.LSB]
+    if open_items:
+        raise CaptureError(f"T({open_items[0]}) is not bracketed within {STEP:.4f} LSB after "
+                           f"{PASSES} further runs")
     return slices, expected, codes, decisions, cases
 
 
@@ -284,11 +332,11 @@ def main(argv=None):
     parser.add_argument("--table", action="store_true", help="print every resolved slice")
     args = parser.parse_args(argv)
     try:
-        setting = model_bench.Setting.from_environment()
-        parameters, _ = model_bench.extract(setting)
+        setting = Setting.from_environment()
+        parameters, _, _ = model_bench.extract(setting)
         slices, expected, codes, decisions, cases = measure(setting, parameters)
         lags, dnl, by_kind, lag_step = figures(parameters, slices, codes, decisions)
-    except (model_bench.BenchError, CaptureError, model.ParameterError, model.ModelError) as error:
+    except (DeckError, CaptureError, model.ParameterError, model.ModelError) as error:
         sys.exit(f"droop bench: {error}")
 
     text = table(parameters, slices, codes, decisions, lags, dnl)
@@ -308,6 +356,7 @@ def main(argv=None):
     print(f"lag_step_ns = {1e9 * lag_step:.4f}")
     print(f"beyond = {beyond}")
     print(f"cases = {len(cases)}")
+    print(f"block_cpu_s = {setting.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -85,6 +85,17 @@ def by_kind(direct, interpolated, top):
     return np.array([values[kind] for kind in KINDS], dtype=float)
 
 
+def node_kind(k):
+    """Whether the slice's latch sits on a preamplifier output or between two."""
+    return "direct" if k % 2 == 0 else "interpolated"
+
+
+def by_node(direct, interpolated):
+    """One value a slice, chosen by its node in the array, top slices included."""
+    values = {"direct": direct, "interpolated": interpolated}
+    return np.array([values[node_kind(k)] for k in range(1, SLICES + 1)], dtype=float)
+
+
 # ------------------------------------------------------------------------------
 # Parameters
 # ------------------------------------------------------------------------------

@@ -36,7 +36,10 @@ from keaflash.decks import DeckError, Setting
 from keaflash.linearity import CaptureError
 
 # one slice of each kind
-KIND_SLICES = {"direct": 16, "interpolated": 17, "top": 29}
+# One fixture run for each node kind. The top slices take the correction of
+# their node: with a correction of its own kind, the direct T(30) lay 46 ps
+# from its fixture run (design notes 8.7).
+KIND_SLICES = {"direct": 16, "interpolated": 17}
 KINDS = ("direct", "interpolated", "top")
 
 
@@ -145,8 +148,9 @@ def timing(static, slices):
 
     The array run gives every slice the edge level of its transition under
     the droop from its latch input at the edge. The fixture run of one
-    slice of each kind gives that level from the latch's own decisions, and
-    the difference, as a time, is added to every slice of the kind.
+    direct and one interpolated slice gives that level from the latch's own
+    decisions, and the difference, as a time, is added to every slice on a
+    node of that kind.
     """
     array_apertures = (static.droop_levels - static.thresholds) / static.slew
     corrections = {}
@@ -154,7 +158,7 @@ def timing(static, slices):
         run = slices[k]
         measured = (run.droop_level - static.thresholds[k - 1]) / run.slew
         corrections[kind] = measured - array_apertures[k - 1]
-    apertures = array_apertures + model.by_kind(*(corrections[kind] for kind in KINDS))
+    apertures = array_apertures + model.by_node(corrections["direct"], corrections["interpolated"])
     return Timing(apertures, array_apertures, corrections, slices)
 
 
@@ -237,7 +241,7 @@ def report_lines(parameters, part, result, setting, conversion, figures):
     ]
     for kind in KINDS:
         lines.append(f"aperture_{kind}_ps = {1e12 * parameters.apertures[kinds[kind]].mean():.1f}")
-    for kind in KINDS:
+    for kind in KIND_SLICES:
         lines.append(f"aperture_correction_{kind}_ps = {1e12 * result.corrections[kind]:.1f}")
     lines += [
         f"aperture_latest_ps = {1e12 * parameters.apertures.min():.1f}",

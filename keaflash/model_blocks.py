@@ -130,22 +130,29 @@ DROOPS      = np.arange(model.IDEAL[0] - 65e-3, model.IDEAL[-1] - 15e-3 + 1e-6, 
 
 
 def static_stimulus(levels, droops=(), hold=1):
-    """PWL points of held levels, hold conversions each, then droops, after lead-in conversions."""
+    """PWL points of held levels, hold conversions each, then droops, after lead-in conversions.
+
+    Each droop follows a conversion held at its start, as a droop of the
+    rail follows the rail at rest, so that the latch inputs carry a decision
+    from above into it.
+    """
     held = np.concatenate([np.full(LEAD_IN, levels[0]), np.repeat(levels, hold)])
-    starts = list(held) + [level + DROOP_START for level in droops]
+    starts = [(level, False) for level in held]
+    for level in droops:
+        starts += [(level + DROOP_START, False), (level + DROOP_START, True)]
     count = len(starts)
-    points = [(0.0, starts[0])]
-    for n in range(count):
+    points = [(0.0, starts[0][0])]
+    for n, (level, falling) in enumerate(starts):
         source = decks.FIRST + n * PERIOD
-        if n >= held.size:
+        if falling:
             start = source + CLOCK_DELAY - DROOP_LEAD
             moved = source + DROOP_END
-            points += [(start, starts[n]), (moved, starts[n] - SLEW * (moved - start))]
+            points += [(start, level), (moved, level - SLEW * (moved - start))]
         else:
             moved = source + MOVE
-            points.append((moved, starts[n]))
+            points.append((moved, level))
         if n + 1 < count:
-            points.append((moved + MOVE_EDGE, starts[n + 1]))
+            points.append((moved + MOVE_EDGE, starts[n + 1][0]))
     end = decks.FIRST + (count - 1) * PERIOD + DROOP_END + MOVE_EDGE
     points.append((end, points[-1][1]))
     return points, end
@@ -176,7 +183,7 @@ def read_static(path, transfer, levels, droops=(), hold=1):
     columns = read_wrdata(path, names)
     time = columns["_scale"]
     edges = rising_edges(columns, "clkl")
-    count = LEAD_IN + hold * len(levels) + len(droops)
+    count = LEAD_IN + hold * len(levels) + 2 * len(droops)
     if edges.size < count:
         raise DeckError(f"{path.name}: {edges.size} latch clock edges, {count} expected")
     held = edges[LEAD_IN + hold - 1:LEAD_IN + hold * len(levels):hold]
@@ -195,7 +202,7 @@ def read_static(path, transfer, levels, droops=(), hold=1):
 
     droop_levels, slew = np.array([]), 0.0
     if len(droops):
-        fallen = edges[LEAD_IN + hold * len(levels):count]
+        fallen = edges[LEAD_IN + hold * len(levels) + 1:count:2]
         at_edge, slew = ramp_at_edges(time, columns["vin"], fallen)
         if not 0.95 * SLEW < slew < 1.05 * SLEW:
             raise DeckError(f"{path.name}: VIN falls at {1e-6 * slew:.1f} mV/ns through the edges, "
@@ -451,33 +458,38 @@ def read_noise(text, gains):
 # ------------------------------------------------------------------------------
 # Slice under the droop (model_slice.sp)
 # ------------------------------------------------------------------------------
-# Conversion 0 holds the first droop's start and conversions 1 to
-# DROOP_CASES are droops, bisected on their edge level. The fixture's clock
-# source rises at 0.3 ns.
+# Conversion 0 holds the first droop's start. Droop n (from 1) falls
+# through conversion 2n - 1 and is bisected on its edge level, and each
+# later droop follows a conversion held at its start, as in the array run.
+# The fixture's clock source rises at 0.3 ns.
 
 SLICE_FIRST       = 0.3e-9
 DROOP_CASES       = 5
 DROOP_WINDOW      = 12e-3
-SLICE_DROOP_START = 70e-3
 SLICE_SHAPE_EDGE  = 0.1e-9
 SLICE_STOP        = 1.15e-9
 SLICE_CLOCK_DELAY = 0.2e-9
 
 
+def droop_conversion(n):
+    """Conversion, from 0, through which droop n (from 1) falls."""
+    return 2 * n - 1
+
+
 def slice_shape():
     """PWL points of the droop shape, added to the held level."""
-    points = [(0.0, SLICE_DROOP_START)]
+    points = [(0.0, DROOP_START)]
     for n in range(1, DROOP_CASES + 1):
-        edge = SLICE_FIRST + n * PERIOD + SLICE_CLOCK_DELAY
-        start = edge - SLICE_DROOP_START / SLEW
-        end = SLICE_FIRST + n * PERIOD + SLICE_STOP
-        points += [(start, SLICE_DROOP_START), (end, SLICE_DROOP_START - SLEW * (end - start))]
-        points.append((end + SLICE_SHAPE_EDGE, SLICE_DROOP_START if n < DROOP_CASES else 0.0))
+        source = SLICE_FIRST + droop_conversion(n) * PERIOD
+        start = source + SLICE_CLOCK_DELAY - DROOP_LEAD
+        end = source + SLICE_STOP
+        points += [(start, DROOP_START), (end, DROOP_START - SLEW * (end - start))]
+        points.append((end + SLICE_SHAPE_EDGE, DROOP_START if n < DROOP_CASES else 0.0))
     return points
 
 
 def slice_lines(k, droop_level):
-    tstop = SLICE_FIRST + DROOP_CASES * PERIOD + SLICE_STOP + 0.1e-9
+    tstop = SLICE_FIRST + droop_conversion(DROOP_CASES) * PERIOD + SLICE_STOP + 0.1e-9
     shape = " ".join(f"{time * 1e9:.4f}n {value:.6f}" for time, value in slice_shape())
     return [f".param slice = {k}", f".param droop_level = {droop_level:.7f}",
             f".param window = {DROOP_WINDOW:.4g}", f".param droops = {DROOP_CASES}",
@@ -499,9 +511,10 @@ def read_slice(text, path, k):
     droops = decks.echoed(text, "droop", 2, path.name)
     if sorted(droops) != list(range(1, DROOP_CASES + 1)):
         raise DeckError(f"{path.name}: droop decisions {sorted(droops)}, 1 to {DROOP_CASES} expected")
-    if edges.size < DROOP_CASES + 1:
-        raise DeckError(f"{path.name}: {edges.size} latch clock edges, {DROOP_CASES + 1} expected")
-    at_edge, slew = ramp_at_edges(time, columns["vin"], edges[1:DROOP_CASES + 1])
+    fallen = [droop_conversion(n) for n in range(1, DROOP_CASES + 1)]
+    if edges.size < fallen[-1] + 1:
+        raise DeckError(f"{path.name}: {edges.size} latch clock edges, {fallen[-1] + 1} expected")
+    at_edge, slew = ramp_at_edges(time, columns["vin"], edges[fallen])
     above = np.array([droops[n][1] > 0 for n in range(1, DROOP_CASES + 1)])
     if above.all() or not above.any():
         raise DeckError(f"{path.name}: every droop decided {'above' if above.all() else 'below'}, "

@@ -69,7 +69,23 @@ STEP = LSB / 16
 
 
 def levels_about(expected):
-    return expected + droop.OFFSETS * LSB
+    return droop.case_levels(np.full(model.SLICES, expected), [16])
+
+
+def test_case_levels_step_over_each_window_and_merge_overlaps():
+    expected = model.IDEAL.copy()
+    levels = droop.case_levels(expected, [16])
+    assert levels == pytest.approx(expected[15] + (np.arange(6) - 2.5) / 16 * LSB)
+    # T(16) and T(17) 0.2 LSB apart share one run of cases
+    expected[16] = expected[15] + 0.2 * LSB
+    levels = droop.case_levels(expected, [16, 17, 20])
+    first = levels[levels < expected[17]]
+    assert first.min() == pytest.approx(expected[15] - 5 / 32 * LSB)
+    assert first.max() == pytest.approx(expected[16] + 5 / 32 * LSB)
+    assert np.diff(first).max() <= LSB / 16 + 1e-12
+    # 0.5125 LSB in ten cases, against twelve for two windows
+    assert first.size == 10
+    assert levels.size == 10 + 6
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -81,24 +97,27 @@ def test_place_midway_between_the_bracketing_cases(order):
     # the outcome changes between the cases at +1/32 and +3/32 LSB
     assert found.placed == pytest.approx(expected + STEP)
     assert found.distance == pytest.approx(1.5 * STEP / LSB)
+    assert found.width == pytest.approx(STEP)
     assert not found.beyond
 
 
-def test_place_beyond_the_cases_counts_past_the_agreement_limit():
+def test_place_beyond_the_cases_counts_one_step_out():
     expected = 0.84
     levels = levels_about(expected)
     found = droop.place(16, levels, np.ones(levels.size, dtype=bool), expected, STEP)
-    assert found.beyond
-    assert found.placed < levels.min()
-    assert found.distance > 0.25
+    assert found.beyond and found.side == -1
+    assert found.placed == pytest.approx(levels.min() - STEP / 2)
+    found = droop.place(16, levels, np.zeros(levels.size, dtype=bool), expected, STEP)
+    assert found.side == 1
+    assert found.placed == pytest.approx(levels.max() + STEP / 2)
 
 
 def test_place_takes_the_farthest_of_several_changes():
     expected = 0.84
     levels = levels_about(expected)
-    reached = np.array([0, 0, 1, 0, 0, 0, 1, 1], dtype=bool)
+    reached = np.array([0, 0, 1, 0, 0, 1], dtype=bool)
     found = droop.place(16, levels, reached, expected, STEP)
-    assert found.placed == pytest.approx((levels[1] + levels[2]) / 2)
+    assert found.placed == pytest.approx((levels[4] + levels[5]) / 2)
 
 
 # ------------------------------------------------------------------------------
@@ -153,15 +172,34 @@ def test_transitions_from_cases_in_either_order():
     cases = [Case(level, (1 << 16) - 1 if level > expected - 2.5 * STEP else (1 << 15) - 1)
              for level in levels]
     for ordered in (cases, cases[::-1]):
-        found = droop.code_transition(ordered, 16, expected, STEP, 0.5 * LSB)
+        found = droop.code_transition(ordered, 16, expected)
         assert found.placed == pytest.approx(expected - 2 * STEP)
-        found = droop.decision_transition(ordered, 16, expected, STEP, 0.5 * LSB)
+        found = droop.decision_transition(ordered, 16, expected)
         assert found.placed == pytest.approx(expected - 2 * STEP)
 
 
 def test_transition_without_cases_fails():
-    with pytest.raises(CaptureError, match="T\\(16\\): 0 cases"):
-        droop.code_transition([Case(0.70, 0)], 16, 0.84, STEP, 0.5 * LSB)
+    with pytest.raises(CaptureError, match="T\\(16\\): 1 cases"):
+        droop.code_transition([Case(0.70, 0)], 16, 0.84)
+
+
+def test_further_levels_search_out_then_fill_in():
+    expected = 0.84
+    levels = levels_about(expected)
+    # beyond the cases below: six coarse cases down from the lowest
+    found = droop.place(16, levels, np.ones(levels.size, dtype=bool), expected, STEP)
+    wanted = droop.further_levels([found])
+    assert wanted == pytest.approx(levels.min() - LSB / 4 * np.arange(6, 0, -1))
+    # beyond above: up from the highest
+    found = droop.place(16, levels, np.zeros(levels.size, dtype=bool), expected, STEP)
+    assert droop.further_levels([found]) == pytest.approx(levels.max() + LSB / 4 * np.arange(1, 7))
+    # a bracket of a coarse step is filled in at the case step
+    coarse = np.array([0.80, 0.80 + LSB / 4])
+    found = droop.place(16, coarse, [False, True], expected, STEP)
+    assert droop.further_levels([found]) == pytest.approx(0.80 + STEP * np.arange(1, 4))
+    # a bracket of one case step needs nothing more
+    found = droop.place(16, levels, levels > expected, expected, STEP)
+    assert droop.further_levels([found]).size == 0
 
 
 # ------------------------------------------------------------------------------
@@ -169,7 +207,7 @@ def test_transition_without_cases_fails():
 # ------------------------------------------------------------------------------
 
 def placed(k, value):
-    return Placed(k, value, value, 0.0, False)
+    return Placed(k, value, value, 0.0, 0, value, value)
 
 
 @pytest.mark.parametrize("order", [1, -1])

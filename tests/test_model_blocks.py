@@ -96,12 +96,14 @@ def test_stimulus_holds_each_level_at_its_edge_and_falls_through_the_droops():
     points, end = model_blocks.static_stimulus(levels, droops)
     times, values = np.array(points).T
     assert np.all(np.diff(times) > 0)
-    edges = decks.FIRST + np.arange(model_blocks.LEAD_IN + levels.size + droops.size) * decks.PERIOD
+    edges = decks.FIRST + np.arange(model_blocks.LEAD_IN + levels.size + 2 * droops.size) * decks.PERIOD
     edges = edges + model_blocks.CLOCK_DELAY
     held = edges[model_blocks.LEAD_IN:model_blocks.LEAD_IN + levels.size]
     assert np.allclose(np.interp(held - 0.1e-9, times, values), levels)
     assert np.allclose(np.interp(held - 1.5e-9, times, values), levels)
-    fallen = edges[-2:]
+    # each droop follows a conversion at rest, 80 mV above its edge level
+    rests, fallen = edges[-4::2], edges[-3::2]
+    assert np.allclose(np.interp(rests, times, values), droops + 80e-3)
     assert np.allclose(np.interp(fallen, times, values), droops)
     slope = (np.interp(fallen + 0.1e-9, times, values) - np.interp(fallen - 0.1e-9, times, values)) / 0.2e-9
     assert np.allclose(slope, -50e6)
@@ -323,11 +325,13 @@ def test_droop_shape_falls_through_each_droop_edge():
     times, values = np.array(model_blocks.slice_shape()).T
     assert np.all(np.diff(times) > 0)
     for n in range(1, model_blocks.DROOP_CASES + 1):
-        edge = model_blocks.SLICE_FIRST + n * decks.PERIOD + model_blocks.SLICE_CLOCK_DELAY
+        edge = model_blocks.SLICE_FIRST + (2 * n - 1) * decks.PERIOD + model_blocks.SLICE_CLOCK_DELAY
         assert np.interp(edge, times, values) == pytest.approx(0, abs=1e-9)
         slope = (np.interp(edge + 0.1e-9, times, values) - np.interp(edge - 0.1e-9, times, values)) / 0.2e-9
         assert slope == pytest.approx(-50e6)
-        assert np.interp(edge - 1.45e-9, times, values) == pytest.approx(70e-3)
+        assert np.interp(edge - 1.65e-9, times, values) == pytest.approx(80e-3)
+        # the conversion before the droop holds its start
+        assert np.interp(edge - decks.PERIOD, times, values) == pytest.approx(80e-3)
     assert values[-1] == 0
 
 
@@ -337,11 +341,11 @@ def droop_log(levels, above):
 
 
 def droop_capture(tmp_path, levels):
-    points = [(0.0, levels[0] + 70e-3)]
+    points = [(0.0, levels[0] + 80e-3)]
     for n, level in enumerate(levels, start=1):
-        edge = model_blocks.SLICE_FIRST + n * decks.PERIOD + model_blocks.SLICE_CLOCK_DELAY
-        points += [(edge - 1.4e-9, level + 70e-3), (edge + 0.95e-9, level - 47.5e-3),
-                   (edge + 1.05e-9, (levels[n] if n < len(levels) else level) + 70e-3)]
+        edge = model_blocks.SLICE_FIRST + (2 * n - 1) * decks.PERIOD + model_blocks.SLICE_CLOCK_DELAY
+        points += [(edge - 1.6e-9, level + 80e-3), (edge + 0.95e-9, level - 47.5e-3),
+                   (edge + 1.05e-9, (levels[n] if n < len(levels) else level) + 80e-3)]
     times, values = np.array(points).T
     time = np.arange(0, times[-1], 5e-12)
     phase = (time - model_blocks.SLICE_FIRST - model_blocks.SLICE_CLOCK_DELAY) % decks.PERIOD
@@ -368,19 +372,21 @@ def test_droops_all_one_way_fail(tmp_path):
         model_blocks.read_slice(droop_log(levels, [True] * 5), path, 16)
 
 
-def test_kind_correction_moves_every_slice_of_its_kind():
+def test_kind_correction_moves_every_slice_on_a_node_of_its_kind():
     thresholds = IDEAL.copy()
     lags = model.by_kind(0.6e-9, 0.9e-9, 0.8e-9)
     static = model_blocks.Static(thresholds, np.full(31, 2.0), thresholds - 50e6 * lags, 50e6)
-    # the fixture puts T(17) 2.5 mV lower, 50 ps later, and the others where the array run does
-    slices = {16: model_blocks.SliceDroop(16, static.droop_levels[15], 50e6),
-              17: model_blocks.SliceDroop(17, static.droop_levels[16] - 2.5e-3, 50e6),
-              29: model_blocks.SliceDroop(29, static.droop_levels[28], 50e6)}
+    # the fixture puts T(17) 2.5 mV lower, 50 ps later, and T(16) 1 mV higher, 20 ps earlier
+    slices = {16: model_blocks.SliceDroop(16, static.droop_levels[15] + 1e-3, 50e6),
+              17: model_blocks.SliceDroop(17, static.droop_levels[16] - 2.5e-3, 50e6)}
     result = model_bench.timing(static, slices)
     assert result.corrections["interpolated"] == pytest.approx(-50e-12)
-    assert result.corrections["direct"] == pytest.approx(0, abs=1e-15)
-    expected = -lags + model.by_kind(0.0, -50e-12, 0.0)
+    assert result.corrections["direct"] == pytest.approx(20e-12)
+    # the top slices T(29) and T(31) are interpolated, T(30) direct
+    expected = -lags + model.by_node(20e-12, -50e-12)
     assert np.allclose(result.apertures, expected, atol=1e-15)
+    assert result.apertures[29] == pytest.approx(-0.8e-9 + 20e-12)
+    assert result.apertures[28] == pytest.approx(-0.8e-9 - 50e-12)
 
 
 # ------------------------------------------------------------------------------
