@@ -2,8 +2,9 @@
 * encoder_cosim.inc  kf_encoder in Icarus behind XSPICE bridges
 * ==============================================================================
 * Needs .param vdd and build/encoder/kf_encoder.vvp (make encoder-cosim).
-* valid is low through reset and until the code holds a real conversion, the
-* second CLKD rising edge after rstn rises; d4 to d0 mean nothing while it is.
+* valid is low through reset and until the code holds a conversion sampled
+* after the release, the third CLKD rising edge after rstn rises; d4 to d0
+* are 0 while it is low.
 * d_cosim allows one tran per ngspice run, and a second tran or a reset hangs.
 
 .subckt kf_encoder_cosim clkd rstn

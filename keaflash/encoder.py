@@ -8,11 +8,12 @@ import random
 import sys
 from typing import NamedTuple
 
-WIDTH   = 31
-BITS    = 5
-MASK    = (1 << WIDTH) - 1
-LATENCY = 2
-SEED    = 4001
+WIDTH      = 31
+BITS       = 5
+MASK       = (1 << WIDTH) - 1
+LATENCY    = 2
+VALID_EDGE = 3
+SEED       = 4001
 
 
 class VectorFileError(ValueError):
@@ -69,22 +70,25 @@ def pipeline(therms, rst_n=None):
     (default: 1 throughout): 0 clears the registers before the edge that ends
     the cycle and holds them clear through it, as the asynchronous reset does.
     Otherwise the edge loads therm into the input register and the code of
-    the input register into the output register. The registers start from
-    reset: code 0 and valid low. valid rises at the second edge after a
-    release, once the output register holds a conversion, and code means
-    nothing while valid is low (it is 0).
+    the input register into the output register, except that the first edge
+    after a release loads zeros into the input register: the word it would
+    take was decided before that edge, by latches that may not have been
+    clocked yet. The registers start from reset: code 0 and valid low. valid
+    rises at the third edge after a release, once the output register holds
+    a conversion sampled after it, and code is 0 while valid is low.
     """
     therm_q = 0
     code = 0
+    started = 0
     loaded = 0
     valid = 0
     for therm, running in zip(therms, itertools.repeat(1) if rst_n is None else rst_n):
         yield code, valid
         if running:
-            therm_q, code = therm, encode(therm_q)
-            loaded, valid = 1, loaded
+            therm_q, code = therm if started else 0, encode(therm_q)
+            started, loaded, valid = 1, started, loaded
         else:
-            therm_q, code, loaded, valid = 0, 0, 0, 0
+            therm_q, code, started, loaded, valid = 0, 0, 0, 0, 0
 
 
 # ------------------------------------------------------------------------------
@@ -137,8 +141,9 @@ def latency_sequences(rng):
 def reset_sequences(rng):
     """Random words with resets held for one to three cycles in between.
 
-    Each reset clears the two conversions in the pipeline, so valid falls and
-    rises again at the second edge after the release.
+    Each reset clears the two conversions in the pipeline and drops the word
+    of the first cycle after it, so valid falls and rises again at the third
+    edge after the release.
     """
     words = []
     for held in (1, 2, 3, 1, 2):
@@ -149,9 +154,13 @@ def reset_sequences(rng):
 
 
 def stimulus(seed=SEED):
-    """(therm, rst_n) of every cycle of the bench."""
+    """(therm, rst_n) of every cycle of the bench.
+
+    The bench releases reset with the first cycle, whose word the encoder
+    drops, so a full-scale word stands there ahead of the clean codes.
+    """
     rng = random.Random(seed)
-    words = (clean_codes() + single_bubbles() + double_bubbles()
+    words = ([thermometer(WIDTH)] + clean_codes() + single_bubbles() + double_bubbles()
              + random_words(rng) + latency_sequences(rng))
     return [(word, 1) for word in words] + reset_sequences(rng)
 
@@ -161,8 +170,9 @@ def stimulus(seed=SEED):
 # ------------------------------------------------------------------------------
 # One line per cycle: the therm word and the reset level rst_n driven in that
 # cycle, then the code and valid that the output holds LATENCY cycles later,
-# all in hex. A reset in either of the two cycles clears the conversion, and
-# its line holds code 0 and valid 0.
+# all in hex. A reset in that cycle or the next clears the conversion, and so
+# does a reset in the cycle before, whose release drops the word; such a line
+# holds code 0 and valid 0.
 
 def vectors(cycles):
     """Vector of each (therm, rst_n) cycle, the pipeline run LATENCY cycles on."""

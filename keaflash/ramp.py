@@ -25,10 +25,11 @@ BITS = 5
 # its code: the encoder registers THERM at the next edge and the code at the
 # one after.
 LATENCY = 2
-# The encoder's valid rises at the second CLKD edge after reset is released:
-# the first loads its input register with a real conversion, the second the
-# code. That conversion was sampled at the edge before the first.
-VALID_EDGE = 2
+# The encoder's valid rises at the third CLKD edge after reset is released:
+# the first is dropped, because the SR latches may hold their power-up state
+# there, the second loads the input register with the conversion sampled at
+# the first, and the third loads its code.
+VALID_EDGE = 3
 UNKNOWN = -1
 
 
@@ -85,9 +86,6 @@ def sample_codes(columns, vdd):
     levels = [logic_level(np.interp(sample, time, columns["valid"]), vdd)
               for sample in samples]
     first = valid_edge(edges, levels, release[0])
-    if first < LATENCY:
-        raise CaptureError("reset is released before the first CLKD edge, so the "
-                           "first valid code's sampling edge is not in the capture")
     results = []
     for index in range(first, samples.size):
         sample = samples[index]

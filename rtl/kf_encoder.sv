@@ -17,14 +17,19 @@ module kf_encoder (
     logic [30:0] above;
     logic [31:0] clean;
     logic [4:0]  binary;
+    logic        started;
     logic        loaded;
 
     // input register
+    // The first edge after release takes THERM as the SR latches held it
+    // before that edge, which is their power-up state when CLK starts after
+    // the release. It loads zeros instead, so no unknown or half-level word
+    // enters the pipeline.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             therm_q <= '0;
         else
-            therm_q <= therm;
+            therm_q <= therm & {31{started}};
 
     // neighbours, a one below the bottom and a zero above the top
     assign below = {therm_q[29:0], 1'b1};
@@ -52,17 +57,20 @@ module kf_encoder (
         else
             code <= binary;
 
-    // valid: low through reset and until code holds a real conversion. The
-    // first edge after release loads therm_q with one (loaded), the second
-    // loads code from it (valid). Code is 0 while valid is low and means
-    // nothing then; 0 would read as the deepest droop.
+    // valid: low through reset and until code holds a conversion sampled
+    // after the release. The first edge after release is dropped (started),
+    // the second loads therm_q with the conversion sampled at the first
+    // (loaded) and the third loads code from it (valid). Code is 0 while
+    // valid is low; 0 would read as the deepest droop.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            loaded <= 1'b0;
-            valid  <= 1'b0;
+            started <= 1'b0;
+            loaded  <= 1'b0;
+            valid   <= 1'b0;
         end else begin
-            loaded <= 1'b1;
-            valid  <= loaded;
+            started <= 1'b1;
+            loaded  <= started;
+            valid   <= loaded;
         end
 
 endmodule

@@ -1,16 +1,18 @@
 // =============================================================================
-// encoder_reset_tb.sv  kf_encoder outputs known and valid right through reset
+// encoder_reset_tb.sv  kf_encoder outputs through resets and late clocks
 // =============================================================================
 
 `timescale 1ns/1ps
 
 module encoder_reset_tb;
 
-    localparam real PERIOD    = 2.5;
-    localparam real STEP      = 0.25;
-    localparam int  SEED      = 17;
-    localparam int  MAX_WORDS = 16384;
-    localparam int  SHOWN     = 10;
+    localparam real PERIOD      = 2.5;
+    localparam real STEP        = 0.25;
+    localparam real THERM_DELAY = 0.5;
+    localparam int  VALID_EDGE  = 3;
+    localparam int  SEED        = 17;
+    localparam int  MAX_WORDS   = 16384;
+    localparam int  SHOWN       = 10;
 
     logic        clk      = 1'b0;
     logic        rst_n    = 1'bx;
@@ -18,23 +20,27 @@ module encoder_reset_tb;
     logic [4:0]  code;
     logic        valid;
     logic        checking = 1'b0;
+    logic        powered  = 1'b0;
     int          seed     = SEED;
     int          samples  = 0;
     int          unknown  = 0;
     int          errors   = 0;
     int          high     = 0;
+    int          releases = 0;
+    int          rises    = 0;
 
-    // model words and their codes, and the word driven now (-1: unknown)
+    // model words and their codes, and the word on THERM now (-1: unknown)
     logic [30:0] words [MAX_WORDS];
     logic [4:0]  codes [MAX_WORDS];
     int          words_count = 0;
     int          driven = -1;
 
-    // reference: rising edges since release, and the words in the pipeline
+    // reference: rising edges since release, and the words the last two took
     int          edges  = 0;
-    int          loaded = -1;
-    int          held   = -1;
+    int          newest = -1;
+    int          older  = -1;
     logic        want_valid;
+    logic        was_valid = 1'b0;
 
     kf_encoder dut (
         .clk   (clk),
@@ -43,8 +49,6 @@ module encoder_reset_tb;
         .code  (code),
         .valid (valid)
     );
-
-    always #(PERIOD / 2) clk = ~clk;
 
     `include "encoder_vectors.svh"
 
@@ -60,29 +64,59 @@ module encoder_reset_tb;
             $fatal(1, "no vectors with valid high");
     endtask
 
-    // the encoder's pipeline as the model describes it
+    // ------------------------------------------------------------------------
+    // Latches and reference
+    // ------------------------------------------------------------------------
+
+    // The SR latches give the conversion sampled at a rising edge
+    // THERM_DELAY after it. Until their first clock edge after power-up,
+    // and while the converter is unpowered, THERM is unknown.
+    always @(posedge clk)
+        #(THERM_DELAY)
+            if (powered) begin
+                driven = {$random(seed)} % words_count;
+                therm  = words[driven];
+            end else begin
+                driven = -1;
+                therm  = 'x;
+            end
+
+    task automatic power_down();
+        powered = 1'b0;
+        driven  = -1;
+        therm   = 'x;
+    endtask
+
+    // The valid code two edges on is the word taken at the edge between.
     always @(posedge clk or negedge rst_n)
         if (rst_n !== 1'b1) begin
             edges  <= 0;
-            loaded <= -1;
-            held   <= -1;
+            newest <= -1;
+            older  <= -1;
         end else begin
-            edges  <= edges < 2 ? edges + 1 : 2;
-            loaded <= driven;
-            held   <= loaded;
+            edges  <= edges < VALID_EDGE ? edges + 1 : VALID_EDGE;
+            newest <= driven;
+            older  <= newest;
         end
 
-    assign want_valid = rst_n === 1'b1 && edges >= 2;
+    assign want_valid = rst_n === 1'b1 && edges >= VALID_EDGE;
 
-    // Output sampling. The unknown check takes every STEP; the value check
-    // takes the points halfway between, which never meet a clock edge or an
-    // input change.
+    // ------------------------------------------------------------------------
+    // Output checks
+    // ------------------------------------------------------------------------
+    // The unknown check takes every STEP. The value check takes the points
+    // halfway between, which never meet a clock edge, a THERM change or a
+    // reset change, because every one of them is placed on the STEP grid or
+    // off it by less than a quarter STEP.
+
     always #(STEP)
         if (checking) begin
             samples++;
             for (int b = 0; b < 5; b++)
                 if (code[b] === 1'bx || code[b] === 1'bz)
                     unknown++;
+            if (valid === 1'bx || valid === 1'bz)
+                unknown++;
         end
 
     initial begin
@@ -90,59 +124,51 @@ module encoder_reset_tb;
         forever begin
             #(STEP);
             if (checking) begin
+                logic [4:0] wanted;
+                wanted = want_valid && older >= 0 ? codes[older] : '0;
                 if (want_valid)
                     high++;
-                if (valid !== want_valid
-                        || (want_valid && (held < 0 || code !== codes[held]))) begin
-                    string wanted;
+                if (want_valid && !was_valid)
+                    rises++;
+                was_valid = want_valid;
+                if (valid !== want_valid || code !== wanted || (want_valid && older < 0)) begin
+                    string shown;
                     errors++;
-                    if (!want_valid)
-                        wanted = "not judged";
-                    else if (held < 0)
-                        wanted = "of an unknown word";
+                    if (want_valid && older < 0)
+                        shown = "of an unknown word";
                     else
-                        wanted = $sformatf("%0d", codes[held]);
+                        shown = $sformatf("%b", wanted);
                     if (errors <= SHOWN)
-                        $display("%0t ps: rst_n %b valid %b code %0d, expected valid %b, code %s",
-                                 $time, rst_n, valid, code, want_valid, wanted);
+                        $display("%0t ps: rst_n %b valid %b code %b, expected valid %b, code %s",
+                                 $realtime, rst_n, valid, code, want_valid, shown);
                 end
             end
         end
     end
 
-    task automatic drive_word();
-        driven = {$random(seed)} % words_count;
-        therm  = words[driven];
-    endtask
+    // ------------------------------------------------------------------------
+    // Clock and reset
+    // ------------------------------------------------------------------------
+    // Each task starts and ends on the STEP grid.
 
-    task automatic unknown_word();
-        driven = -1;
-        therm  = 'x;
-    endtask
-
-    task automatic random_inputs(input int cycles);
-        repeat (cycles) begin
-            @(negedge clk);
-            drive_word();
+    task automatic toggle(input int halves);
+        repeat (halves) begin
+            #(PERIOD / 2);
+            clk = ~clk;
         end
     endtask
 
-    // Unknown inputs are held up to the release, so an input register
-    // without reset would pass X to the code at the next edge.
-    task automatic reset_pulse(input logic unknown_inputs);
-        rst_n = 1'b0;
-        #(0.05);
-        checking = 1'b1;
-        unknown_word();
-        repeat (2) @(posedge clk);
-        if (unknown_inputs)
-            repeat (2) @(negedge clk);
-        else
-            random_inputs(2);
-        #(0.3);
-        drive_word();
-        rst_n = 1'b1;
-        random_inputs(4);
+    task automatic pause(input int steps);
+        #(steps * STEP);
+    endtask
+
+    // rst_n changes offset ns into the first of the given steps.
+    task automatic set_reset(input logic level, input real offset, input int steps);
+        #(offset);
+        rst_n = level;
+        if (level)
+            releases++;
+        #(steps * STEP - offset);
     endtask
 
     initial begin
@@ -153,25 +179,66 @@ module encoder_reset_tb;
         load(path);
         pick_words();
 
-        // power-up reset with unknown inputs
-        #(0.2);
-        reset_pulse(1'b1);
+        // power-up: CLK stopped low through the release and started 3
+        // periods later, THERM unknown until the first edge
+        pause(1);
+        set_reset(1'b0, 0.05, 1);
+        checking = 1'b1;
+        pause(8);
+        powered = 1'b1;
+        set_reset(1'b1, 0.2, 30);
+        toggle(20);
 
-        // run, then a second reset between edges
-        random_inputs(3);
-        #(0.6);
-        reset_pulse(1'b0);
+        // CLK gated low, powered down and reset over the gap, started 2
+        // periods after the release
+        pause(10);
+        power_down();
+        set_reset(1'b0, 0.05, 12);
+        powered = 1'b1;
+        set_reset(1'b1, 0.2, 20);
+        toggle(16);
 
-        // run, then a reset pulse that ends before the next rising edge
-        random_inputs(3);
-        #(0.2);
-        rst_n = 1'b0;
-        #(0.8);
-        rst_n = 1'b1;
-        random_inputs(4);
+        // CLK stopped high, reset with THERM unknown and released, so the
+        // first change after the restart is a falling edge
+        toggle(1);
+        pause(6);
+        power_down();
+        set_reset(1'b0, 0.2, 8);
+        powered = 1'b1;
+        set_reset(1'b1, 0.05, 16);
+        toggle(17);
+
+        // CLK running, THERM unknown through a reset released between edges,
+        // so the first edge after the release takes an unknown word
+        fork
+            toggle(24);
+            begin
+                pause(18);
+                power_down();
+                set_reset(1'b0, 0.05, 10);
+                set_reset(1'b1, 0.05, 1);
+                powered = 1'b1;
+            end
+        join
+
+        // CLK running with known words, a reset between edges and a pulse
+        // that ends before the next rising edge
+        fork
+            toggle(32);
+            begin
+                pause(11);
+                set_reset(1'b0, 0.2, 11);
+                set_reset(1'b1, 0.05, 34);
+                set_reset(1'b0, 0.2, 3);
+                set_reset(1'b1, 0.05, 1);
+            end
+        join
+        toggle(10);
 
         if (samples == 0 || high == 0)
             $fatal(1, "no output samples were checked with valid high");
+        if (rises != releases)
+            $fatal(1, "valid was expected to rise %0d times after %0d releases", rises, releases);
         $display("unknown_bits = %0d", unknown);
         $display("valid_errors = %0d", errors);
         $finish;

@@ -16,8 +16,8 @@ CONVERSIONS = 128
 VDD         = 1.2
 # Rows are taken at every multiple of 2.5 ns, midway between rising edges,
 # and row n holds what the edge before it loaded. Reset is released at 5.6 ns,
-# between row 2 and the edge at 6.25 ns that takes conversion 2, the first
-# conversion the encoder takes.
+# between row 2 and the edge at 6.25 ns. That edge drops conversion 2, and the
+# next takes conversion 3, the first conversion the encoder keeps.
 RELEASE_ROW = 2
 
 def smoke_therms():
@@ -52,12 +52,15 @@ def test_cosim_smoke(tmp_path):
     # no unknown level anywhere
     assert np.all((levels < 0.1 * VDD) | (levels > 0.9 * VDD))
 
-    # Reset is released at 5.6 ns; the rising edges at 6.25 ns and 8.75 ns
-    # load the input and then the output register, so valid is low in the
-    # rows at 0 to 7.5 ns and high from 10 ns to the end.
+    # Reset is released at 5.6 ns; the rising edge at 6.25 ns drops its word,
+    # and those at 8.75 ns and 11.25 ns load the input and then the output
+    # register, so valid is low in the rows at 0 to 10 ns and high from
+    # 12.5 ns to the end.
+    first_valid = RELEASE_ROW + encoder.VALID_EDGE
     rises = [row for row in range(1, len(valid)) if valid[row] > VDD / 2 >= valid[row - 1]]
-    assert rises == [RELEASE_ROW + encoder.LATENCY], rises
-    assert np.all(valid[RELEASE_ROW + encoder.LATENCY:] > VDD / 2)
+    assert rises == [first_valid], rises
+    assert np.all(valid[first_valid:] > VDD / 2)
+    assert np.all(bits[:first_valid] < VDD / 2)
 
     weights = 1 << np.arange(encoder.BITS)[::-1]
     codes = (bits > VDD / 2).astype(int) @ weights
@@ -72,6 +75,6 @@ def test_cosim_smoke(tmp_path):
         [valid_ for _, valid_ in model]
     held = [(row, code) for row, (code, valid_) in enumerate(model) if valid_]
     assert [int(codes[row]) for row, _ in held] == [code for _, code in held]
-    expected = [encoder.encode(therm) for therm in therms[RELEASE_ROW:]]
-    valid_rows = slice(RELEASE_ROW + encoder.LATENCY, CONVERSIONS + encoder.LATENCY)
+    expected = [encoder.encode(therm) for therm in therms[RELEASE_ROW + 1:]]
+    valid_rows = slice(first_valid, CONVERSIONS + encoder.LATENCY)
     assert list(codes[valid_rows]) == expected

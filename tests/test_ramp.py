@@ -38,7 +38,7 @@ def synthetic_capture(codes, release_edge=3, steps_per_period=50, valid_edge=Non
     """Clock, reset, valid and code bits of a converter with two conversions of latency.
 
     Reset is released before CLKD edge release_edge. valid rises with the edge
-    valid_edge after the release (the second by default) and the code of the
+    valid_edge after the release (the third by default) and the code of the
     first conversion comes with it.
     """
     valid_edge = ramp.VALID_EDGE if valid_edge is None else valid_edge
@@ -67,14 +67,14 @@ def test_sampling_finds_codes_in_order():
     assert found[:len(codes)] == codes
 
 
-def test_first_code_is_the_conversion_before_release():
-    # valid rises at the second edge after release, and the code it brings
-    # was sampled at the edge before the first edge after release.
+def test_first_code_is_sampled_at_the_first_edge_after_release():
+    # valid rises at the third edge after release, and the code it brings
+    # was sampled at the first.
     columns = synthetic_capture([7, 8, 9, 10])
     edges = crossings(columns["_scale"], columns["clkd"], VDD / 2, +1)
     (first_edge, _, code), *_ = ramp.sample_codes(columns, VDD)
     assert code == 7
-    assert first_edge == pytest.approx(edges[3 - 1])
+    assert first_edge == pytest.approx(edges[3])
 
 
 def test_codes_before_valid_are_not_counted():
@@ -100,7 +100,7 @@ def test_valid_never_rising_fails():
         ramp.sample_codes(columns, VDD)
 
 
-@pytest.mark.parametrize("edge", [1, 3])
+@pytest.mark.parametrize("edge", [2, 4])
 def test_valid_at_another_edge_fails(edge):
     columns = synthetic_capture([1, 2, 3, 4, 5, 6], valid_edge=edge)
     with pytest.raises(CaptureError, match=f"valid rises at CLKD edge {edge} after the release"):

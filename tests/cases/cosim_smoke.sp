@@ -10,7 +10,7 @@ keaflash encoder d_cosim smoke test
 
 * clock and reset
 * Reset is held over the rising edges at 1.25 ns and 3.75 ns, and valid
-* rises at the second edge after release, 8.75 ns.
+* rises at the third edge after release, 11.25 ns.
 vclkd clkd 0 pulse(0 {vdd} 1.25n 20p 20p 1.23n 2.5n)
 vrstn rstn 0 pwl(0 0 5.6n 0 5.62n {vdd})
 
