@@ -22,7 +22,7 @@ define encoder_compile
 		|| { cat $(1)/iverilog.log >&2; exit 1; }
 endef
 
-.PHONY: encoder-tb encoder-reset encoder-cosim encoder-check
+.PHONY: encoder-tb encoder-reset encoder-cosim encoder-check startup
 
 # ------------------------------------------------------------------------------
 # Icarus benches
@@ -63,3 +63,32 @@ $(ENCODER_VVP): $(ENCODER_RTL)
 
 encoder-check: $(ENCODER_VVP)
 	@$(PYTHON) -m pytest -q tests/test_encoder.py tests/test_cosim.py
+
+# ------------------------------------------------------------------------------
+# Start-up from zero supplies
+# ------------------------------------------------------------------------------
+# The whole converter at slow_cold, one VIN level a run, first with VDDA, the
+# references and IBIAS rising together over 100 ns, then with IBIAS rising
+# last in one period, which leaves all of NBIAS's charge after the supplies
+# are up, and that case once more at 125 C. One run at a time, each about
+# 13 CPU-minutes, 2.5 hours in all.
+
+STARTUP_OUT   := build/sweeps/startup
+STARTUP_CODES ?= 1,8,16,23,30
+STARTUP_SIM   := --corner slow_cold --samples 0 -j 1
+STARTUP_LATE  := --at bias_start=40 --at bias_ramp=1 --at hold=40
+STARTUP_TIME  := /usr/bin/time -f "%U s user, %S s system, %e s wall"
+
+startup: encoder-cosim extraction
+	$(STARTUP_TIME) $(SIGNOFF) sim signoff/keaflash.toml startup $(STARTUP_SIM) \
+		--at code=$(STARTUP_CODES) --out $(STARTUP_OUT).together
+	$(STARTUP_TIME) $(SIGNOFF) sim signoff/keaflash.toml startup $(STARTUP_SIM) \
+		--at code=$(STARTUP_CODES) $(STARTUP_LATE) --out $(STARTUP_OUT).bias_last
+	$(STARTUP_TIME) $(SIGNOFF) sim signoff/keaflash.toml startup $(STARTUP_SIM) \
+		--at code=16 --at temp=125 $(STARTUP_LATE) --out $(STARTUP_OUT).bias_last_hot
+	@for figure in startup_ns nbias_settle_ns tap_settle_ns decisions_right_ns codes_wrong; do \
+	  for case in together bias_last bias_last_hot; do \
+	    echo "$$figure, $$case"; \
+	    $(PYTHON) -m keaflash.slices $(STARTUP_OUT).$$case startup $$figure || exit 1; \
+	  done; \
+	done
