@@ -925,6 +925,193 @@ bench at fast_hot, -40 C), the worst setup path is the release of rst_n,
 and hold repair puts a delay cell on rst_n at the fast corner, because its
 earliest input delay is 0.
 
+9.3 Valid on the SR latches' power-up word
+------------------------------------------
+
+Valid rose at the second CLKD edge after release, on the assumption that
+the clock had run before the release. When CLK starts only after rst_n is
+released, as clock gating does, the first CLKD edge takes THERM as the SR
+latches came up, and valid flagged that word at the next edge. In the
+start-up run of 9.5 every SR latch sits between states until VDDA reaches
+about 0.6 V and then holds Q low, so that word reads as code 0, the deepest
+droop. The first edge after release now loads zeros into the input
+register, the second loads the conversion sampled at the first, and valid
+rises at the third. The code still follows its sampling edge by two CLKD
+edges, and it is 0 while valid is low. The encoder cannot see the bias, so
+rst_n must be held low for the start-up time of 9.5 after VDDA, IBIAS and
+the references are up, and while CLK is stopped, because a stopped clock
+leaves valid high on a frozen code.
+
+The 31 AND gates and the extra flip-flop take the routed encoder from 249
+to 281 cells and from 4051.6 to 4378.2 um2 (`make flow` on commit
+8de145b, and on commit c0f0364 in a scratch clone). The worst setup path
+is still the release of rst_n, with 0.618 ns of slack against 0.528 ns
+before, and the worst hold slack is 0.125 ns against 0.123 ns. The ramp
+counts 128 conversions instead of the 129 of 9.1, because the conversion
+sampled before the first edge after release is no longer taken, with 32
+codes, no bad step and 6.459 mW (signoff sim of the ramp at typical on
+commit 9092646, 1852 CPU-s).
+
+9.4 Reset test passed with the clock running through reset
+----------------------------------------------------------
+
+The reset test of 1.4 ran CLK through every reset and drove a model word
+before each release, so an encoder that flags the SR latches' power-up
+word passed it. The test now starts CLK after the release in three of its
+six resets (stopped low twice, stopped high once, where the first change is
+a falling edge) and holds THERM unknown until the first rising edge after
+the release in four. Its latches give a model word half a nanosecond after
+each rising edge, and valid and the code are compared with the model at
+every sample, the code with 0 while valid is low. On the encoder of commit
+c0f0364 (scratch copy, not kept) the test counts 200 unknown bits and 60
+wrong samples; on an encoder that only moves valid to the third edge and
+still loads the first word, 200 and 60 as well. The present encoder gives
+0 and 0 (`make encoder-reset` on commit 8de145b), and encoder_tb finds no
+mismatch in 3949 vectors with the latency unchanged.
+
+9.5 Start-up time unknown
+-------------------------
+
+Every analog bench started from an operating point with IBIAS on, so
+nothing showed how long the thresholds take to reach their place after
+power-up, and the datasheet could not say how long rst_n must be held. The
+start-up bench (bench/startup.sp, `make startup`) runs the whole converter
+on the extracted array with the encoder in d_cosim from zero supplies, with
+the clock running from the start. VDDA, the references and IBIAS come
+through the same source impedances as in the other converter benches, and
+VIN is held at the centre of one code a run. At every sampling edge the
+post script reads the latch inputs of the slices whose nominal thresholds
+lie within 1.5 LSB of VIN and refers each to VIN through its gain at the
+sampling edge, which two quarter-LSB steps of VIN at the end of the run
+give. The start-up time runs from the instant the last source reaches its
+final value to the first sampling edge from which every such threshold
+stays within 0.1 LSB (1.25 mV) of its final place. The final place is the
+value at the last edge of the hold, and the run fails unless the last ten
+edges agree with it to a tenth of that. NBIAS counts as settled within
+1 mV, and the taps within 0.1 LSB, both read at the sampling edges.
+
+Two orders were run at slow_cold. In the first, VDDA, the references and
+IBIAS rise together over 100 ns. In the second, IBIAS stays at zero until
+VDDA and the references are up and then rises in one period (2.5 ns), so
+that all of NBIAS's charge falls after the supplies are up. NBIAS is the
+slowest node, so this order is expected to be the worst of any order and
+edge rate. Other orders were not run. Each figure is a sampling edge, so
+the figures move in steps of one period. The table gives the runs at
+-40 C (`make startup`, signoff sim of the start-up bench at slow_cold, on
+commit 9092646).
+
+.. list-table::
+   :header-rows: 1
+
+   * - VIN code
+     - Slices
+     - Together: thresholds, taps
+     - IBIAS last: thresholds, NBIAS, taps
+     - Idle VDDA current
+   * - 1
+     - T(1) to T(3)
+     - 3.3 ns, 5.8 ns
+     - 18.3 ns (T(3)), 20.8 ns, 13.3 ns
+     - 4.42 mA
+   * - 8
+     - T(7) to T(10)
+     - 5.8 ns, 5.8 ns
+     - 15.8 ns (T(10)), 20.8 ns, 13.3 ns
+     - 4.46 mA
+   * - 16
+     - T(15) to T(18)
+     - 5.8 ns, 5.8 ns
+     - 15.8 ns (T(18)), 20.8 ns, 10.8 ns
+     - 4.51 mA
+   * - 23
+     - T(22) to T(25)
+     - 5.8 ns, 5.8 ns
+     - 15.8 ns (T(25)), 20.8 ns, 8.3 ns
+     - 4.58 mA
+   * - 30
+     - T(29) to T(31)
+     - 3.3 ns, 5.8 ns
+     - 15.8 ns (T(29)), 20.8 ns, 8.3 ns
+     - 4.65 mA
+
+At 125 C with IBIAS last the thresholds took 18.3 ns at codes 1, 16 and
+30, NBIAS (0.333 V there, against 0.421 V at -40 C) 25.8 ns to 28.3 ns, and
+the taps 5.8 ns to 10.8 ns (the third step of `make startup`, run as two
+signoff sim runs on commit 9092646, code 16 and then codes 1 and 30). The
+longest start-up is therefore 18.3 ns, and rst_n must be held low for at
+least 20 ns after the last of VDDA, the references and IBIAS is up. In
+every run the 14 codes after valid rose matched the held code. The runs
+took 3962 CPU-s for the five with the sources together (about 790 s each),
+4955 CPU-s for the five with IBIAS last and 2753 CPU-s for the three at
+125 C (user time of each signoff sim from /usr/bin/time).
+
+The waveforms of the runs read as follows.
+
+- The clock buffer does not switch below a VDDA of about 0.55 V, and CLKL
+  sits near half of VDDA until then. It gives one short pulse at 49.9 ns
+  (VDDA 0.54 V) and full edges from 68.9 ns (VDDA 0.74 V).
+- Every SR latch sits between states until VDDA reaches about 0.6 V (Q
+  0.1 V and QB 0.3 V at a VDDA of 0.58 V), then holds Q low and QB high.
+  The power-up word is therefore all zeros, code 0. The first CLKD edge
+  above half of the 1.08 V supply (55.1 ns) finds every latch between
+  states.
+- From the first full CLKL edge the decisions follow the references as
+  they rise: THERM is all ones at 70 ns in the code 16 run, while every
+  tap is still below VIN, and falls to the held code as the taps pass it.
+  At a VDDA of 0.75 V the SR latches are slow, and the CLKD edge at
+  69.4 ns finds 13 of them still changing (code 16 run), as does the edge
+  at 76.5 ns for one latch in the code 1 run. These are the edges that the
+  post script counts between states with the sources together, all while
+  the supplies still rise.
+- With the sources together, NBIAS follows the 100 ns IBIAS edge to within
+  1.5 mV (419.2 mV 1.7 ns before the end, 420.7 mV final), and the taps
+  lag the references through the ladder with a time constant of about
+  1.5 ns (9.2, 1.8 and 0.34 mV at the first three edges after the end).
+  The ladder sets the start-up time in this order.
+- With VDDA up and no IBIAS, the preamplifier outputs sit at VDDA, and
+  every latch input lies within a millivolt of zero (-0.5 mV to 0.9 mV in
+  the code 16 run), so THERM carries words that have nothing to do with
+  VIN, all zeros, all ones or a mix. At one CLKD edge of the code 23 run
+  (93.5 ns) the SR latch of T(16) sat at 0.47 and 0.50 of VDDA with
+  0.21 mV at its input, and so did T(26) at 91.0 ns in the code 30 run.
+  The input register is held clear by rst_n then, and after the release
+  the first edge loads zeros (9.3), so such a level never enters the
+  pipeline.
+- The bench's 1 Mohm holds NBIAS at 0.17 V before IBIAS arrives. After the
+  2.5 ns edge, NBIAS reaches half of its final value at 102.0 ns (inside
+  the edge), 90 % at 109.0 ns and 99 % at 115.9 ns (code 16 run). It
+  charges faster than 4 pF at 50 uA would, because most of its swing lies
+  below the tails' threshold, where their gate capacitance is small. As
+  the tails come on, the input pairs move the taps by up to 1.8 mV (code 8
+  run).
+- The idle current, averaged over the last ten periods of the hold, is
+  4.42 mA to 4.65 mA from VDDA at -40 C and 4.45 mA to 4.65 mA at 125 C,
+  with 228 uA through the ladder. With VDDA up and no IBIAS it is 2.38 mA.
+- NBIAS settles at 0.421 V at -40 C, and the tails of P0, P8 and P16 sit
+  at 0.25 V, 0.34 V and 0.52 V (code 8 run). The StrongARM nodes of
+  T(16) swing up to 134 mV above VDDA and 30 mV below VSSA at the clock
+  edges, and CLKD from -0.11 V to 1.215 V at a VDDA of 1.078 V (code 8
+  run). The CLKD overshoot was not looked into. No run logged a transient
+  operating point, a time-step failure or an ngspice warning.
+
+9.6 Settling slice left out of its own start-up figure
+------------------------------------------------------
+
+The first post script of 9.5 took the slices whose measured threshold lay
+within reach of VIN and whose gains for the steps up and down agreed. A
+unit test with one slow slice showed that a slice still settling during
+the steps fails the gain check and was dropped, which hides the slowest
+slice. The slices are now chosen by their nominal threshold, and a chosen
+slice whose gains disagree fails the run.
+
+9.7 Bench parameters that the sign-off could not see
+----------------------------------------------------
+
+signoff sim refused the first start-up sweep, because the parameter code
+set by --at appeared in the deck only inside expressions and never as
+{code}. The deck now passes each swept parameter to its control section
+with .csparam and echoes them in the log.
+
 10 CI beyond its 30-minute aim
 ==============================
 

@@ -70,8 +70,9 @@ encoder-check: $(ENCODER_VVP)
 # The whole converter at slow_cold, one VIN level a run, first with VDDA, the
 # references and IBIAS rising together over 100 ns, then with IBIAS rising
 # last in one period, which leaves all of NBIAS's charge after the supplies
-# are up, and that case once more at 125 C. One run at a time, each about
-# 13 CPU-minutes, 2.5 hours in all.
+# are up, and that case once more at 125 C. signoff sim prints every run's
+# figures. One run at a time, each about 13 to 17 CPU-minutes, 2.5 hours in
+# all.
 
 STARTUP_OUT   := build/sweeps/startup
 STARTUP_CODES ?= 1,8,16,23,30
@@ -85,10 +86,4 @@ startup: encoder-cosim extraction
 	$(STARTUP_TIME) $(SIGNOFF) sim signoff/keaflash.toml startup $(STARTUP_SIM) \
 		--at code=$(STARTUP_CODES) $(STARTUP_LATE) --out $(STARTUP_OUT).bias_last
 	$(STARTUP_TIME) $(SIGNOFF) sim signoff/keaflash.toml startup $(STARTUP_SIM) \
-		--at code=16 --at temp=125 $(STARTUP_LATE) --out $(STARTUP_OUT).bias_last_hot
-	@for figure in startup_ns nbias_settle_ns tap_settle_ns decisions_right_ns codes_wrong; do \
-	  for case in together bias_last bias_last_hot; do \
-	    echo "$$figure, $$case"; \
-	    $(PYTHON) -m keaflash.slices $(STARTUP_OUT).$$case startup $$figure || exit 1; \
-	  done; \
-	done
+		--at code=1,16,30 --at temp=125 $(STARTUP_LATE) --out $(STARTUP_OUT).bias_last_hot
