@@ -19,21 +19,21 @@ from keaflash import ramp
 from keaflash.capture import SETTLED, crossings, read_run
 from keaflash.linearity import CaptureError
 
-OUTPUTS    = 31
-TAPS       = 15
-LSB        = 0.0125
-RANGE_LOW  = 0.65
-LIMIT      = 0.1 * LSB
+OUTPUTS     = 31
+TAPS        = 15
+LSB         = 0.0125
+RANGE_LOW   = 0.65
+LIMIT       = 0.1 * LSB
 NBIAS_LIMIT = 1e-3
 # Slices whose nominal threshold lies within this distance of VIN count, and
 # their gains for a quarter LSB up and down must agree to this share.
-REACH      = 1.5 * LSB
-LINEARITY  = 0.2
+REACH       = 1.5 * LSB
+LINEARITY   = 0.2
 # The last edges of the hold give the final values, and must agree with the
 # last one to a tenth of the limit.
 FINAL_EDGES = 10
 # A source is up once it is this share of its final value away from it.
-ARRIVED    = 1e-4
+ARRIVED     = 1e-4
 
 SOURCES = ("supply", "top", "bottom", "ibias")
 
@@ -222,7 +222,7 @@ def analyse(columns, vdd):
     nbias_settled, _ = settled_from(nbias - nbias[-1], NBIAS_LIMIT, "NBIAS")
     taps = np.array([np.interp(edges[:held + 1], time, columns[f"tap{index}"])
                      for index in range(1, TAPS + 1)])
-    taps_settled, worst_tap = settled_from(taps - taps[:, [-1]], LIMIT, "the taps")
+    taps_settled, _ = settled_from(taps - taps[:, [-1]], LIMIT, "the taps")
 
     captures = clock_edges[(clock_edges > edges[0]) & (clock_edges < edges[held])]
     between, wrong = latch_states(columns, time, captures, columns["vdda"], code)
@@ -256,8 +256,7 @@ def analyse(columns, vdd):
         "up_ns":               up * 1e9,
     }
     detail = {"edges": edges, "held": held, "up": up, "slices": slices, "gains": gains[chosen],
-              "places": places[chosen], "errors": errors, "nbias": nbias, "taps": taps,
-              "worst_tap": worst_tap}
+              "places": places[chosen], "errors": errors, "nbias": nbias, "taps": taps}
     return figures, detail
 
 
