@@ -14,9 +14,12 @@ it. Noise, apertures and regeneration do not move a DC transition and are
 not simulated here. The whole converter (kf_adc with the encoder in
 d_cosim) then converts four DC levels about each of the model's 31
 transitions, at -3/16, -1/16, +1/16 and +3/16 LSB, in two windows side by
-side. Each transistor transition is placed midway between the two levels at
-the VIN node that bracket it, and the figure is its distance from the
-model's transition plus half the bracket's step.
+side. The first run takes the inner pair of each bracket, and a second,
+short run the outer level on the side where the inner pair did not
+bracket the transition, after the level that comes before it in the whole
+staircase. Each transistor transition is placed midway between the two
+levels at the VIN node that bracket it, and the figure is its distance from
+the model's transition plus half the bracket's step.
 """
 
 import argparse
@@ -34,6 +37,7 @@ from keaflash.ramp import BITS, UNKNOWN, sample_codes
 ROOT = decks.ROOT
 
 OFFSETS  = np.array([-3, -1, 1, 3]) / 16
+INNER    = OFFSETS[1:3]
 STEP     = 1 / 8
 LEAD_IN  = 5
 # The staircase runs as two windows side by side, T(1) to T(16) and T(17) to
@@ -54,11 +58,34 @@ class Transition:
 # Stimulus
 # ------------------------------------------------------------------------------
 
-def bracket_levels(transitions):
+def bracket_levels(transitions, offsets=OFFSETS):
     """VIN levels about each model transition, ascending, and their transition."""
-    levels = transitions[:, None] + OFFSETS[None, :] * model.LSB
-    owners = np.repeat(np.arange(1, transitions.size + 1), OFFSETS.size)
+    levels = transitions[:, None] + np.asarray(offsets)[None, :] * model.LSB
+    owners = np.repeat(np.arange(1, transitions.size + 1), len(offsets))
     return levels.ravel(), owners
+
+
+def outer_levels(model_transitions, conversions):
+    """Outer levels of the brackets that the inner pairs leave open, each after its staircase predecessor.
+
+    An inner pair brackets T(k) where the lower level gives a code below k
+    and the upper one k or more. Otherwise the outer level on each open side
+    is converted, preceded by the level that comes before it in the whole
+    four-level staircase, so that it follows the same step as there.
+    """
+    model_transitions = np.asarray(model_transitions)
+    whole, _ = bracket_levels(model_transitions)
+    vin = np.array([level for _, level, _ in conversions])
+    codes = np.array([code for _, _, code in conversions])
+    wanted = []
+    for k, expected in enumerate(model_transitions, start=1):
+        pair = [int(np.argmin(np.abs(vin - (expected + offset * model.LSB)))) for offset in INNER]
+        low, high = (codes[index] >= k for index in pair)
+        sides = ([OFFSETS[0]] if low else []) + ([OFFSETS[-1]] if not high else [])
+        for offset in sides:
+            place = int(np.argmin(np.abs(whole - (expected + offset * model.LSB))))
+            wanted += ([whole[place - 1]] if place > 0 else []) + [whole[place]]
+    return np.array(sorted(set(wanted)))
 
 
 # ------------------------------------------------------------------------------
@@ -77,9 +104,10 @@ def transistor_transitions(model_transitions, conversions):
     results = []
     for k, expected in enumerate(model_transitions, start=1):
         near = np.abs(vin - expected) <= (OFFSETS.max() + STEP / 2) * model.LSB
-        if np.count_nonzero(near) < OFFSETS.size:
+        inner = [np.any(np.abs(vin - expected - offset * model.LSB) < STEP / 4 * model.LSB) for offset in INNER]
+        if not all(inner):
             raise CaptureError(f"T({k}): {np.count_nonzero(near)} conversions in its bracket, "
-                               f"{OFFSETS.size} expected")
+                               f"and its inner pair is not among them")
         order = np.argsort(vin[near])
         levels, reached = vin[near][order], codes[near][order] >= k
 
@@ -114,16 +142,16 @@ def table(results):
 # Bench
 # ------------------------------------------------------------------------------
 
-def converter_run(setting, levels):
-    """Codes of the whole converter at the given levels, in two windows run side by side."""
+def converter_run(setting, levels, tag="window", windows=WINDOWS):
+    """Codes of the whole converter at the given levels, in windows run side by side."""
     runs = []
-    for number, half in enumerate(np.array_split(levels, WINDOWS), start=1):
-        window = setting.below(f"window{number}")
+    for number, half in enumerate(np.array_split(levels, windows), start=1):
+        window = setting.below(f"{tag}{number}")
         decks.prepare(window)
         points, end = decks.staircase(half, LEAD_IN)
         deck = decks.with_encoder(decks.expand(ROOT / "bench" / "agreement.sp"), window.folder)
         stimulus = decks.source_lines(points, end, "staircase about the model's transitions")
-        runs.append((window, f"agreement_{number}", stimulus + deck))
+        runs.append((window, f"agreement_{tag}{number}", stimulus + deck))
 
     started = []
     try:
@@ -152,8 +180,11 @@ def main(argv=None):
         parameters = model_bench.extract_static(setting)
         static_cpu = setting.cpu_seconds()
         expected = model.transitions(parameters)
-        levels, _ = bracket_levels(expected)
-        conversions = converter_run(setting, levels)
+        inner, _ = bracket_levels(expected, INNER)
+        conversions = converter_run(setting, inner)
+        outer = outer_levels(expected, conversions)
+        if outer.size:
+            conversions += converter_run(setting, outer, "outer", windows=1)
         results = transistor_transitions(expected, conversions)
     except (DeckError, CaptureError, model.ParameterError) as error:
         sys.exit(f"agreement bench: {error}")
@@ -172,6 +203,7 @@ def main(argv=None):
     print(f"worst_transition = {worst.k}")
     print(f"mean_shift_lsb = {signed.mean():.4f}")
     print(f"beyond = {sum(item.beyond for item in results)}")
+    print(f"conversions = {len(conversions)}")
     print(f"model_cpu_s = {static_cpu:.1f}")
     print(f"converter_cpu_s = {setting.cpu_seconds() - static_cpu:.1f}")
 

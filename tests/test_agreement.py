@@ -96,3 +96,49 @@ def test_a_missing_conversion_fails():
     del conversions[61]
     with pytest.raises(CaptureError, match="T\\(16\\)"):
         agreement.transistor_transitions(IDEAL, conversions)
+
+
+# ------------------------------------------------------------------------------
+# Inner pairs first, outer levels where they are open
+# ------------------------------------------------------------------------------
+
+def test_inner_pairs_that_bracket_need_no_outer_level():
+    inner, _ = agreement.bracket_levels(IDEAL, agreement.INNER)
+    assert inner.size == 2 * 31
+    assert agreement.outer_levels(IDEAL, converted(inner, IDEAL)).size == 0
+
+
+def test_an_open_side_gets_its_outer_level_after_its_predecessor():
+    inner, _ = agreement.bracket_levels(IDEAL, agreement.INNER)
+    whole, _ = agreement.bracket_levels(IDEAL)
+    moved = IDEAL.copy()
+    moved[9] -= 0.1 * LSB     # T(10) below its inner pair
+    moved[20] += 0.1 * LSB    # T(21) above it
+    outer = agreement.outer_levels(IDEAL, converted(inner, moved))
+    expected = [IDEAL[8] + 3 / 16 * LSB, IDEAL[9] - 3 / 16 * LSB,
+                IDEAL[20] + 1 / 16 * LSB, IDEAL[20] + 3 / 16 * LSB]
+    assert outer == pytest.approx(expected)
+    assert set(np.round(outer, 9)) <= set(np.round(whole, 9))
+
+
+def test_the_lowest_transition_has_no_predecessor():
+    inner, _ = agreement.bracket_levels(IDEAL, agreement.INNER)
+    moved = IDEAL.copy()
+    moved[0] -= 0.1 * LSB
+    outer = agreement.outer_levels(IDEAL, converted(inner, moved))
+    assert outer == pytest.approx([IDEAL[0] - 3 / 16 * LSB])
+
+
+@pytest.mark.parametrize("shift", [-0.3, -0.1, 0.0, 0.05, 0.1, 0.3])
+def test_two_runs_place_as_the_whole_staircase_does(shift):
+    moved = IDEAL.copy()
+    moved[14] += shift * LSB
+    moved[15] -= shift * LSB
+    whole, _ = agreement.bracket_levels(IDEAL)
+    expected = agreement.transistor_transitions(IDEAL, converted(whole, moved))
+    inner, _ = agreement.bracket_levels(IDEAL, agreement.INNER)
+    conversions = converted(inner, moved)
+    conversions += converted(agreement.outer_levels(IDEAL, conversions), moved)
+    found = agreement.transistor_transitions(IDEAL, conversions)
+    assert [item.distance for item in found] == pytest.approx([item.distance for item in expected])
+    assert [item.beyond for item in found] == [item.beyond for item in expected]
