@@ -2,7 +2,6 @@
 # Makefile  keaflash build, benches and tests
 # ==============================================================================
 
-PYTHON  ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := typical slow_cold fast_hot cross_fast cross_slow
@@ -14,6 +13,7 @@ export PDK      ?= ihp-sg13g2
 
 all: encoder-cosim layout extraction
 
+include mk/venv.mk
 include mk/encoder.mk
 include mk/layout.mk
 include mk/flow.mk
@@ -22,22 +22,22 @@ include mk/flow.mk
 # Sizing tables
 # ------------------------------------------------------------------------------
 
-sizing:
+sizing: | $(VENV)
 	$(PYTHON) -m keaflash.sizing --out build/sizing $(CORNERS)
 
 # ------------------------------------------------------------------------------
 # Converter runs
 # ------------------------------------------------------------------------------
 
-typ: encoder-cosim extraction
+typ: encoder-cosim extraction | $(VENV)
 	$(SIGNOFF) sim signoff/keaflash.toml ramp --corner typical --samples 0
 	$(PYTHON) -m keaflash.ramp --table build/signoff/keaflash.sim.ramp/spec/ramp/typical
 
-hist: extraction
+hist: extraction | $(VENV)
 	$(SIGNOFF) sim signoff/keaflash.toml thresholds --corner typical --samples 0
 	$(PYTHON) -m keaflash.thresholds --table build/signoff/keaflash.sim.thresholds/spec/thresholds/typical
 
-therm-delay: extraction
+therm-delay: extraction | $(VENV)
 	$(SIGNOFF) sim signoff/keaflash.toml therm_delay --corner fast_hot --at temp=-40,125 --samples 0
 
 # ------------------------------------------------------------------------------
@@ -47,11 +47,11 @@ therm-delay: extraction
 # spectrum. model-mismatch gives the whole converter's DNL and INL with each
 # latch's offset, 30 samples at typical, about 40 CPU-minutes.
 
-sinad: extraction
+sinad: extraction | $(VENV)
 	$(SIGNOFF) sim signoff/keaflash.toml model --corner typical --at temp=27 --samples 0 --out build/sweeps/sinad
 	@cat build/sweeps/sinad/spec/model/typical_temp_27*/model_report.txt
 
-model-mismatch: extraction
+model-mismatch: extraction | $(VENV)
 	$(SIGNOFF) sim signoff/keaflash.toml model_mismatch --corner typical --samples 30 \
 		-j $(JOBS) --out build/sweeps/model_mismatch
 	$(PYTHON) -m keaflash.slices build/sweeps/model_mismatch model_mismatch dnl_lsb
@@ -59,7 +59,7 @@ model-mismatch: extraction
 # The datasheet's curves come from the run folders of one sign-off run.
 RUN ?= build/signoff/keaflash
 
-plots:
+plots: | $(VENV)
 	$(PYTHON) -m keaflash.datasheet_plots $(RUN) doc
 	$(PYTHON) layout/plot_layout.py build/gds/kf_array.gds doc/kf_array_layout.png
 
@@ -74,12 +74,12 @@ plots:
 SLICES ?= 16,29,30,31
 JOBS   ?= 8
 
-offsets: extraction
+offsets: extraction | $(VENV)
 	$(SIGNOFF) sim signoff/keaflash.toml offset --corner typical,slow_cold --samples 30 \
 		--at slice=$(SLICES) -j $(JOBS) --out build/sweeps/offsets
 	$(PYTHON) -m keaflash.slices build/sweeps/offsets offset offset_mv
 
-decisions: extraction
+decisions: extraction | $(VENV)
 	$(SIGNOFF) sim signoff/keaflash.toml decision --corner slow_cold --samples 0 \
 		--at slice=$(SLICES) --at temp=-40,125 -j $(JOBS) --out build/sweeps/decisions
 	$(PYTHON) -m keaflash.slices build/sweeps/decisions decision delay_ns
@@ -94,7 +94,7 @@ decisions: extraction
 
 CROSSING := --corner cross_fast,cross_slow --samples 0 -j $(JOBS)
 
-crossings: extraction
+crossings: extraction | $(VENV)
 	-$(SIGNOFF) sim signoff/keaflash.toml offset $(CROSSING) --out build/sweeps/crossings.offset
 	-$(SIGNOFF) sim signoff/keaflash.toml decision $(CROSSING) --at temp=-40,125 \
 		--out build/sweeps/crossings.decision
@@ -111,10 +111,10 @@ crossings: extraction
 
 test: unit signoff pending
 
-unit: encoder-cosim
+unit: encoder-cosim | $(VENV)
 	$(PYTHON) -m pytest -q tests
 
-signoff: encoder-cosim layout extraction
+signoff: encoder-cosim layout extraction | $(VENV)
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config; \

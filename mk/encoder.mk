@@ -29,7 +29,7 @@ endef
 # ------------------------------------------------------------------------------
 
 encoder-tb: encoder_out = $(call encoder_dir,encoder_tb)
-encoder-tb:
+encoder-tb: | $(VENV)
 	$(call encoder_fresh,$(encoder_out))
 	@$(PYTHON) -m keaflash.encoder vectors $(encoder_out)/encoder_vectors.txt
 	$(call encoder_compile,$(encoder_out),$(encoder_out)/encoder_tb.vvp,tb/encoder_tb.sv $(ENCODER_RTL))
@@ -38,7 +38,7 @@ encoder-tb:
 	@cat $(encoder_out)/encoder_tb.log
 
 encoder-reset: encoder_out = $(call encoder_dir,encoder_reset)
-encoder-reset:
+encoder-reset: | $(VENV)
 	$(call encoder_fresh,$(encoder_out))
 	@$(PYTHON) -m keaflash.encoder vectors $(encoder_out)/encoder_vectors.txt
 	$(call encoder_compile,$(encoder_out),$(encoder_out)/encoder_reset_tb.vvp,tb/encoder_reset_tb.sv $(ENCODER_RTL))
@@ -61,5 +61,5 @@ $(ENCODER_VVP): $(ENCODER_RTL)
 # Model tests and d_cosim smoke run
 # ------------------------------------------------------------------------------
 
-encoder-check: $(ENCODER_VVP)
+encoder-check: $(ENCODER_VVP) | $(VENV)
 	@$(PYTHON) -m pytest -q tests/test_encoder.py tests/test_cosim.py

@@ -13,7 +13,7 @@ THERM_SIM   := --samples 0 -j 2
 # Works in build/flow, or in SIGNOFF_DIR in a sign-off run, and prints the
 # figures of the routed encoder.
 
-flow:
+flow: | $(VENV)
 	@$(PYTHON) flow/run_flow.py
 
 # ------------------------------------------------------------------------------
@@ -23,7 +23,7 @@ flow:
 # the earliest THERM change at fast_hot. The decisions take about 20
 # CPU-minutes (10 of wall time) and therm_delay about 3.
 
-therm-timing: extraction
+therm-timing: extraction | $(VENV)
 	$(SIGNOFF) sim signoff/keaflash.toml decision --corner slow_cold --at temp=-40,125 \
 		--at slice=16,29,30,31 $(THERM_SIM) --out $(THERM_SWEEP).decision
 	$(SIGNOFF) sim signoff/keaflash.toml therm_delay --corner fast_hot --at temp=-40,125 \

@@ -3,7 +3,7 @@
 # ==============================================================================
 
 # Also usable alone, as make -f mk/layout.mk layout.
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+include mk/venv.mk
 export PDK_ROOT ?= /opt/pdk
 
 SIGNOFF    ?= signoff
@@ -28,15 +28,15 @@ extraction: $(ARRAY_NET)
 $(ARRAY_MAG): $(ARRAY_GDS) cir/kf_array.sp cir/kf_preamp.sp cir/kf_ladder.sp
 	$(SIGNOFF) extract signoff/keaflash_array.toml kf_array
 
-$(ARRAY_NET): $(ARRAY_MAG) layout/reduce_extraction.py
+$(ARRAY_NET): $(ARRAY_MAG) layout/reduce_extraction.py | $(VENV)
 	$(PYTHON) layout/reduce_extraction.py $(ARRAY_MAG) $@
 
-$(ARRAY_GDS): layout/kf_array.py
+$(ARRAY_GDS): layout/kf_array.py | $(VENV)
 	$(PYTHON) layout/kf_array.py --out $@
 
-kit-rules: $(ARRAY_GDS)
+kit-rules: $(ARRAY_GDS) | $(VENV)
 	$(PYTHON) layout/kit_rules.py $(ARRAY_GDS)
 
 # The view is committed, so it is remade only on request.
-layout-view: $(ARRAY_GDS)
+layout-view: $(ARRAY_GDS) | $(VENV)
 	$(PYTHON) layout/plot_layout.py $(ARRAY_GDS) $(ARRAY_VIEW)
