@@ -33,9 +33,12 @@ typ: encoder-cosim extraction | $(VENV)
 	$(SIGNOFF) sim signoff/keaflash.toml ramp --corner typical --samples 0
 	$(PYTHON) -m keaflash.ramp --table build/signoff/keaflash.sim.ramp/spec/ramp/typical
 
+# The thresholds bench runs at every supply and temperature of its rows, so
+# hist takes the typical point alone.
 hist: extraction | $(VENV)
-	$(SIGNOFF) sim signoff/keaflash.toml thresholds --corner typical --samples 0
-	$(PYTHON) -m keaflash.thresholds --table build/signoff/keaflash.sim.thresholds/spec/thresholds/typical
+	$(SIGNOFF) sim signoff/keaflash.toml thresholds --corner typical --at temp=27 --at vdd=1.2 \
+		--samples 0 --out build/sweeps/hist
+	$(PYTHON) -m keaflash.thresholds --table build/sweeps/hist/spec/thresholds/typical_temp_27*_vdd_1.2
 
 therm-delay: extraction | $(VENV)
 	$(SIGNOFF) sim signoff/keaflash.toml therm_delay --corner fast_hot --at temp=-40,125 --samples 0
