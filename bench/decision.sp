@@ -27,38 +27,75 @@ rin      VINS   VIN    10
 * Transition
 * ------------------------------------------------------------------------------
 
-* Same search as the offset bench, on nominal devices, so the window is
-* 8 mV either side of the nominal place and eight steps leave 0.06 mV of it.
+* Same search as the offset bench, in one transient with the first
+* conversion not judged, on nominal devices, so the window is 8 mV either
+* side of the nominal place and eight steps leave 0.0625 mV of it.
 .control
 let latch = slice - 1
-save v(q$&latch) v(qb$&latch) v(vin) v(clkm) v(clkd) v(vdda) v(vssa) v(op$&latch) v(on$&latch)
+save v(q$&latch) v(qb$&latch) v(xl{$&latch}.outp) v(xl{$&latch}.outn)
++    v(vin) v(clkm) v(clkd) v(vdda) v(vssa) v(op$&latch) v(on$&latch)
+let steps = 8
+let checks = vector(5)
+let checks[0] = 0.3n
+let checks[1] = 0.55n
+let checks[2] = 0.8n
+let checks[3] = 1.05n
+let checks[4] = 1.15n
 let nominal = 0.64375 + slice * 0.0125
 let lo = nominal - 0.008
 let hi = nominal + 0.008
-let half = 0
-let votes = 0
+let mid = (lo + hi) / 2
 let trip = 0
+let half = 0
 let above = 0
 let below = 0
 let step = 0
-while step < 8
-  let mid = (lo + hi) / 2
-  alter vin dc = $&mid
-  tran 20p 7.8n
-  meas tran q1 find v(q$&latch) at=2.75n
-  meas tran q2 find v(q$&latch) at=5.25n
-  meas tran q3 find v(q$&latch) at=7.75n
-  let half = v(vssa)[0] + (v(vdda)[0] - v(vssa)[0]) / 2
-  let votes = (q1 gt half) + (q2 gt half) + (q3 gt half)
-  if votes ge 2
-    let hi = mid
-    let above = above + 1
-  else
-    let lo = mid
-    let below = below + 1
+let check = 0
+alter vin dc = $&mid
+
+stop when time > 0.9n
+tran 20p 25.3n 0 100p
+delete all
+let half = v(vssa)[0] + (v(vdda)[0] - v(vssa)[0]) / 2
+meas tran edge when v(clkm)=$&half rise=1
+let edge = edge + 2.5n
+let reading = edge + checks[0]
+stop when time > $&reading
+resume
+
+while step < steps
+  delete all
+  let vote = -1
+  meas tran outp find v(xl{$&latch}.outp) at=$&reading
+  meas tran outn find v(xl{$&latch}.outn) at=$&reading
+  if (abs(outp - outn) gt half) or (check eq 4)
+    let vote = outp gt outn
   end
-  echo step $&step vin $&mid votes $&votes
-  let step = step + 1
+
+  if vote lt 0
+    let check = check + 1
+  else
+    if vote gt 0
+      let hi = mid
+      let above = above + 1
+    else
+      let lo = mid
+      let below = below + 1
+    end
+    let after = checks[check] * 1e9
+    echo step $&step vin $&mid vote $&vote read $&after ns after the edge
+    let mid = (lo + hi) / 2
+    let step = step + 1
+    let check = 0
+    let edge = edge + 2.5n
+    alter vin dc = $&mid
+  end
+
+  if step < steps
+    let reading = edge + checks[check]
+    stop when time > $&reading
+    resume
+  end
 end
 meas tran fall1 when v(clkm)=$&half fall=1
 

@@ -1,6 +1,6 @@
 * offset: input-referred offset of one preamplifier-latch slice
 * ==============================================================================
-* offset.sp  slice transition by bisection
+* offset.sp  slice transition by bisection in one transient
 * ==============================================================================
 
 * The graded loads leave the top slices the least gain, so the latch offset
@@ -26,69 +26,106 @@ rin      VINS   VIN    10
 * Bisection
 * ------------------------------------------------------------------------------
 
-* Each step starts from the operating point, in which the SR latches may sit
-* between states. The decision is the majority of three conversions, the
-* slice's Q sampled at the end of each reset phase. A breakpoint (stop when,
-* cleared by delete all) halts the run after two, which decide the step
-* where they agree; only where they disagree does the run go on to the
-* third (about a fifth of the steps in the CI run of commit b49fab9).
+* Every conversion after the first is one bisection step, and VIN moves
+* between conversions of one transient. A step is decided by the StrongARM
+* outputs of the slice: once they are half a swing apart, checked 0.3 ns to
+* 1.05 ns after the clock edge at the latch pins, or else by their sign
+* 1.15 ns after it, just before the reset edge. Q is not read, because an SR
+* latch whose StrongARM has not resolved by the reset edge keeps the last
+* decision. VIN moves as soon as the step is decided, while the equalizer
+* still holds the latch inputs together. About 2 % of an early move is still
+* left in the latch input stage at the next sampling edge, against 16 % for
+* a move after the reset edge (design notes 10.3), so it can turn a decision
+* only for a threshold that close to the new level. A late decision means
+* that the threshold lies close to the old level, and the late move then
+* cannot turn the next one.
 * The window is 16 mV either side of the nominal place (6.4 sigma at the
-* 2.5 mV limit); six steps leave 0.5 mV of it, 0.14 mV rms on each sample.
-* Cut to six steps, the 60 samples of that run gave sigmas within 0.03 mV
-* of seven. One sample of it took 57 CPU-s this way against 98 CPU-s with
-* seven steps of three whole conversions, and made the same decisions.
-* The nominal place is the midpoint of the two taps around T(k), or the tap
-* itself for even k. A 20 ps step limit gave the same offsets as 5 ps at two
-* thirds of the CPU time.
+* 2.5 mV limit); nine steps leave 0.0625 mV of it. The nominal place is the
+* midpoint of the two taps around T(k), or the tap itself for even k.
 .control
 let latch = slice - 1
 let low_tap = floor(slice / 2)
 let high_tap = ceil(slice / 2)
-save v(q$&latch) v(vdda) v(vssa) v(vrefp) v(xarray.tap$&low_tap)
+save v(clkm) v(xl{$&latch}.outp) v(xl{$&latch}.outn)
++    v(vdda) v(vssa) v(vrefp) v(xarray.tap$&low_tap)
 if high_tap lt 16
   save v(xarray.tap$&high_tap)
 end
+let steps = 9
+let checks = vector(5)
+let checks[0] = 0.3n
+let checks[1] = 0.55n
+let checks[2] = 0.8n
+let checks[3] = 1.05n
+let checks[4] = 1.15n
 let nominal = 0.64375 + slice * 0.0125
 let lo = nominal - 0.016
 let hi = nominal + 0.016
-let place = 0
+let mid = (lo + hi) / 2
 let half = 0
-let votes = 0
 let above = 0
 let below = 0
 let step = 0
-while step < 6
-  let mid = (lo + hi) / 2
-  alter vin dc = $&mid
-  stop when time > 5.3e-9
-  tran 20p 7.8n
+let check = 0
+alter vin dc = $&mid
+
+* The first stop finds the clock edge at the latch pins. The first
+* conversion is not judged: it starts from the operating point, where the
+* latch inputs hold their DC values, a fifth above what they reach before
+* any later sampling edge. A 100 ps step limit made the same decisions as
+* 20 ps in every step of five seeds at typical, at three quarters of the CPU.
+stop when time > 0.9n
+tran 20p 27.8n 0 100p
+delete all
+let half = v(vssa)[0] + (v(vdda)[0] - v(vssa)[0]) / 2
+meas tran edge when v(clkm)=$&half rise=1
+let edge = edge + 2.5n
+let reading = edge + checks[0]
+stop when time > $&reading
+resume
+
+while step < steps
   delete all
-  meas tran q1 find v(q$&latch) at=2.75n
-  meas tran q2 find v(q$&latch) at=5.25n
-  let half = v(vssa)[0] + (v(vdda)[0] - v(vssa)[0]) / 2
-  let votes = (q1 gt half) + (q2 gt half)
-  if votes eq 1
+  let vote = -1
+  meas tran outp find v(xl{$&latch}.outp) at=$&reading
+  meas tran outn find v(xl{$&latch}.outn) at=$&reading
+  if (abs(outp - outn) gt half) or (check eq 4)
+    let vote = outp gt outn
+  end
+
+  if vote lt 0
+    let check = check + 1
+  else
+    if vote gt 0
+      let hi = mid
+      let above = above + 1
+    else
+      let lo = mid
+      let below = below + 1
+    end
+    let after = checks[check] * 1e9
+    echo step $&step vin $&mid vote $&vote read $&after ns after the edge
+    let mid = (lo + hi) / 2
+    let step = step + 1
+    let check = 0
+    let edge = edge + 2.5n
+    alter vin dc = $&mid
+  end
+
+  if step < steps
+    let reading = edge + checks[check]
+    stop when time > $&reading
     resume
-    meas tran q3 find v(q$&latch) at=7.75n
-    let votes = votes + (q3 gt half)
   end
-  let lower = v(xarray.tap$&low_tap)[0]
-  if high_tap lt 16
-    let upper = v(xarray.tap$&high_tap)[0]
-  else
-    let upper = v(vrefp)[0]
-  end
-  let place = (lower + upper) / 2
-  if votes ge 2
-    let hi = mid
-    let above = above + 1
-  else
-    let lo = mid
-    let below = below + 1
-  end
-  echo step $&step vin $&mid votes $&votes
-  let step = step + 1
 end
+
+let lower = v(xarray.tap$&low_tap)[0]
+if high_tap lt 16
+  let upper = v(xarray.tap$&high_tap)[0]
+else
+  let upper = v(vrefp)[0]
+end
+let place = (lower + upper) / 2
 
 * A window that never saw both outcomes did not bracket the transition, so no
 * figure is printed and the run fails.
