@@ -1,11 +1,11 @@
 * ==============================================================================
 * slice.inc  slice fixture for the offset and decision benches
 * ==============================================================================
-* Typed out by bench/slice_fixture.py, do not edit by hand.
+* Typed out by bench/slice_fixture.py from cir/kf_latch.sp, do not edit by hand.
 * The deck sets the parameter slice (k of the measured threshold T(k)). The
-* latch of T(k) and two neighbours each side are whole kf_latch cells; the
-* others keep their clock and input devices and lose their regeneration,
-* which leaves the clock, input and kickback load in place at less cost.
+* latch of T(k) and two neighbours each side are whole kf_latch cells. The
+* others are kf_latch without its SR latch, so their StrongARM still decides
+* and drives the input equalizer, which kicks the array as in the converter.
 
 * ------------------------------------------------------------------------------
 * Supplies and references
@@ -59,14 +59,14 @@ xarray   VDDA VSSA VIN VREFP VREFN IBIAS
 .include cir/kf_array_wiring.inc
 
 * ------------------------------------------------------------------------------
-* Latch without regeneration
+* Latch without its SR latch
 * ------------------------------------------------------------------------------
 
-* The devices of kf_latch that load the preamplifier outputs and the clock,
-* with its sizes: the input stage, the StrongARM tail, input pair and
-* precharge, and the opposite-phase replica. The cross-coupled pair, the
-* equalizer and the SR latch are left out, and the two output precharge
-* devices stay as clock load with their drains on XN and XP.
+* Every device of kf_latch with its sizes, less the SR latch. Its four
+* devices gated by OUTP and OUTN stay as gate load, with drain and source on
+* their bulk. A far latch decides the same way in every conversion, so its
+* SR latch never switches, and dropping it moved the measured latch input
+* by 0.05 % (design notes, section 10).
 .subckt slice_latch_load VDDA VSSA CLK INP INN
 xmtail1  S      VDDA   VSSA  VSSA  sg13_lv_nmos  w=0.5u  l=2u     ng=1
 xminp    DN     INP    S     VSSA  sg13_lv_nmos  w=20u   l=0.3u   ng=4
@@ -76,10 +76,14 @@ xmldp    DP     VSSA   VDDA  VDDA  sg13_lv_pmos  w=1u    l=1u     ng=1
 xmtail   TAIL   CLK    VSSA  VSSA  sg13_lv_nmos  w=2u    l=0.13u  ng=1
 xm2p     XN     DP     TAIL  VSSA  sg13_lv_nmos  w=2u    l=0.3u   ng=1
 xm2n     XP     DN     TAIL  VSSA  sg13_lv_nmos  w=2u    l=0.3u   ng=1
+xmnn     OUTN   OUTP   XN    VSSA  sg13_lv_nmos  w=4u    l=0.3u   ng=1
+xmnp     OUTP   OUTN   XP    VSSA  sg13_lv_nmos  w=4u    l=0.3u   ng=1
+xmpn     OUTN   OUTP   VDDA  VDDA  sg13_lv_pmos  w=4u    l=0.3u   ng=1
+xmpp     OUTP   OUTN   VDDA  VDDA  sg13_lv_pmos  w=4u    l=0.3u   ng=1
 xmrxn    XN     CLK    VDDA  VDDA  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 xmrxp    XP     CLK    VDDA  VDDA  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-xmron    XN     CLK    VDDA  VDDA  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-xmrop    XP     CLK    VDDA  VDDA  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+xmron    OUTN   CLK    VDDA  VDDA  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+xmrop    OUTP   CLK    VDDA  VDDA  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 xmivn    CLKB   CLK    VSSA  VSSA  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 xmivp    CLKB   CLK    VDDA  VDDA  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 xmdtail  TAILD  CLKB   VSSA  VSSA  sg13_lv_nmos  w=2u    l=0.13u  ng=1
@@ -87,6 +91,12 @@ xmd2p    XDN    DP     TAILD VSSA  sg13_lv_nmos  w=2u    l=0.3u   ng=1
 xmd2n    XDP    DN     TAILD VSSA  sg13_lv_nmos  w=2u    l=0.3u   ng=1
 xmdrn    XDN    CLKB   VDDA  VDDA  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 xmdrp    XDP    CLKB   VDDA  VDDA  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+xmeqp    INP    OUTP   INN   VDDA  sg13_lv_pmos  w=2u    l=0.13u  ng=1
+xmeqn    INP    OUTN   INN   VDDA  sg13_lv_pmos  w=2u    l=0.13u  ng=1
+xmqa     VDDA   OUTN   VDDA  VDDA  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+xmqd     VSSA   OUTN   VSSA  VSSA  sg13_lv_nmos  w=2u    l=0.13u  ng=1
+xmba     VDDA   OUTP   VDDA  VDDA  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+xmbd     VSSA   OUTP   VSSA  VSSA  sg13_lv_nmos  w=2u    l=0.13u  ng=1
 .ends slice_latch_load
 
 * ------------------------------------------------------------------------------

@@ -1,23 +1,34 @@
 # ==============================================================================
 # slice_fixture.py  writes slice.inc, the offset and decision fixture
 # ==============================================================================
-"""Types out bench/slice.inc: run it after a change to the fixture's shape.
+"""Types out bench/slice.inc: run it after a change to the fixture or the latch.
 
     python3 bench/slice_fixture.py > bench/slice.inc
 """
 
+import re
+import sys
+from pathlib import Path
+
 LATCHES = 31
 FULL_REACH = 2
+LATCH = Path(__file__).resolve().parent.parent / "cir" / "kf_latch.sp"
+
+# The SR latch's nets. Its devices gated by the StrongARM outputs stay as
+# gate load, the others go.
+SR_NETS = {"Q", "QB", "QS", "QBS"}
+STRONGARM_OUTPUTS = {"OUTP", "OUTN"}
+BULK = {"sg13_lv_nmos": "VSSA", "sg13_lv_pmos": "VDDA"}
 
 HEAD = """\
 * ==============================================================================
 * slice.inc  slice fixture for the offset and decision benches
 * ==============================================================================
-* Typed out by bench/slice_fixture.py, do not edit by hand.
+* Typed out by bench/slice_fixture.py from cir/kf_latch.sp, do not edit by hand.
 * The deck sets the parameter slice (k of the measured threshold T(k)). The
-* latch of T(k) and two neighbours each side are whole kf_latch cells; the
-* others keep their clock and input devices and lose their regeneration,
-* which leaves the clock, input and kickback load in place at less cost.
+* latch of T(k) and two neighbours each side are whole kf_latch cells. The
+* others are kf_latch without its SR latch, so their StrongARM still decides
+* and drives the input equalizer, which kicks the array as in the converter.
 
 * ------------------------------------------------------------------------------
 * Supplies and references
@@ -71,40 +82,61 @@ xarray   VDDA VSSA VIN VREFP VREFN IBIAS
 .include cir/kf_array_wiring.inc
 
 * ------------------------------------------------------------------------------
-* Latch without regeneration
+* Latch without its SR latch
 * ------------------------------------------------------------------------------
 
-* The devices of kf_latch that load the preamplifier outputs and the clock,
-* with its sizes: the input stage, the StrongARM tail, input pair and
-* precharge, and the opposite-phase replica. The cross-coupled pair, the
-* equalizer and the SR latch are left out, and the two output precharge
-* devices stay as clock load with their drains on XN and XP.
-.subckt slice_latch_load VDDA VSSA CLK INP INN
-xmtail1  S      VDDA   VSSA  VSSA  sg13_lv_nmos  w=0.5u  l=2u     ng=1
-xminp    DN     INP    S     VSSA  sg13_lv_nmos  w=20u   l=0.3u   ng=4
-xminn    DP     INN    S     VSSA  sg13_lv_nmos  w=20u   l=0.3u   ng=4
-xmldn    DN     VSSA   VDDA  VDDA  sg13_lv_pmos  w=1u    l=1u     ng=1
-xmldp    DP     VSSA   VDDA  VDDA  sg13_lv_pmos  w=1u    l=1u     ng=1
-xmtail   TAIL   CLK    VSSA  VSSA  sg13_lv_nmos  w=2u    l=0.13u  ng=1
-xm2p     XN     DP     TAIL  VSSA  sg13_lv_nmos  w=2u    l=0.3u   ng=1
-xm2n     XP     DN     TAIL  VSSA  sg13_lv_nmos  w=2u    l=0.3u   ng=1
-xmrxn    XN     CLK    VDDA  VDDA  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-xmrxp    XP     CLK    VDDA  VDDA  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-xmron    XN     CLK    VDDA  VDDA  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-xmrop    XP     CLK    VDDA  VDDA  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-xmivn    CLKB   CLK    VSSA  VSSA  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
-xmivp    CLKB   CLK    VDDA  VDDA  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-xmdtail  TAILD  CLKB   VSSA  VSSA  sg13_lv_nmos  w=2u    l=0.13u  ng=1
-xmd2p    XDN    DP     TAILD VSSA  sg13_lv_nmos  w=2u    l=0.3u   ng=1
-xmd2n    XDP    DN     TAILD VSSA  sg13_lv_nmos  w=2u    l=0.3u   ng=1
-xmdrn    XDN    CLKB   VDDA  VDDA  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-xmdrp    XDP    CLKB   VDDA  VDDA  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-.ends slice_latch_load
+* Every device of kf_latch with its sizes, less the SR latch. Its four
+* devices gated by OUTP and OUTN stay as gate load, with drain and source on
+* their bulk. A far latch decides the same way in every conversion, so its
+* SR latch never switches, and dropping it moved the measured latch input
+* by 0.05 % (design notes, section 10).
+"""
 
+TAIL = """
 * ------------------------------------------------------------------------------
 * Latches
 * ------------------------------------------------------------------------------
 """
+
+
+def latch_devices(text):
+    """Device lines of the kf_latch subcircuit, as field lists."""
+    inside = False
+    devices = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt" and fields[1] == "kf_latch":
+            inside = True
+        elif fields[0].lower() == ".ends":
+            inside = False
+        elif inside and fields[0].lower().startswith("xm"):
+            devices.append(fields)
+    if not devices:
+        sys.exit(f"slice_fixture: no kf_latch devices in {LATCH}")
+    return devices
+
+
+def load_latch(devices):
+    """Subcircuit text of the latch without its SR latch."""
+    lines = [".subckt slice_latch_load VDDA VSSA CLK INP INN"]
+    kept_gates = 0
+    for name, drain, gate, source, bulk, model, *sizes in devices:
+        if model not in BULK:
+            sys.exit(f"slice_fixture: device {name} has model {model}, not a sg13_lv MOS")
+        if SR_NETS & {drain, gate, source}:
+            if gate not in STRONGARM_OUTPUTS:
+                continue
+            drain = source = BULK[model]
+            kept_gates += 1
+        widths = [8, 9] + [0] * len(sizes)
+        lines.append(f"{name:<8} {drain:<6} {gate:<6} {source:<5} {bulk:<5} {model:<13} "
+                     + "".join(f"{size:<{width}}" for size, width in zip(sizes, widths)))
+    if kept_gates != 4:
+        sys.exit(f"slice_fixture: {kept_gates} SR latch devices gated by the StrongARM, 4 expected")
+    lines.append(".ends slice_latch_load")
+    return "\n".join(lines) + "\n"
 
 
 def latch(index):
@@ -115,10 +147,11 @@ def latch(index):
             f".else\n{load}\n.endif")
 
 
-def main():
-    print(HEAD)
-    print("\n\n".join(latch(index) for index in reversed(range(LATCHES))))
+def fixture():
+    devices = latch_devices(re.sub(r"\n\+", " ", LATCH.read_text()))
+    latches = "\n\n".join(latch(index) for index in reversed(range(LATCHES)))
+    return HEAD + load_latch(devices) + TAIL + "\n" + latches + "\n"
 
 
 if __name__ == "__main__":
-    main()
+    sys.stdout.write(fixture())
