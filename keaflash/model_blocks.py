@@ -279,17 +279,17 @@ SETUP_SLOW = 0.19e-9
 
 
 def offsets_lines(common_levels, resistances, steps=OFFSET_STEPS):
-    """Lines of the latch run; with no more steps than the offsets need it runs at a looser tolerance.
+    """Lines of the latch run; the deadline's run holds a relative tolerance of 1e-4.
 
     A relative tolerance of 1e-3 gave the same offsets within 8 uV at a
     third less CPU time, but moved the latest decision that the SR latch
-    took by 0.09 ns, so the deadline's run keeps the sign-off's settings.
+    took by 0.09 ns, so the deadline's run sets 1e-4 itself.
     """
     deadline = steps > OFFSET_STEPS
     tstop = OFFSET_FIRST + (steps - 1) * PERIOD + OFFSET_STOP + (1.0e-9 if deadline else 0.6e-9)
-    looser = [] if deadline else [".option reltol=1e-3"]
+    tolerance = [f".option reltol={1e-4 if deadline else 1e-3:g}"]
     return (decks.parameter_lines("common", common_levels, netlist=True) +
-            decks.parameter_lines("source", resistances, netlist=True) + looser +
+            decks.parameter_lines("source", resistances, netlist=True) + tolerance +
             [f".param steps = {steps}", f".param late = {int(deadline)}", f".csparam tstop = {tstop:.4e}",
              include("latch_offsets.sp")])
 
