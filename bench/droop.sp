@@ -11,8 +11,6 @@
 
 .include bench/converter_core.inc
 
-.option reltol=1e-3
-
 * trial fall, replaced by the cases
 vdroop   STIM   0  pwl(0 1.0 4n 1.0 6n 0.9)
 
