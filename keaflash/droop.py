@@ -8,13 +8,14 @@
 
 VIN falls at 50 mV/ns through a sampling edge, from a rest 80 mV above its
 level there, as the first droop of an 80 mV, 100 MHz grid resonance does.
-The model, with its parameters from the block runs at this corner, gives
-the code transitions under that droop, in VIN at the sampling edge. The
-whole converter on transistors then converts eight cases 1/16 LSB apart
-about each model transition of the resolved slices, and each transition is
-placed midway between the two cases that bracket it. A slice's lag is the
-distance of its decision's transition below its slow transition (the
-model's static threshold) over the slew.
+The model, with its static part and apertures from the block runs at this
+corner and without noise, gives the code transitions under that droop, in
+VIN at the sampling edge. The whole converter on transistors then converts
+cases 1/16 LSB apart over 5/32 LSB about each model transition of the
+resolved slices, and further cases where a transition lies outside them,
+and each transition is placed midway between the two cases that bracket
+it. A slice's lag is the distance of its decision's transition below its
+slow transition (the model's static threshold) over the slew.
 """
 
 import argparse
@@ -101,7 +102,10 @@ def droop_input(level, edge=0.0):
 
 
 def model_codes(parameters, levels):
-    """The model's code for each level at the sampling edge, without noise."""
+    """The model's code for each level at the sampling edge, without noise.
+
+    A decision that the model leaves unresolved keeps the rest's bit.
+    """
     quiet = replace(parameters, noise=np.zeros(model.SLICES))
     codes = []
     for level in levels:
@@ -333,7 +337,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         setting = Setting.from_environment()
-        parameters, _, _ = model_bench.extract(setting)
+        parameters, _, _ = model_bench.extract_timing(setting)
         slices, expected, codes, decisions, cases = measure(setting, parameters)
         lags, dnl, by_kind, lag_step = figures(parameters, slices, codes, decisions)
     except (DeckError, CaptureError, model.ParameterError, model.ModelError) as error:

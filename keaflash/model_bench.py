@@ -174,6 +174,23 @@ def extract(setting):
     return parameters, part, result
 
 
+def extract_timing(setting):
+    """The static part and every slice's aperture, with no noise and every decision resolved.
+
+    A noise-free model with the ideal regeneration gives the code
+    transitions under a droop, so the latch run takes the offsets' six steps
+    and no deadline, and no noise run is made.
+    """
+    part = static_part(setting, droops=True)
+    result = timing(part.static, slice_runs(setting, part.static))
+    ideal = model.ideal_parameters()
+    parameters = model.Parameters(
+        thresholds=part.static.thresholds, gains=part.static.gains, latch_offsets=part.offsets,
+        apertures=result.apertures, noise=ideal.noise, regeneration=ideal.regeneration,
+        corner=f"{setting.corner}, static part and apertures")
+    return parameters, part, result
+
+
 def parameters_at_corner():
     """The model's parameters at the corner of the sign-off run that calls it ($SIGNOFF_*)."""
     return extract(Setting.from_environment())[0]
