@@ -104,7 +104,9 @@ def transistor_transitions(model_transitions, conversions):
     results = []
     for k, expected in enumerate(model_transitions, start=1):
         near = np.abs(vin - expected) <= (OFFSETS.max() + STEP / 2) * model.LSB
-        inner = [np.any(np.abs(vin - expected - offset * model.LSB) < STEP / 4 * model.LSB) for offset in INNER]
+        # The latches' kick moves VIN at the top by up to 0.43 mV off its
+        # level at slow_cold, a third of the step.
+        inner = [np.any(np.abs(vin - expected - offset * model.LSB) < STEP / 2 * model.LSB) for offset in INNER]
         if not all(inner):
             raise CaptureError(f"T({k}): {np.count_nonzero(near)} conversions in its bracket, "
                                f"and its inner pair is not among them")

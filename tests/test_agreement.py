@@ -142,3 +142,10 @@ def test_two_runs_place_as_the_whole_staircase_does(shift):
     found = agreement.transistor_transitions(IDEAL, conversions)
     assert [item.distance for item in found] == pytest.approx([item.distance for item in expected])
     assert [item.beyond for item in found] == [item.beyond for item in expected]
+
+
+def test_inner_pair_found_with_vin_off_its_level():
+    inner, _ = agreement.bracket_levels(IDEAL, agreement.INNER)
+    conversions = [(time, level - 0.43e-3, code) for time, level, code in converted(inner, IDEAL)]
+    results = agreement.transistor_transitions(IDEAL, conversions)
+    assert max(item.distance for item in results) == pytest.approx(1 / 16 + 0.43e-3 / LSB)
