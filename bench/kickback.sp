@@ -60,6 +60,9 @@ cdin15 t15 0 2f
 cdin14 t14 0 2f
 cclkd  clkd 0 20f
 
+* The KLU solver breaks .noise, so it is set here and not for every bench.
+.options klu
+
 .control
 set taps = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
 save v(xadc.clkl) v(vin)
@@ -75,9 +78,10 @@ foreach j $taps
   set rests = ( $rests $&rest )
 end
 
-* A 10 ps step limit gave 1.657 mV against 1.661 mV at 2 ps in a typical run,
-* at a third of the CPU time.
-tran 10p 61.75n
+* A 20 ps step limit with the KLU solver gave 1.326 mV against 1.336 mV at
+* 10 ps at typical, and at most 0.04 mV less at the three corners, at two
+* thirds of the CPU time (design notes 10.5).
+tran 20p 61.75n
 set wr_singlescale
 set wr_vecnames
 let clkl = v(xadc.clkl)

@@ -110,10 +110,15 @@ cclkd  clkd vssa 20f
 * ------------------------------------------------------------------------------
 
 * The expanded netlist names every device and its nodes for the post script.
-* The raw file holds every node, about 0.7 GB, and stays in the run folder.
+* The raw file holds every node, about 0.3 GB, and stays in the run folder.
+* The KLU solver breaks .noise, so it is set here and not for every bench.
+.options klu
+
 .control
 listing e > devices.lst
-tran 2p 39.5n
+* A 5 ps step limit with the KLU solver gave 1.0 mV and 1.3 mV less than 2 ps
+* at fast_hot, -40 C, at half the CPU time (design notes 10.5).
+tran 5p 39.5n
 set filetype=binary
 write stress.raw
 .endc

@@ -86,14 +86,18 @@ cdin1  t1  0 2f
 cdin0  t0  0 2f
 cclkd  clkd 0 20f
 
+* The KLU solver breaks .noise, so it is set here and not for every bench.
+.options klu
+
 .control
 save v(xadc.clkl) v(clkd) v(vin)
 +    v(t0)  v(t1)  v(t2)  v(t3)  v(t4)  v(t5)  v(t6)  v(t7)  v(t8)  v(t9)
 +    v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19)
 +    v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30)
-* A 10 ps step limit gave the same figures within 0.4 ps as 2 ps at fast_hot
-* and -40 C, at 40 % of the CPU time.
-tran 10p 25.5n
+* A 20 ps step limit with the KLU solver gave every figure within 0.8 ps of
+* 10 ps at the four corners of its rows, at two thirds of the CPU time
+* (design notes 10.5).
+tran 20p 25.5n
 
 set wr_singlescale
 set wr_vecnames
