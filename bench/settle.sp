@@ -89,6 +89,11 @@ cdin1  t1  0 2f
 cdin0  t0  0 2f
 cclkd  clkd 0 20f
 
+* The KLU solver breaks .noise, so it is set here and not for every bench.
+* It took a fifth off the CPU time and moved settle_ns by 0.4 ps at most
+* (design notes 10.5).
+.options klu
+
 .control
 save v(xadc.clkl) v(droop) v(vin) v(vdda)
 +    v(t0)  v(t1)  v(t2)  v(t3)  v(t4)  v(t5)  v(t6)  v(t7)  v(t8)  v(t9)
