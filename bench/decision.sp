@@ -30,6 +30,12 @@ rin      VINS   VIN    10
 * Same search as the offset bench, in one transient with the first
 * conversion not judged, on nominal devices, so the window is 8 mV either
 * side of the nominal place and eight steps leave 0.0625 mV of it.
+
+* The KLU solver took a fifth off the whole converter's CPU time, all of it in
+* the matrix factor; it breaks .noise, so each deck without one sets it
+* (design notes 10.5).
+.options klu
+
 .control
 let latch = slice - 1
 save v(q$&latch) v(qb$&latch) v(xl{$&latch}.outp) v(xl{$&latch}.outn)

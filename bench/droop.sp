@@ -14,6 +14,11 @@
 * trial fall, replaced by the cases
 vdroop   STIM   0  pwl(0 1.0 4n 1.0 6n 0.9)
 
+* The KLU solver took a fifth off the whole converter's CPU time, all of it in
+* the matrix factor; it breaks .noise, so each deck without one sets it
+* (design notes 10.5).
+.options klu
+
 .control
 save v(xadc.clkl) v(stim) v(vin) v(vdda)
 +    v(t0)  v(t1)  v(t2)  v(t3)  v(t4)  v(t5)  v(t6)  v(t7)  v(t8)  v(t9)

@@ -265,6 +265,12 @@ cwq30  Q30  VSSA  10f
 * is a lead-in that moves no bracket, since at slow_cold, 125 C its
 * decision set a boundary that no later decision came back to. The latch input at each clock
 * edge and the SR outputs are written out.
+
+* The KLU solver took a fifth off the whole converter's CPU time, all of it in
+* the matrix factor; it breaks .noise, so each deck without one sets it
+* (design notes 10.5).
+.options klu
+
 .control
 save v(clkl) v(clkd) v(vdda) v(vssa)
 + v(inp0) v(inn0) v(q0) v(qb0) v(inp1) v(inn1) v(q1) v(qb1) v(inp2) v(inn2) v(q2) v(qb2) v(inp3) v(inn3) v(q3) v(qb3)

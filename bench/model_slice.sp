@@ -34,6 +34,12 @@ rin      VINS    VIN    10
 * from the StrongARM outputs before the shape moves on, sets the next edge
 * level and clears the breakpoint before it resumes. Under the droop the
 * overdrive grows after the edge, so a decision is far along by then.
+
+* The KLU solver took a fifth off the whole converter's CPU time, all of it in
+* the matrix factor; it breaks .noise, so each deck without one sets it
+* (design notes 10.5).
+.options klu
+
 .control
 let latch = slice - 1
 set cell = "xl$&latch"

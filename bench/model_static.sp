@@ -63,6 +63,11 @@ xarray   VDDA VSSA VIN VREFP VREFN IBIAS
 * time (design notes 8.6).
 .option reltol=1e-3
 
+* The KLU solver took a fifth off the whole converter's CPU time, all of it in
+* the matrix factor; it breaks .noise, so each deck without one sets it
+* (design notes 10.5).
+.options klu
+
 .control
 save v(vin) v(vdda) v(vssa) v(clkl)
 + v(op0) v(on0) v(op1) v(on1) v(op2) v(on2) v(op3) v(on3) v(op4) v(on4) v(op5) v(on5) v(op6) v(on6) v(op7) v(on7) v(op8) v(on8) v(op9) v(on9) v(op10) v(on10)

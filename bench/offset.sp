@@ -42,6 +42,12 @@ rin      VINS   VIN    10
 * The window is 16 mV either side of the nominal place (6.4 sigma at the
 * 2.5 mV limit); nine steps leave 0.0625 mV of it. The nominal place is the
 * midpoint of the two taps around T(k), or the tap itself for even k.
+
+* The KLU solver took a fifth off the whole converter's CPU time, all of it in
+* the matrix factor; it breaks .noise, so each deck without one sets it
+* (design notes 10.5).
+.options klu
+
 .control
 let latch = slice - 1
 let low_tap = floor(slice / 2)

@@ -20,6 +20,11 @@ ramp: whole converter with the encoder, 128-conversion ramp
 
 vramp    STIM 0  pwl(0 {vstart} {tramp} {vstart} {tramp + 128 * period} {vstart + 128 * step})
 
+* The KLU solver took a fifth off the whole converter's CPU time, all of it in
+* the matrix factor; it breaks .noise, so each deck without one sets it
+* (design notes 10.5).
+.options klu
+
 .control
 save v(clkd) v(rstn) v(vin) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid)
 +    v(vdda) v(vdda_pin) i(vmeas) v(vssa_pin) i(vground) v(vrefp) v(vrefn) i(vtop) i(vbottom) v(clk) i(vclock)

@@ -90,6 +90,11 @@ xencoder clkd rstn
 +     t14 t13 t12 t11 t10 t9  t8  t7  t6  t5  t4  t3  t2  t1  t0
 +     d4 d3 d2 d1 d0 valid  kf_encoder_cosim
 
+* The KLU solver took a fifth off the whole converter's CPU time, all of it in
+* the matrix factor; it breaks .noise, so each deck without one sets it
+* (design notes 10.5).
+.options klu
+
 .control
 save v(supply) v(top) v(bottom) i(vbias) v(ibias_pin) v(vdda) v(vssa) v(vdda_pin) i(vmeas) v(vrefp) v(vrefn) i(vtop) i(vbottom)
 + v(clk) i(vclock) v(xadc.clkl) v(clkd) v(rstn) v(vin) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid)
