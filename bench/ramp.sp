@@ -5,7 +5,7 @@ ramp: whole converter with the encoder, 128-conversion ramp
 * The ramp rises 0.28 LSB a conversion from half a step below T(1) less
 * 8.5 steps, so no sample lands on a threshold. Reset is held over three
 * CLKD edges and the post script counts codes from the CLKD edge at which the
-* encoder's valid rises, the second after release, and checks that edge.
+* encoder's valid rises, the third after release, and checks that edge.
 
 .include bench/converter.inc
 

@@ -1430,3 +1430,94 @@ whole-converter run at the same corner (0.62 ns to 0.74 ns and 0.87 ns to
 slew, and the bench resolves the middle slices T(16) to T(18) and the pair
 of neighbours with the model's largest aperture step, so that two
 temperatures stay within 30 CPU-minutes.
+
+11.2 Droop bench as built
+-------------------------
+
+The bench takes the model's static part and every slice's aperture from
+the model's own block runs at its corner (thresholds and gains at the latch
+clock edge, the latch offsets from a six-step run, the slices' runs under
+the droop), with no noise and no deadline, since the cases sit where one
+code or the next is taken. It then converts the cases on the whole
+converter, 1/16 LSB apart over 5/32 LSB about each model transition of
+the middle slices T(16) to T(18) and of the pair of neighbours with the
+model's largest aperture step. A transition outside the cases is looked
+for on a 1/4 LSB grid, six cases outward, and a bracket wider than a step
+is filled in, three passes at most, after which an open bracket fails the
+run. Every case rests 80 mV above its level through one sampling edge and
+falls at 50 mV/ns through the next.
+
+The table below gives the resolved slices (signoff sim of the droop bench
+at slow_cold, both temperature ends, on commit 659fbf8). The slow
+transition is the model's static threshold, the lag is the distance of the
+decision's transition below it over the slew, and the error is the
+distance of the model's code transition from the transistors' plus half a
+step.
+
+=====  ============  ==========  ==========  ==========  ==========
+Slice  Kind          Lag -40 C   DNL -40 C   Lag 125 C   DNL 125 C
+=====  ============  ==========  ==========  ==========  ==========
+T(13)  interpolated                          0.892 ns    0.743 LSB
+T(14)  direct                                0.703 ns
+T(15)  interpolated  0.823 ns    0.842 LSB
+T(16)  direct        0.618 ns    -0.761 LSB  0.693 ns    -0.624 LSB
+T(17)  interpolated  0.797 ns    0.746 LSB   0.838 ns    0.657 LSB
+T(18)  direct        0.617 ns                0.680 ns
+=====  ============  ==========  ==========  ==========  ==========
+
+The row dnl_droop misses, 0.842 LSB at -40 C and 0.743 LSB at 125 C
+against 0.5 LSB, because each interpolated slice lags about 0.2 ns more
+than the direct slice below it, so the code between them narrows and the
+one above widens. The row droop_agreement is met, 0.107 LSB and 0.104 LSB
+against 0.25 LSB, over 22 and 29 cases. The run took 1165 CPU-s for both
+temperatures on a machine shared with seven other sign-off runs. Equal
+apertures are left to the slice redesign, and the reading's lag behind a
+fast droop is stated in the datasheet.
+
+11.3 Model droops after a conversion at rest
+--------------------------------------------
+
+In the first model runs under the droop each droop of a slice's run
+followed the previous droop, so the latch input stage carried whichever
+decision that droop had taken into the next (the memory of the third
+review, T3), while every converter case follows a conversion that rests
+80 mV above its level. Fix: each droop of the model's slice and static
+runs now follows a conversion held at its start, as a droop of the rail
+follows the rail at rest, so the latch enters every droop from a decision
+taken above it, as in the converter's cases.
+
+11.4 Aperture corrections by node kind
+--------------------------------------
+
+The model corrects each slice's small-signal lag by one large-signal
+correction a slice kind, taken from the droop runs of T(16) and T(17).
+With a correction for the top slices of their own kind, a droop run at
+slow_cold, -40 C (scratch run of the bench's functions before commit
+de2d427, relative tolerance 1e-4) placed T(16) to T(18) and T(29) within 0.1 LSB of the
+transistors but T(30) 0.45 LSB off. T(30) sits on a direct node like
+T(16), and its correction follows its node rather than its position at the
+end of the array. Fix: every slice takes the correction of its node kind,
+direct or interpolated, the top slices included (design notes 8.7).
+
+11.5 Solver tolerance of the droop deck
+---------------------------------------
+
+The droop deck first set a relative tolerance of 1e-4 of its own. Eleven
+cases about T(15) and T(16) at slow_cold, -40 C gave the same code in
+every case at 1e-3 as at 1e-4, with VIN at the edge within 0.04 mV, in 333
+CPU-s against 594 CPU-s (scratch run of the bench's converter function,
+extracted array, not kept). The deck now runs at the sign-off's tolerance
+of 1e-3.
+
+11.6 Agreement inner pairs off their level
+------------------------------------------
+
+The agreement bench now converts each transition's inner pair, 1/16 LSB
+either side of the model's transition, first, and the outer levels at
+3/16 LSB only where the pair leaves the transition open. The first run of
+it at slow_cold failed with an inner pair not found among the conversions
+at the top of the range, because the latches' kick moves VIN by up to
+0.43 mV off its staircase level there, a third of a step, while the bench
+looked for each level within a quarter step. Fix: the bench looks for each
+inner level within half a step, which still tells the pair's two levels
+apart, and a unit test places a pair 0.43 mV off its level.

@@ -224,9 +224,9 @@ is listed below with the test or run that now covers it.
      - Reset clears the encoder to code 0, the deepest droop.
      - moderate
      - The encoder has a valid output, low through reset and until the
-       second CLKD edge after release, when the code holds the first real
-       conversion. The reference model, encoder_tb, the d_cosim harness and
-       the ramp's post script follow it.
+       third CLKD edge after release, when the code holds the first
+       conversion sampled after release (see T4). The reference model,
+       encoder_tb, the d_cosim harness and the ramp's post script follow it.
      - encoder_reset bench, project row encoder_valid (samples through three
        resets, power-up with unknown inputs first); encoder_tb with resets in
        its vectors; ramp bench
@@ -244,5 +244,93 @@ is listed below with the test or run that now covers it.
        latches in the same mismatch sample, over its slice's DC gain, and
        the datasheet gives the whole converter's mismatch DNL as a model
        figure.
-     - model_mismatch bench, `make model-mismatch` (30 samples at
-       typical); no row reads it
+     - model_mismatch bench, project row mismatch_dnl_converter (30
+       samples at typical), pending (see T5)
+
+4 Findings of the review of the converter with its drawn array
+==============================================================
+
+The converter with its drawn array, its model and the encoder's flow was
+reviewed from a fresh clone of its CI run. Each finding is listed below
+with the test or run that covers it now. Rows that stand on the pending
+list are marked so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The model's latch deadline was the CLKD capture edge less the setup,
+       while the StrongARM is precharged at the CLKL falling edge and the SR
+       latch then keeps its previous bit.
+     - serious
+     - The deadline is measured in the latch run at the bench's corner: the
+       longest delay to the later SR output of a decision that the SR latch
+       still took. The CLKD edge less the setup bounds it only where it
+       comes first. The latch itself is made faster in the slice redesign.
+     - model bench, project row model_unresolved at slow_cold, -40 C and
+       125 C, pending (1 decision at 125 C); the fault
+       clkbuf_encoder_phase pending beside it (design notes 8.8)
+   * - T2
+     - Direct and interpolated slices lag a 50 mV/ns droop by different
+       times, so codes go missing, and the model took its apertures from
+       5 mV/ns ramps.
+     - serious
+     - Every slice's aperture is taken at the droop slew, with one
+       large-signal correction a node kind. A droop bench converts cases
+       1/16 LSB apart about the model's transitions at slow_cold. Equal
+       apertures are left to the slice redesign.
+     - droop bench, project rows dnl_droop (pending) and droop_agreement at
+       slow_cold, -40 C and 125 C; model bench prints aperture_step_ps
+       (design notes 11)
+   * - T3
+     - In-range steps fail on the interpolated node and on the latch input
+       stage, which neither the equalizer nor the reset clears.
+     - serious
+     - Open. The latch input stage's reset and the interpolated nodes' time
+       constant are left to the slice redesign.
+     - settle bench, project rows settle and droop_decisions, pending
+   * - T4
+     - VALID trusted the clock and the bias to be running at reset release.
+     - serious
+     - VALID rises at the third CLKD edge after release, counted only once
+       the clock runs, and the datasheet gives the rst_n hold after
+       power-up from a transistor run that ramps the supplies, references
+       and IBIAS from zero.
+     - encoder_reset bench with a late clock and unknown THERM, project
+       row encoder_valid; `make startup` (design notes 9.3 to 9.7)
+   * - T5
+     - The converter's mismatch DNL was near its limit, with latch offsets
+       taken on ideal sources and a slice fixture without the equalizer in
+       its load latches.
+     - serious
+     - Latch offsets measured behind each input's source resistance at its
+       common level, load latches that keep the StrongARM and the equalizer,
+       and a project row on the model's mismatch DNL. Raising the gain at
+       the latch inputs is left to the slice redesign.
+     - model_mismatch bench, project row mismatch_dnl_converter at typical,
+       pending (0.900 LSB); offset bench (design notes 8.9 and 10.4)
+   * - T6
+     - The latch input stage takes its current from a gate tied to VDDA.
+     - moderate
+     - Open, left to the slice redesign.
+     - none yet; listed under the datasheet's limitations
+   * - T7
+     - The VIN source impedance is specified nowhere.
+     - moderate
+     - Open, left to the slice redesign, which changes the kick that VIN
+       sees.
+     - none yet; listed under the datasheet's limitations
+   * - T8
+     - The sign-off no longer fitted a two-core machine.
+     - serious
+     - The model's parameters from block runs, the sign-off's solver at a
+       relative tolerance of 1e-3, the KLU solver in every transient deck,
+       bisection in one transient, and longer step limits where the figures
+       held. .ci/run prints its CPU-minutes.
+     - .ci/run, last line (design notes 10)

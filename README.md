@@ -76,14 +76,15 @@ The references must have 10 ohm or less of source resistance each, which every b
 
 The following findings are not closed.
 
-- Interpolated slices 1.5 LSB from VIN read wrong after an in-range step at slow_cold, even when the step arrives half a period before sampling (rows settle and droop_decisions, pending).
+- Interpolated slices 1.5 LSB from VIN read wrong after an in-range step at slow_cold, even when the step arrives half a period before sampling, because neither the interpolated node nor the latch input stage is reset (rows settle and droop_decisions, pending).
 - The latch's input equalizer swings every preamplifier output once a period, which reaches the ladder taps through the pairs' Cgd and leaves them 1.34 mV off at the next sampling edge at typical (row tap_kickback, pending; 0.41 mV without the equalizer in a scratch run on the extracted array, where step_decisions then counts 25 wrong bits after full-scale steps, design notes 5.6 and 5.8).
-- The model takes the aperture of each slice kind from one slice (T(16), T(17), T(29)), and refers latch offsets through DC gains, which understates the latch share of the mismatch DNL at the top by about a quarter (design notes 8).
-- CI takes longer than its 30-minute aim on eight cores: the agreement bench adds a whole-converter run at each of three corners, and the model a shorter one at each of its runs (design notes 10).
-- The routes from the array's ports to the latches and from the VIN pin are not drawn; cir/kf_array_wiring.inc holds estimates that also count the array's own port wiring, on the safe side.
+- Under a 50 mV/ns droop the interpolated slices lag VIN about 0.2 ns more than the direct ones (0.62 ns and 0.82 ns at slow_cold, -40 C), so the droop DNL reaches 0.84 LSB (row dnl_droop, pending), and the reading trails a fast droop by about 2.5 LSB.
+- The slowest latch misses the circuit's own deadline, the CLKL falling edge at the latch pins, once over the model's sine at slow_cold, 125 C (row model_unresolved, pending), so the planted encoder clock fault, which moves that figure, can catch nothing until the row is met.
+- The model puts the whole converter's mismatch DNL at 0.900 LSB at worst over 30 samples at typical against 0.75 LSB, because the gain at the latch inputs is low and each latch's offset counts nearly in full (row mismatch_dnl_converter, pending).
 - The latch input stage takes its tail current from a device whose gate is at VDDA, so its current follows process, supply and temperature (15 uA to 58 uA) instead of the bench's bias.
+- The largest VIN source impedance is not specified yet. Every bench drives VIN through 25 ohm and 2 pF.
+- The routes from the array's ports to the latches and from the VIN pin are not drawn; cir/kf_array_wiring.inc holds estimates that also count the array's own port wiring, on the safe side.
 - In P12 to P16 the shorted dummies of the six-finger pairs sit on OUTN, which carries about 11 fF more than OUTP in the extracted array.
-- The SR latches start between states after power-up, so the first conversion is not used by any bench, and VALID stays low until the second CLKD edge after reset.
 
 ## Use
 
@@ -100,6 +101,7 @@ make plots          # datasheet curves from the run folders of a signoff run (RU
 make offsets        # offset sigma of T(16), T(29), T(30) and T(31), typical and slow_cold, 30 seeds
 make decisions      # decision time of the same slices at slow_cold, both temperature ends
 make crossings      # slice benches once at cross_fast and cross_slow
+make startup        # whole converter from zero supplies at slow_cold, IBIAS with the supplies and last (2.5 CPU-hours)
 ```
 
 The ramp of `make typ` takes about 20 minutes of one core on the extracted array (1199 CPU-s in a signoff sim of the ramp at typical, commit 15e6b99). A model bench run takes about 10 CPU-minutes, most of it in the whole-converter run that gives the thresholds at the latch clock edge, and an agreement run about 35 CPU-minutes. `make hist` gives the thresholds and the endpoint DNL and INL table at typical, and `make sizing` writes the gm/ID and delay tables of every corner into build/sizing/. `make therm-delay` runs the THERM timing bench at fast_hot at both temperature ends.
