@@ -1403,6 +1403,499 @@ at typical (scratch runs, not kept): the KLU solver took 214 s against
 and neither was checked against the codes and power of the present
 settings, so both were left out.
 
+10.1 Baseline CPU of each bench
+-------------------------------
+
+The trials of 10.1 to 10.5 ran one bench at a time with `signoff sim` (for
+example `signoff sim signoff/keaflash.toml kickback --corner typical
+--samples 0 -j 1`) in copies of the tree, each with one setting changed
+(scratch trees, not kept). At most three runs went at once, beside other
+work on the eight-core machine. Each run was timed by /usr/bin/time, and
+its CPU time is the user plus system time of the command and its children.
+The load is the one-minute load average when the run ended. A figure is
+named by its trial run, tree and run name (trial run lev5/kick_typ). The
+trees are listed below, each with the commit whose files it matches apart
+from its change. Commit b59705d changes only the build and CI scripts of
+commit c0f0364, so its benches and circuits are those of c0f0364.
+
+==========  =======  ===================================================================
+Tree        Commit   Change
+==========  =======  ===================================================================
+base        c0f0364  none (method=gear reltol=1e-4)
+exp         c0f0364  probe decks of 10.3 and 10.4 added
+gear3       b59705d  reltol=1e-3 in both configurations, as in commit f703d18
+trap3       b59705d  method=trap reltol=1e-3 in both configurations
+v2o_g4      b59705d  offset and decision searches in one transient, Q at the last check
+v2o_g3      b59705d  as v2o_g4, at reltol=1e-3
+v2o_g4_20p  b59705d  as v2o_g4, 20 ps step limit in the offset search
+v2o_g3x     b59705d  as v2o_g3, offset deck replaced by a probe at constant VIN
+v2n_g3      b59705d  as v2o_g3, with the fixture of commit b0511eb
+f_o_g4      f7baad6  reltol=1e-4
+f_o_g3      f7baad6  none
+f_n_g3      b0511eb  none
+f_n_tm200   b0511eb  200 ps step limit in the offset search
+f_n_tmlte   b0511eb  1 ns step limit in the offset search
+lev5c       b59705d  reltol=1e-3, step limits of 10.5
+lev5        b59705d  as lev5c, KLU solver in kickback, ramp, settle, stress, therm_delay
+lev5b       b59705d  as lev5, 100 ps step limit in the ramp
+g3klu       b59705d  reltol=1e-3, KLU solver in settle, as in commit 66ffdd8
+==========  =======  ===================================================================
+
+The fixture of the f_o trees is that of commit c0f0364, and that of the v2n
+and f_n trees that of commit b0511eb (bench/slice.inc compared between the
+trees and in the decks of the runs). The table below gives the CPU time of
+the first fourteen runs of the base tree, one run of each bench at one
+corner.
+
+===========  =====================  ========  ====
+Bench        Corner                 CPU       Load
+===========  =====================  ========  ====
+offset       typical, 30 samples    2915.4 s  6.02
+offset       slow_cold, 30 samples  3071.3 s  5.61
+ramp         typical                1721.6 s  6.09
+settle       typical                733.2 s   6.03
+stress       fast_hot, -40 C        583.2 s   5.54
+stress       fast_hot, 125 C        522.6 s   5.58
+kickback     typical                255.7 s   6.17
+decision     slow_cold, -40 C       168.9 s   5.49
+decision     slow_cold, 125 C       148.3 s   5.49
+therm_delay  fast_hot, -40 C        138.0 s   5.35
+therm_delay  fast_hot, 125 C        115.1 s   5.38
+headroom     slow_cold              28.6 s    5.26
+thresholds   typical                14.9 s    5.39
+cin          typical                3.4 s     5.53
+===========  =====================  ========  ====
+
+An offset sample took 97 CPU-s at typical and 102 CPU-s at slow_cold. The
+machine was shared throughout, and CPU figures of like runs spread widely.
+Repeats of one deck differed by up to 13 % (lev5/stress_fh_m40 and
+lev5/stress_fh_m40b, 259.3 s and 226.7 s), and two offset runs whose decks
+made the same decisions at every seed by 28 % (v2o_g3/offset_typ and
+f_o_g3/offset_typ, 868.4 s and 1107.6 s). A CPU difference of less than
+about a third between two trials is therefore not a finding.
+
+Every settle and kickback run of the trials exited with status 1. Their
+logs are complete, and the status is the verdict of the rows settle,
+droop_decisions (slow_cold) and tap_kickback, which miss their limits and
+are pending (5.5 and 5.6). These runs need no fix.
+
+10.2 Sign-off solver at reltol 1e-3
+-----------------------------------
+
+The sign-off ran every bench at method=gear reltol=1e-4. Commit f703d18
+sets reltol=1e-3 in the [spice] options of both configurations. A solver
+setting is kept only where every figure of every bench stays within a tenth
+of its distance to its limit at each corner run. For a row that misses its
+limit the distance is the amount by which it misses, and a count with a
+limit of 0 (codes, bad steps, wrong bits) must stay the same. The table
+below gives the figures at 1e-4 (base tree) and at 1e-3 (gear3 tree), with
+the CPU time of each run. The offset bench was compared on the
+one-transient deck of 10.3, where its figures are given.
+
+=============================  =======================  ===========  =================  =========  ========  ========
+Bench, figure                  Corner                   reltol 1e-4  reltol 1e-3        Tenth      CPU 1e-4  CPU 1e-3
+=============================  =======================  ===========  =================  =========  ========  ========
+ramp, codes, bad steps         typical                  32, 0        32, 0              0, 0       1721.6 s  881.9 s
+ramp, power                    typical                  6.459 mW     6.454 mW           0.754 mW   same run  same run
+ramp, codes, bad steps         slow_cold                not run      32, 0              0, 0       not run   985.2 s
+ramp, codes, bad steps         fast_hot                 not run      32, 0              0, 0       not run   858.6 s
+decision                       slow_cold, -40 C         0.6689 ns    0.6688 ns          33.1 ps    168.9 s   161.0 s
+decision                       slow_cold, 125 C         0.8350 ns    0.8351 ns          16.5 ps    148.3 s   147.5 s
+stress_terminal                fast_hot, -40 C          1.5295 V     1.5295 V           7.1 mV     583.2 s   478.4 s
+stress_rail                    fast_hot, -40 C          216.70 mV    216.70 mV          8.3 mV     same run  same run
+stress_terminal                fast_hot, 125 C          1.5049 V     1.5049 V           9.5 mV     522.6 s   512.6 s
+stress_rail                    fast_hot, 125 C          198.96 mV    198.96 mV          10.1 mV    same run  same run
+therm_hold                     fast_hot, -40 C          0.1200 ns    0.1197 ns          12.0 ps    138.0 s   90.6 s
+therm_hold                     fast_hot, 125 C          0.1702 ns    0.1698 ns          17.0 ps    115.1 s   93.8 s
+therm_hold                     typical, -40 C, 125 C    not run      0.1669, 0.2190 ns             not run   285.0 s
+therm_hold                     slow_cold, -40 C, 125 C  not run      0.2636, 0.3139 ns             not run   271.5 s
+tap_kickback                   typical                  1.3441 mV    1.3362 mV          0.072 mV   255.7 s   211.6 s
+tap_kickback                   slow_cold                1.1591 mV    1.1606 mV          0.053 mV   241.0 s   229.7 s
+tap_kickback                   fast_hot                 1.3275 mV    1.2995 mV          0.070 mV   264.6 s   213.9 s
+settle                         typical                  1.2622 ns    1.2618 ns          1.2 ps     733.2 s   404.1 s
+settle                         slow_cold                1.2630 ns    1.2631 ns          1.3 ps     695.2 s   425.2 s
+settle                         fast_hot                 1.2614 ns    1.2612 ns          1.1 ps     673.4 s   424.5 s
+dnl, inl, worst of 45 points   five corners             0.1227 LSB   0.1227 LSB         0.038 LSB  85.9 s    85.5 s
+threshold_error, worst         five corners             4.6193 mV    4.6191 mV          0.163 mV   same run  same run
+dnl_mismatch, worst            typical, slow_cold       0.3099 LSB   0.3099 LSB         0.044 LSB  165.3 s   142.5 s
+tail_headroom, worst           five corners             74.23 mV     74.23 mV           7.4 mV     180.8 s   128.0 s
+pair_headroom, worst           five corners             22.67 mV     22.67 mV           2.3 mV     same run  same run
+cin                            typical                  0.8583 pF    0.8583 pF          0.014 pF   3.4 s     4.0 s
+array_dnl, worst of 27 points  three corners            0.1216 LSB   0.1216 LSB         0.038 LSB  457.1 s   354.2 s
+=============================  =======================  ===========  =================  =========  ========  ========
+
+The runs are ramp_typ, ramp_sc, ramp_fh, dec_sc_m40, dec_sc_125,
+stress_fh_m40, stress_fh_125, therm_fh_m40, therm_fh_125, therm_typ,
+therm_sc, kick_typ, kick_sc, kick_fh, settle_typ, settle_sc, settle_fh,
+thr_all, thr_mm, head_all, cin_typ and arr_thr of the base and gear3 trees.
+The worst figures are taken over the points of the run (thr_all, thr_mm and
+head_all at typical, slow_cold, fast_hot, cross_fast and cross_slow,
+arr_thr in the array configuration). step_decisions was 0 and
+droop_decisions 0, 3 and 0 bits (typical, slow_cold, fast_hot) in every
+run. Every figure stays inside its tenth. The largest move against its
+allowance is tap_kickback at fast_hot, 0.028 mV of 0.070 mV, and settle at
+typical, 0.4 ps of 1.2 ps. The thresholds, headroom and cin benches moved
+no point by more than 0.0002 mV (threshold_error) or 0.001 mV
+(pair_headroom), and dnl, inl, dnl_mismatch and cin not in any printed
+digit. The array configuration gave every array_dnl point the same to four
+decimals, so it takes reltol=1e-3 as well. The ramp at typical took 51 % of
+its CPU time.
+
+Trap integration at reltol=1e-3 (tree trap3) gave the ramp at typical 32
+codes, no bad step and 6.462 mW in 789.3 CPU-s (trap3/ramp_typ), and settle
+at slow_cold 1.2621 ns with 3 wrong bits in 399.5 CPU-s (trap3/settle_sc),
+both inside their tenths. It was run on these two benches alone and taken
+no further, so the sign-off stays with gear integration.
+
+A deck can still keep a tighter setting of its own. The cin deck with its
+own `.options method=trap reltol=1e-2`, run under the global gear
+reltol=1e-3 (trial run gear3/exp_opt, not timed), printed trapezoidal
+integration and a relative tolerance of 0.01 in its option listing, so a
+deck's .options line overrides the configuration. The latch deadline run of
+8.8 keeps reltol=1e-4 this way.
+
+10.3 Offset and decision searches in one transient
+--------------------------------------------------
+
+The offset bench restarted from the operating point at each of six
+bisection steps, with two or three conversions a step (6.5). Since commit
+f7baad6 the offset and decision benches bisect in one transient. The first
+conversion after the operating point is not judged, and every later
+conversion is one step. A breakpoint (stop when) halts the run at each
+check, the deck reads the StrongARM outputs of the measured slice, and once
+they are half a swing apart the step is decided, VIN is moved by alter and
+the run resumes. The checks lie 0.3 ns, 0.55 ns, 0.8 ns and 1.05 ns after
+the clock edge at the latch pins, and a step still open then is decided by
+the sign of the outputs at 1.15 ns, just before the reset edge. Q is not
+read, because an SR latch whose StrongARM has not resolved by the reset
+edge keeps the last decision. The offset search takes nine steps over 16 mV
+either side of the nominal place, the decision search eight over 8 mV, and
+both end on 0.0625 mV. The offset transient is 27.8 ns long and the
+decision search 25.3 ns, both with a 100 ps step limit. Of the 270 steps of
+a 30-sample offset run, 114, 139, 15 and 2 were decided at 0.55 ns, 0.8 ns,
+1.05 ns and 1.15 ns at typical, and 59, 94, 98 and 19 at slow_cold
+(f_o_g3/offset_typ and f_o_g3/offset_sc). None was decided at 0.3 ns.
+
+ngspice 45 takes a source value altered at a breakpoint when the run
+resumes. A one-transient search of ten steps that read Q after each reset
+edge (trial run exp/off1_typ, T(29), typical, nominal devices) made the
+same ten decisions as the restarted search of ten steps (exp/ref_typical)
+and gave the same offset, -0.7523 mV, in 62.5 CPU-s against 212.8 CPU-s.
+
+The slice remembers its last decision in the latch input stage (5.5, and T3
+of the third design review). The probe deck exp_memory held VIN at 1.00725
+V, 1 mV above the nominal place of T(29), started it 8 mV above or below,
+and moved it back with a 20 ps edge at one of four instants after a
+sampling edge. The table below gives what was left of the move in the input
+stage's output (DP - DN of the T(29) latch) at the next sampling edge, as a
+share of the move (trial runs exp/memory_typ and exp/memory_sc, nominal
+devices, 316.8 CPU-s and 435.0 CPU-s). The move is the change of the latch
+input at the edge before it times the input stage's gain at rest, 3.90 at
+typical and 4.83 at slow_cold.
+
+====================  ===================  ===================  =====================  =====================
+Move, after the edge  typical, from above  typical, from below  slow_cold, from above  slow_cold, from below
+====================  ===================  ===================  =====================  =====================
+0.27 ns, 0.17 ns      1.8 %                0.7 %                3.7 %                  3.5 %
+0.67 ns, 0.57 ns      2.5 %                1.3 %                4.9 %                  4.8 %
+1.22 ns, 1.12 ns      5.8 %                4.6 %                8.3 %                  8.1 %
+1.42 ns, 1.32 ns      16.3 %               15.3 %               14.2 %                 14.0 %
+====================  ===================  ===================  =====================  =====================
+
+The two times of each row are the instant after the sampling edge at
+typical and at slow_cold (5.80 ns, 6.20 ns, 6.75 ns and 6.95 ns in both
+runs), and the last row lies after the reset edge. At the sampling edge
+after that, at most 0.22 % of the move was left at typical and 0.40 % at
+slow_cold. A move before the reset edge (first three rows) leaves 0.7 % to
+5.8 % of itself at the next edge at typical and 3.5 % to 8.3 % at
+slow_cold, against 14 % to 16 % for a move after it. The offset deck's
+figure of about 2 % is the typical one for the earliest moves. The bench
+moves VIN as soon as a step is decided, 0.55 ns to 1.15 ns after the edge
+in the 30-sample runs, so the residue can turn a decision only for a
+threshold that close to the new level. A late decision means that the
+threshold lies close to the old level, where the late move cannot turn the
+next one.
+
+A probe held VIN at four levels 0.1 mV apart (1.0052 V to 1.0055 V) for six
+conversions and read Q 50 ps before each rising edge of the clock source
+(trial run v2o_g3x/const_sc, slow_cold, seven samples, 657.5 CPU-s). In
+sample 7, whose threshold lay among the levels, Q read 1, 0, 1, 0, 1, 0 at
+1.0053 V and 1.0054 V. A slice without memory would repeat one decision at
+a constant input, so each decision is carried into the next. In samples 1,
+5 and 7 the first conversion read 1 at a level where every later one read
+0, which agrees with leaving the first conversion unjudged. The run exited
+with status 1 because the probe prints no offset, so the sign-off found the
+row not measured. It needs no fix.
+
+The table below gives the searches on nominal devices at T(29) (tree exp,
+commit c0f0364, reltol=1e-4). The restarted ten-step search is the
+reference.
+
+=================================================  =====  ==============  ================  ===========  =============
+Search                                             Steps  Offset typical  Offset slow_cold  CPU typical  CPU slow_cold
+=================================================  =====  ==============  ================  ===========  =============
+restarted, majority of Q (ref)                     10     -0.7523 mV      -0.7267 mV        212.8 s      190.9 s
+one transient, Q after the reset edge (off1)       10     -0.7523 mV      not run           62.5 s       not run
+one transient, StrongARM outputs, Q last (off2)    9      -0.7054 mV      -0.7423 mV        61.4 s       66.4 s
+as off2, checks from the latch pins (off3), 20 ps  9      -0.7054 mV      -0.7423 mV        78.3 s       71.9 s
+the same at a 50 ps step limit                     9      -0.7054 mV      -0.7423 mV        65.1 s       64.7 s
+the same at a 100 ps step limit                    9      -0.7054 mV      -0.7423 mV        60.1 s       54.2 s
+=================================================  =====  ==============  ================  ===========  =============
+
+The runs are exp/ref_typical, exp/ref_slow_cold, exp/off1_typ,
+exp/off2_typ, exp/off2_sc and exp/off3_20p_typical to
+exp/off3_100p_slow_cold. The nine-step searches end 0.047 mV (typical) and
+0.016 mV (slow_cold) from the reference, inside their last step. The three
+step limits made the same nine decisions, and 100 ps took three quarters of
+the CPU time of 20 ps. Over five seeds at typical a 20 ps limit made the
+same decision at every step as 100 ps (v2o_g4_20p/off5_typ, 323.1 CPU-s,
+against the first five seeds of v2o_g4/offset_typ). With the new fixture of
+10.4, limits of 200 ps and 1 ns made the same decisions as 100 ps at five
+seeds at typical and at four of five at slow_cold, where seed 3 ended one
+step (0.0625 mV) apart (f_n_tm200 and f_n_tmlte against f_n_g3). They took
+221.2 CPU-s and 242.9 CPU-s at typical and 265.8 CPU-s and 286.1 CPU-s at
+slow_cold for five samples, against 43 CPU-s and 47 CPU-s a sample in
+f_n_g3, so the search keeps 100 ps.
+
+The first runs of exp_off2 (exp/off2_typical and exp/off2_slow_cold) exited
+with status 1. The deck named the StrongARM outputs v(xl$&latch.outp),
+which ngspice reads as the variable latch.outp ('&latch.outp: no such
+variable', then 'no such vector as v(xl)'), the trap of 8.10. The deck now
+writes v(xl{$&latch}.outp), and the repeats exp/off2_typ and exp/off2_sc
+completed. A first exp/off2_sc and the first decision runs of the v2o_g4
+and v2o_g3 trees also exited with status 1, but their repeats under the
+same names overwrote the run folders, so their cause is not recorded.
+
+The decks of the v2 trees read Q 1.6 ns after the edge for a step still
+open at 1.05 ns. In v2o_g4/dec_sc_125 the step at 1.00375 V was still open
+then, and Q read 0, the decision of the step before, while the StrongARM's
+sign at 1.15 ns gave 1 in the same deck with the present last check
+(f_o_g4/dec_sc_125). The searches ended 0.06 mV apart, and the decision
+times were 0.8306 ns and 0.8320 ns. The present decks decide such a step on
+the StrongARM's sign. In the 30-sample offset runs both readings made the
+same decisions at every seed (v2o_g4 against f_o_g4, v2o_g3 against
+f_o_g3).
+
+The table below gives offset_sigma at T(29) from 30 samples, on the fixture
+of commit c0f0364, against the old deck.
+
+==================================  ======  ======  =========  =========  ===========  =============
+Deck                                Run     reltol  typical    slow_cold  CPU typical  CPU slow_cold
+==================================  ======  ======  =========  =========  ===========  =============
+six restarted steps                 base    1e-4    2.1424 mV  1.8350 mV  2915.4 s     3071.3 s
+one transient, Q at the last check  v2o_g4  1e-4    2.1923 mV  1.8487 mV  1801.6 s     1877.2 s
+one transient, Q at the last check  v2o_g3  1e-3    2.1901 mV  1.8493 mV  868.4 s      881.9 s
+one transient, commit f7baad6       f_o_g4  1e-4    2.1923 mV  1.8487 mV  1921.0 s     2159.7 s
+one transient, commit f7baad6       f_o_g3  1e-3    2.1901 mV  1.8493 mV  1107.6 s     1045.8 s
+==================================  ======  ======  =========  =========  ===========  =============
+
+The runs are offset_typ and offset_sc of each tree. At reltol=1e-4 the
+one-transient search gives 0.050 mV more than the old deck at typical and
+0.014 mV more at slow_cold. At typical this is more than a tenth of the
+offset row's margin at 2.14 mV (0.036 mV). Seed by seed the two decks
+differ by 0.153 mV rms, at most 0.28 mV at typical (seed 3) and 0.41 mV at
+slow_cold (seed 7), which matches the old deck's quantisation, since six
+steps over 32 mV leave 0.5 mV (0.14 mV rms). At seeds 1 to 5 a restarted
+ten-step search (trial run exp/ref5_typ, typical, 835.6 CPU-s) lies within
+0.047 mV of the one-transient search and up to 0.23 mV from the old deck.
+The nine-step figures are therefore the bench's figures, and the old ones
+carry the old deck's quantisation. At reltol=1e-3 the one-transient search
+moved six seeds at typical and three at slow_cold by one step, 0.0625 mV,
+and the sigma by 0.0022 mV and 0.0006 mV, inside the tenths of 0.031 mV and
+0.065 mV.
+
+The table below gives the decision bench on the same decks (T(29),
+slow_cold, nominal devices, runs dec_sc_m40 and dec_sc_125 of each tree),
+against 0.6689 ns and 0.8350 ns from the old deck (10.2).
+
+==================================  ======  ======  =========  =========  =========  =========
+Deck                                Run     reltol  -40 C      125 C      CPU -40 C  CPU 125 C
+==================================  ======  ======  =========  =========  =========  =========
+one transient, Q at the last check  v2o_g4  1e-4    0.6688 ns  0.8306 ns  131.6 s    127.9 s
+one transient, Q at the last check  v2o_g3  1e-3    0.6688 ns  0.8321 ns  83.5 s     70.7 s
+one transient, commit f7baad6       f_o_g4  1e-4    0.6688 ns  0.8320 ns  89.2 s     98.5 s
+one transient, commit f7baad6       f_o_g3  1e-3    0.6688 ns  0.8321 ns  62.3 s     93.2 s
+==================================  ======  ======  =========  =========  =========  =========
+
+Every figure lies inside its tenth of the old deck's (33.1 ps and 16.5 ps),
+and reltol=1e-3 moved the present deck's figures by 0.1 ps and 0.2 ps.
+
+10.4 Load latches with their StrongARM and equalizer
+----------------------------------------------------
+
+The slice fixture of 5.2 made 26 of its 31 latches load latches without the
+cross-coupled pair, the input equalizer and the SR latch. The third design
+review (T5) asks that they keep the equalizer, the main source of tap kick.
+Since commit b0511eb bench/slice_fixture.py types each load latch from
+cir/kf_latch.sp less the SR latch, whose four devices gated by OUTP and
+OUTN stay as gate load, so a load latch has 29 devices against 19 before
+and 33 in kf_latch. Its StrongARM decides and drives its equalizer as in
+the converter. The table below gives the latch input of T(29) at the
+sampling edges with three kinds of load latch (trial runs exp/fix_old,
+exp/fix_nosr and exp/fix_full, typical, nominal devices, VIN held at
+1.00725 V, 15.3 ns transient).
+
+========================================  ========  ======================  =================  ======
+Load latches                              Edge 1    Edges 4, 5, 6           DP - DN at edge 6  CPU
+========================================  ========  ======================  =================  ======
+without regeneration and equalizer (old)  7.943 mV  6.509, 6.508, 6.509 mV  25.418 mV          34.9 s
+kf_latch less the SR latch (present)      7.942 mV  5.576, 5.568, 5.566 mV  21.265 mV          48.0 s
+whole kf_latch                            7.940 mV  5.578, 5.571, 5.569 mV  21.273 mV          56.3 s
+========================================  ========  ======================  =================  ======
+
+Without the SR latch the latch input lies within 0.003 mV (0.05 %) of the
+whole latches at 15 % less CPU time. The old fixture, whose load latches
+had no equalizer to kick the array, gave 17 % more latch input than either.
+The first edge, from the operating point, gives 7.94 mV with every fixture,
+22 % above the later edges with the old load latches and 43 % above with
+the present ones.
+
+The table below gives the offset and decision figures of the two fixtures
+on the decks of commit f7baad6 at reltol=1e-3 (trees f_o_g3 and f_n_g3,
+offset 30 samples at T(29), decision at T(29) on nominal devices).
+
+============  ================  ===========  ===============  ========  ===========
+Figure        Corner            Old fixture  Present fixture  CPU old   CPU present
+============  ================  ===========  ===============  ========  ===========
+offset_sigma  typical           2.1901 mV    1.9098 mV        1107.6 s  1291.9 s
+offset_sigma  slow_cold         1.8493 mV    1.5635 mV        1045.8 s  1412.9 s
+decision      slow_cold, -40 C  0.6688 ns    0.6653 ns        62.3 s    108.9 s
+decision      slow_cold, 125 C  0.8321 ns    0.8307 ns        93.2 s    98.0 s
+============  ================  ===========  ===============  ========  ===========
+
+The runs are offset_typ, offset_sc, dec_sc_m40 and dec_sc_125 of each tree.
+With the decks of the v2 trees the offset runs gave 2.1901 mV and 1.8493 mV
+with the old fixture (v2o_g3, 868.4 CPU-s and 881.9 CPU-s) and 1.9098 mV
+and 1.5572 mV with the present one (v2n_g3, 1352.7 CPU-s and 1374.2 CPU-s),
+and the decision at -40 C 0.6688 ns and 0.6653 ns (83.5 CPU-s and 109.3
+CPU-s). The present fixture thus cost 17 % to 56 % more CPU on the offset
+bench in these runs. On nominal devices the last steps of the decision
+searches put the transition of T(29) about 0.7 mV (-40 C) and 0.6 mV (125
+C) higher with the present fixture, and the mean offset of the 30 samples
+moved from -0.955 mV to -0.363 mV at typical and from -0.740 mV to -0.337
+mV at slow_cold.
+
+The same seeds give unrelated offsets in the two fixtures (correlation 0.03
+at typical and 0.18 at slow_cold over the 30 seeds, and seed 20 moves from
+-2.16 mV to +5.03 mV at typical), so the two sets are different mismatch
+draws, the load latches' added devices taking draws of their own. The fall
+of the sigma, 0.28 mV at typical and 0.29 mV at slow_cold, is about the
+standard error of a 30-sample sigma (about 13 %), so these runs do not
+separate the fixture's effect on the sigma from the new draw. The figures
+of the present fixture are the bench's new figures, taken without KLU
+(10.5).
+
+10.5 KLU solver and longer step limits
+--------------------------------------
+
+The stress, kickback, therm_delay and settle benches run transients of the
+whole converter with short step limits. Commit cbfe1b6 gives the first
+three the KLU solver and longer step limits (stress 5 ps instead of 2 ps,
+kickback and therm_delay 20 ps instead of 10 ps), and commit 66ffdd8 gives
+settle the KLU solver alone. KLU is set in each deck, because it breaks
+.noise. The trials ran the step limits alone (tree lev5c) and with KLU
+(lev5), and settle with KLU alone (g3klu) and with KLU and a 50 ps limit in
+its case run (lev5), all at reltol=1e-3. Every log of a run with KLU names
+it as the linear solver. The table below gives the figures, with the base
+and gear3 runs as references.
+
+===============  ================  =========  =========  =========  =========  ========
+Figure           Corner            base       gear3      lev5c      lev5       Tenth
+===============  ================  =========  =========  =========  =========  ========
+stress_terminal  fast_hot, -40 C   1.5295 V   1.5295 V   1.5285 V   1.5285 V   7.1 mV
+stress_rail      fast_hot, -40 C   216.70 mV  216.70 mV  215.70 mV  215.38 mV  8.3 mV
+stress_terminal  fast_hot, 125 C   1.5049 V   1.5049 V   not run    1.5051 V   9.5 mV
+stress_rail      fast_hot, 125 C   198.96 mV  198.96 mV  not run    199.06 mV  10.1 mV
+tap_kickback     typical           1.3441 mV  1.3362 mV  1.3255 mV  1.3259 mV  0.072 mV
+tap_kickback     slow_cold         1.1591 mV  1.1606 mV  not run    1.1565 mV  0.053 mV
+tap_kickback     fast_hot          1.3275 mV  1.2995 mV  not run    1.2878 mV  0.070 mV
+therm_hold       typical, -40 C    not run    0.1669 ns  not run    0.1671 ns  16.7 ps
+therm_hold       typical, 125 C    not run    0.2190 ns  not run    0.2190 ns  21.9 ps
+therm_hold       slow_cold, -40 C  not run    0.2636 ns  not run    0.2631 ns  26.4 ps
+therm_hold       slow_cold, 125 C  not run    0.3139 ns  not run    0.3134 ns  31.4 ps
+therm_hold       fast_hot, -40 C   0.1200 ns  0.1197 ns  0.1205 ns  0.1205 ns  12.0 ps
+therm_hold       fast_hot, 125 C   0.1702 ns  0.1698 ns  not run    0.1694 ns  17.0 ps
+===============  ================  =========  =========  =========  =========  ========
+
+step_decisions was 0 in every run. The table below gives the CPU time of
+the same runs, with a repeat in brackets.
+
+============================  =======  =======  =======  =================
+Run                           base     gear3    lev5c    lev5
+============================  =======  =======  =======  =================
+stress, fast_hot, -40 C       583.2 s  478.4 s  270.6 s  259.3 s (226.7 s)
+stress, fast_hot, 125 C       522.6 s  512.6 s  not run  210.6 s
+kickback, typical             255.7 s  211.6 s  162.2 s  139.5 s (127.7 s)
+kickback, slow_cold           241.0 s  229.7 s  not run  143.0 s
+kickback, fast_hot            264.6 s  213.9 s  not run  142.7 s
+therm_delay, typical          not run  285.0 s  not run  189.0 s
+therm_delay, slow_cold        not run  271.5 s  not run  174.4 s
+therm_delay, fast_hot, -40 C  138.0 s  90.6 s   74.6 s   75.2 s
+therm_delay, fast_hot, 125 C  115.1 s  93.8 s   not run  59.7 s
+============================  =======  =======  =======  =================
+
+The runs are stress_fh_m40 (repeat stress_fh_m40b), stress_fh_125, kick_typ
+(repeat kick_typb), kick_sc, kick_fh, therm_typ, therm_sc, therm_fh_m40 and
+therm_fh_125 of each tree. Every figure stays inside its tenth of the 1e-3
+figure, and of the 1e-4 figure as well. With the 5 ps limit and KLU the
+stress run took about half the CPU time of gear3 (stress_terminal 1.0 mV
+and stress_rail 1.3 mV lower at fast_hot, -40 C), and its raw file fell
+from 763 MB to 310 MB. The kickback and therm_delay runs took about two
+thirds (tap_kickback 0.010 mV lower at typical, 0.040 mV lower than base at
+fast_hot, every therm_hold within 0.8 ps of gear3). Most of the saving
+comes from the step limits. KLU added little beside them in these benches
+(lev5c against lev5, within the spread of 10.1).
+
+The table below gives settle_ns of the settle bench (runs settle_typ,
+settle_sc with its repeat settle_sc_b in brackets, and settle_fh of each
+tree). droop_decisions was 0, 3 and 0 bits in every run.
+
+==============  =========  =================  =================  ===========  ======
+Corner          base       gear3              g3klu              lev5, 50 ps  Tenth
+==============  =========  =================  =================  ===========  ======
+typical         1.2622 ns  1.2618 ns          1.2618 ns          1.2618 ns    1.2 ps
+slow_cold       1.2630 ns  1.2631 ns          1.2631 ns          1.2646 ns    1.3 ps
+fast_hot        1.2614 ns  1.2612 ns          1.2611 ns          1.2612 ns    1.1 ps
+CPU, typical    733.2 s    404.1 s            344.1 s            298.0 s
+CPU, slow_cold  695.2 s    425.2 s (390.8 s)  314.5 s (314.1 s)  344.0 s
+CPU, fast_hot   673.4 s    424.5 s            345.5 s            321.7 s
+==============  =========  =================  =================  ===========  ======
+
+The 50 ps limit in the case run moved settle_ns at slow_cold by 1.5 ps,
+more than its tenth, so the settle bench keeps its 20 ps limit and takes
+KLU alone. With KLU settle_ns stays within 0.1 ps of gear3 and 0.4 ps of
+base, and the repeats at slow_cold, run side by side, took 314.1 CPU-s
+against 390.8 CPU-s, a fifth less. Every run with KLU but lev5/kick_sc
+logged a 'singular matrix' warning at the start of its operating point
+(node xadc.xl29.xdp in g3klu/settle_sc, for example), before dynamic gmin
+stepping found the point. The runs without KLU go through gmin stepping
+too, without the warning, and the figures agree.
+
+The ramp with KLU gave 32 codes, no bad step and 6.455 mW in 919.8 CPU-s
+(lev5/ramp_typ), against 881.9 CPU-s without it (gear3/ramp_typ, loads 5.85
+and 5.80). With a 100 ps step limit as well it gave 32 codes, no bad step
+and 6.454 mW in 840.6 CPU-s at a load of 3.46 (lev5b/ramp_typ). Repeats of
+both ramp runs side by side (gear3/ramp_typ_b and lev5/ramp_typ_b) did not
+finish and record neither figures nor CPU time. These trials show no saving
+from KLU in the ramp, and the ramp kept its 50 ps limit.
+
+Every other transient deck without a noise analysis now sets the KLU solver
+too (commit 659fbf8: agreement, decision, droop, latch_offsets,
+model_slice, model_static, offset, ramp and startup). The ground is a
+profile of a three-case droop deck at slow_cold, -40 C (ngspice 'rusage
+all', scratch run, not kept). It took 74.3 CPU-s without KLU and 60.0 CPU-s
+with it, with the same 1603 timepoints and 5529 iterations. The matrix
+factor time fell from 11.0 s to 2.9 s while the device load time stayed
+near 50 s, so the device evaluations of about 1120 PSP transistors set the
+cost of a whole-converter conversion. The figures of 10.3 and 10.4 were
+taken without KLU. The whole-bench figures with KLU are those of the
+measurement in 10.6.
+
+10.6 CPU of the sign-off, bench by bench
+----------------------------------------
+
+To be written from the measurement of each bench.
+
 11 Converter under a fast droop
 ===============================
 
