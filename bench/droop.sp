@@ -14,8 +14,8 @@
 * trial fall, replaced by the cases
 vdroop   STIM   0  pwl(0 1.0 4n 1.0 6n 0.9)
 
-* The KLU solver took a fifth off the whole converter's CPU time, all of it in
-* the matrix factor; it breaks .noise, so each deck without one sets it
+* The KLU solver cut the matrix factor time of a whole-converter deck from
+* 11 s to 3 s of 74 s. It breaks .noise, so each deck without one sets it
 * (design notes 10.5).
 .options klu
 

@@ -79,7 +79,7 @@ foreach j $taps
 end
 
 * A 20 ps step limit with the KLU solver gave 1.326 mV against 1.336 mV at
-* 10 ps at typical, and at most 0.04 mV less at the three corners, at two
+* 10 ps at typical, and moved no corner by more than 0.012 mV, at two
 * thirds of the CPU time (design notes 10.5).
 tran 20p 61.75n
 set wr_singlescale

@@ -63,8 +63,8 @@ xarray   VDDA VSSA VIN VREFP VREFN IBIAS
 * time (design notes 8.6).
 .option reltol=1e-3
 
-* The KLU solver took a fifth off the whole converter's CPU time, all of it in
-* the matrix factor; it breaks .noise, so each deck without one sets it
+* The KLU solver cut the matrix factor time of a whole-converter deck from
+* 11 s to 3 s of 74 s. It breaks .noise, so each deck without one sets it
 * (design notes 10.5).
 .options klu
 

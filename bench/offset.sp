@@ -33,18 +33,21 @@ rin      VINS   VIN    10
 * 1.15 ns after it, just before the reset edge. Q is not read, because an SR
 * latch whose StrongARM has not resolved by the reset edge keeps the last
 * decision. VIN moves as soon as the step is decided, while the equalizer
-* still holds the latch inputs together. About 2 % of an early move is still
-* left in the latch input stage at the next sampling edge, against 16 % for
-* a move after the reset edge (design notes 10.3), so it can turn a decision
+* still holds the latch inputs together. Between 2 % and 4 % of an early
+* move is still left in the latch input stage at the next sampling edge,
+* against 14 % to 16 % for a move after the reset edge (design notes 10.3),
+* so it can turn a decision
 * only for a threshold that close to the new level. A late decision means
 * that the threshold lies close to the old level, and the late move then
 * cannot turn the next one.
 * The window is 16 mV either side of the nominal place (6.4 sigma at the
-* 2.5 mV limit); nine steps leave 0.0625 mV of it. The nominal place is the
-* midpoint of the two taps around T(k), or the tap itself for even k.
+* 2.5 mV limit), and seven steps leave 0.25 mV of it. Over the sign-off's
+* 60 samples the sigma of seven steps lay within 0.01 mV of nine steps'
+* (design notes 10.6). The nominal place is the midpoint of the two taps
+* around T(k), or the tap itself for even k.
 
-* The KLU solver took a fifth off the whole converter's CPU time, all of it in
-* the matrix factor; it breaks .noise, so each deck without one sets it
+* The KLU solver cut the matrix factor time of a whole-converter deck from
+* 11 s to 3 s of 74 s. It breaks .noise, so each deck without one sets it
 * (design notes 10.5).
 .options klu
 
@@ -57,7 +60,7 @@ save v(clkm) v(xl{$&latch}.outp) v(xl{$&latch}.outn)
 if high_tap lt 16
   save v(xarray.tap$&high_tap)
 end
-let steps = 9
+let steps = 7
 let checks = vector(5)
 let checks[0] = 0.3n
 let checks[1] = 0.55n
@@ -77,11 +80,12 @@ alter vin dc = $&mid
 
 * The first stop finds the clock edge at the latch pins. The first
 * conversion is not judged: it starts from the operating point, where the
-* latch inputs hold their DC values, a fifth above what they reach before
-* any later sampling edge. A 100 ps step limit made the same decisions as
-* 20 ps in every step of five seeds at typical, at three quarters of the CPU.
+* latch inputs hold their DC values, well above what they reach before any
+* later sampling edge. A 100 ps step limit made the same decisions as 20 ps
+* on nominal devices and over five seeds at typical (design notes 10.3).
+* The run ends after the lead-in and the steps, at most steps + 2 periods.
 stop when time > 0.9n
-tran 20p 27.8n 0 100p
+tran 20p 22.8n 0 100p
 delete all
 let half = v(vssa)[0] + (v(vdda)[0] - v(vssa)[0]) / 2
 meas tran edge when v(clkm)=$&half rise=1

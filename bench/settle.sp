@@ -90,7 +90,7 @@ cdin0  t0  0 2f
 cclkd  clkd 0 20f
 
 * The KLU solver breaks .noise, so it is set here and not for every bench.
-* It took a fifth off the CPU time and moved settle_ns by 0.4 ps at most
+* It took a fifth off the CPU time and moved settle_ns by 0.1 ps at most
 * (design notes 10.5).
 .options klu
 

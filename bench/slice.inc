@@ -66,7 +66,7 @@ xarray   VDDA VSSA VIN VREFP VREFN IBIAS
 * devices gated by OUTP and OUTN stay as gate load, with drain and source on
 * their bulk. A far latch decides the same way in every conversion, so its
 * SR latch never switches, and dropping it moved the measured latch input
-* by 0.05 % (design notes, section 10).
+* by 0.05 % (design notes 10.4).
 .subckt slice_latch_load VDDA VSSA CLK INP INN
 xmtail1  S      VDDA   VSSA  VSSA  sg13_lv_nmos  w=0.5u  l=2u     ng=1
 xminp    DN     INP    S     VSSA  sg13_lv_nmos  w=20u   l=0.3u   ng=4

@@ -89,7 +89,7 @@ xarray   VDDA VSSA VIN VREFP VREFN IBIAS
 * devices gated by OUTP and OUTN stay as gate load, with drain and source on
 * their bulk. A far latch decides the same way in every conversion, so its
 * SR latch never switches, and dropping it moved the measured latch input
-* by 0.05 % (design notes, section 10).
+* by 0.05 % (design notes 10.4).
 """
 
 TAIL = """

@@ -436,11 +436,22 @@ edge. The encoder's timing figures are listed below.
      - encoder_flow
 
 VALID is low while rst_n is low, whatever the inputs, and rises with the
-second CLKD edge after rst_n is released, when D holds the first real
-conversion. It stays high until the next reset. Reset must be held over at
-least two CLKD edges at power-up, since the SR latches start between states
-and the first conversion is not meaningful. Code 0 with VALID low means no
-conversion and must never be read as a droop.
+third CLKD edge after rst_n is released: the first edge drops whatever the
+latches held, the second registers the first conversion sampled after
+release, and the third registers its code. VALID counts CLKD edges, so a
+clock that starts only after release still leaves VALID low until a
+conversion sampled with the clock running has reached D. It stays high
+until the next reset. Code 0 with VALID low means no conversion and must
+never be read as a droop.
+
+rst_n must be held low while CLK is gated, because a stopped clock leaves
+D and VALID on the last conversion. After power-up, rst_n must be held low
+for at least 20 ns after the last of VDDA, the references and IBIAS has
+reached its final value. The slowest case is IBIAS coming last, where the
+tail bias charges from 50 uA and every threshold at the sampling edge
+comes within 0.1 LSB of its final place within 18.3 ns (whole converter
+from zero supplies at slow_cold, -40 C and 125 C, `make startup`, design
+notes 9.5).
 
 6 Reference and bias
 ====================
@@ -484,18 +495,28 @@ The limitations below are known and stand open.
   can still leave interpolated slices wrong at slow_cold (project rows
   settle and droop_decisions, unmet). A droop that arrives earlier in the
   period is converted right.
+- Under a 50 mV/ns droop the interpolated slices lag VIN about 0.2 ns more
+  than the direct slices, so the droop DNL reaches 0.842 LSB at slow_cold
+  (project row dnl_droop, unmet against 0.5 LSB), and the reading trails
+  the rail by the lag of section 4.
+- The slowest latch decision misses the CLKL falling edge once over the
+  model's sine at slow_cold, 125 C, and the SR latch then holds the
+  previous bit (project row model_unresolved, unmet).
+- The model puts the whole converter's mismatch DNL at 0.900 LSB at worst
+  over 30 samples at typical (project row mismatch_dnl_converter, unmet
+  against 0.75 LSB), because the gain at the latch inputs is low.
 - The latch's input equalizer swings every preamplifier output once a
   period, and the ladder taps are still up to 1.34 mV off at the next
   sampling edge (project row tap_kickback, unmet against 0.625 mV). The
   thresholds that the agreement bench measures on the whole converter
   include this kick.
-- The model's apertures come from one slice of each kind (T(16), T(17) and
-  T(29)), and its noise is an estimate from .noise of the preamplifier
-  outputs and the latch input stage, without the clocked StrongARM stage.
-- The whole converter's mismatch DNL from the model refers each latch's
-  offset through the DC gain of its slice, which is higher than the gain
-  at the sampling edge (1.9 against 2.5 at T(29), slow_cold, -40 C), so the
-  latch share at the top is understated by about a quarter.
+- The model's noise is an estimate from .noise of the preamplifier outputs
+  and the latch input stage, without the clocked StrongARM stage.
+- The latch input stages take their current from devices whose gate is at
+  VDDA, not from IBIAS.
+- The largest VIN source impedance is not specified yet. The converter
+  benches drive VIN through 25 ohm and 2 pF, the slice benches through
+  10 ohm.
 - The latches, the clock buffer and the routes from the array are not
   drawn, and their wiring is estimated.
 - In P12 to P16 the shorted dummies of the six-finger pairs sit on OUTN,

@@ -82,7 +82,7 @@ The following findings are not closed.
 - The slowest latch misses the circuit's own deadline, the CLKL falling edge at the latch pins, once over the model's sine at slow_cold, 125 C (row model_unresolved, pending), so the planted encoder clock fault, which moves that figure, can catch nothing until the row is met.
 - The model puts the whole converter's mismatch DNL at 0.900 LSB at worst over 30 samples at typical against 0.75 LSB, because the gain at the latch inputs is low and each latch's offset counts nearly in full (row mismatch_dnl_converter, pending).
 - The latch input stage takes its tail current from a device whose gate is at VDDA, so its current follows process, supply and temperature (15 uA to 58 uA) instead of the bench's bias.
-- The largest VIN source impedance is not specified yet. Every bench drives VIN through 25 ohm and 2 pF.
+- The largest VIN source impedance is not specified yet. The converter benches drive VIN through 25 ohm and 2 pF, the slice benches through 10 ohm.
 - The routes from the array's ports to the latches and from the VIN pin are not drawn; cir/kf_array_wiring.inc holds estimates that also count the array's own port wiring, on the safe side.
 - In P12 to P16 the shorted dummies of the six-finger pairs sit on OUTN, which carries about 11 fF more than OUTP in the extracted array.
 
