@@ -135,7 +135,7 @@ typical and worst figure and where the worst lies. Source says whether the
 figure comes from the model, from the whole converter with the extracted
 array (extracted), or from a bench of the array alone. The latches and the
 clock buffer are always simulated from their schematics. Unless named
-otherwise, every figure comes from run A (section 9).
+otherwise, every figure comes from run E (section 9).
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +161,7 @@ otherwise, every figure comes from run A (section 9).
      - met
    * - power
      - 14 mW
-     - 6.46 mW
+     - 6.45 mW
      - 8.14 mW at fast_hot, 4.99 mW at slow_cold (no row there)
      - extracted
      - met
@@ -185,20 +185,20 @@ otherwise, every figure comes from run A (section 9).
      - met
    * - offset_sigma, 30 samples, worst slice T(29)
      - 2.5 mV
-     - 2.14 mV
-     - 1.84 mV at slow_cold
+     - 1.91 mV
+     - 1.56 mV at slow_cold
      - extracted
      - met
    * - decision, T(29), 0.5 LSB overdrive
      - 1.0 ns
      -
-     - 0.835 ns (slow_cold, 125 C), 0.669 ns at -40 C
+     - 0.831 ns (slow_cold, 125 C), 0.665 ns at -40 C
      - extracted
      - met
    * - decision_stretch
      - 0.7 ns
      -
-     - 0.835 ns (slow_cold, 125 C)
+     - 0.831 ns (slow_cold, 125 C)
      - extracted
      - missed, stretch
    * - tail_headroom, every tail
@@ -222,18 +222,18 @@ otherwise, every figure comes from run A (section 9).
    * - sinad, 10.06 MHz, 4096 points
      - 28 dB
      -
-     - 30.64 dB (slow_cold, -40 C), 30.67 dB at 125 C
+     - 30.84 dB (slow_cold, 125 C), 30.87 dB at -40 C
      - model
      - met
    * - model_agreement
      - 0.25 LSB
-     - 0.092 LSB
-     - 0.198 LSB (fast_hot), 0.191 LSB at slow_cold
+     - 0.157 LSB
+     - 0.157 LSB (typical); 0.097 LSB slow_cold, 0.088 LSB fast_hot
      - model and extracted
      - met
    * - encoder_mismatches, encoder_vectors
      - 0, 1000
-     - 0 of 3948
+     - 0 of 3949
      -
      - logic, Icarus
      - met
@@ -252,7 +252,7 @@ otherwise, every figure comes from run A (section 9).
    * - encoder_setup_slack, encoder_hold_slack
      - 0 ns
      -
-     - 0.528 ns, 0.123 ns over the slow and fast libraries
+     - 0.618 ns, 0.125 ns over the slow and fast libraries
      - routed encoder
      - met
    * - encoder_route_violations
@@ -284,7 +284,7 @@ the design notes, on the same run.
    * - therm_hold
      - 0 ns
      -
-     - 0.120 ns (fast_hot, -40 C)
+     - 0.121 ns (fast_hot, -40 C)
      - extracted
      - met
    * - step_decisions
@@ -296,13 +296,13 @@ the design notes, on the same run.
    * - stress_terminal
      - 1.6 V
      -
-     - 1.530 V (fast_hot, -40 C)
+     - 1.529 V (fast_hot, -40 C)
      - extracted
      - met
    * - stress_rail
      - 300 mV
      -
-     - 216.7 mV (fast_hot, -40 C)
+     - 215.4 mV (fast_hot, -40 C)
      - extracted
      - met
    * - encoder_valid
@@ -311,16 +311,34 @@ the design notes, on the same run.
      -
      - logic, Icarus
      - met
+   * - droop_agreement, 50 mV/ns droop
+     - 0.25 LSB
+     -
+     - 0.107 LSB (slow_cold, -40 C), 0.104 LSB at 125 C
+     - model and extracted
+     - met
    * - model_unresolved
      - 0
      -
-     - 0 (slow_cold, -40 C and 125 C)
+     - 1 (slow_cold, 125 C), 0 at -40 C
      - model
-     - met
+     - unmet
+   * - dnl_droop, 50 mV/ns droop
+     - 0.5 LSB
+     -
+     - 0.842 LSB (slow_cold, -40 C), 0.743 LSB at 125 C
+     - extracted
+     - unmet
+   * - mismatch_dnl_converter, 30 samples
+     - 0.75 LSB
+     -
+     - 0.900 LSB (typical, sample 17)
+     - model
+     - unmet
    * - tap_kickback
      - 0.625 mV
-     - 1.34 mV
-     - 1.34 mV (typical); 1.16 mV slow_cold, 1.33 mV fast_hot
+     - 1.33 mV
+     - 1.33 mV (typical); 1.16 mV slow_cold, 1.29 mV fast_hot
      - extracted
      - unmet
    * - settle
@@ -341,7 +359,9 @@ from the same run. Its noise is an estimate from ngspice .noise of the
 preamplifier outputs and of the latch input stage, each integrated from
 100 kHz to 100 GHz and referred to VIN through the slice's DC gain. ngspice
 has no periodic noise analysis, so the clocked StrongARM stage is not in
-it.
+it. Every slice has its own aperture, taken from its lag behind a
+50 mV/ns droop, and the latch deadline is the latest decision that the SR
+latch still took in the latch run at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -350,31 +370,43 @@ it.
      - -40 C
      - 125 C
    * - SNR, SFDR
-     - 32.12 dB, 40.24 dB
-     - 32.17 dB, 40.53 dB
+     - 32.30 dB, 40.94 dB
+     - 32.35 dB, 40.98 dB
    * - ENOB
-     - 4.80 bits
-     - 4.80 bits
+     - 4.84 bits
+     - 4.83 bits
    * - Input-referred comparator noise, largest slice (estimate from .noise)
      - 168 uV rms
      - 340 uV rms
-   * - Aperture before the latch clock edge: direct, interpolated, top
-     - 316, 557, 476 ps
-     - 293, 529, 434 ps
-   * - Decision delay at 6.25 mV (t0) and regeneration time constant
-     - 0.632 ns, 109 ps
-     - 0.792 ns, 123 ps
-   * - Time from the latch clock edge to the capture edge, less setup
-     - 2.48 ns
-     - 2.48 ns
+   * - Aperture before the latch clock edge under the droop, mean of the
+       direct, interpolated and top slices
+     - 621, 805, 606 ps
+     - 684, 847, 654 ps
+   * - Largest aperture step between neighbouring slices
+     - 206 ps
+     - 189 ps
+   * - Decision delay at 6.25 mV at the latch input (t0) and regeneration
+       time constant
+     - 0.790 ns, 47.9 ps
+     - 0.794 ns, 87.4 ps
+   * - Latch deadline after the latch clock edge (CLKD edge less setup)
+     - 1.484 ns (2.469 ns)
+     - 1.433 ns (2.471 ns)
 
-With each latch's offset in the same mismatch sample added over its
-slice's DC gain, the model gives the whole converter a mismatch DNL of
-0.403 LSB mean and 0.117 LSB sigma over 30 samples at typical, 0.756 LSB
-at worst (sample 21), against 0.310 LSB at worst for the array alone
-(run D). This is a model figure, and no row of the specification reads it.
+With each latch's offset in the same mismatch sample, measured behind its
+source resistance at its common level, added over its slice's gain at the
+latch clock edge, the model gives the whole converter a mismatch DNL of
+0.472 LSB mean and 0.131 LSB sigma over 30 samples at typical, 0.900 LSB
+at worst (sample 17), against 0.310 LSB at worst for the array alone
+(run E, project row mismatch_dnl_converter, unmet).
 
-The curves below come from run A. DNL and INL are taken from the DC
+Under a 50 mV/ns droop the reading lags VIN. The direct slices decide on
+VIN as it was 0.62 ns before the sampling edge at slow_cold, -40 C
+(0.70 ns at 125 C) and the interpolated slices 0.82 ns to 0.89 ns before
+it, so a falling rail reads 2.5 LSB to 3.6 LSB high at that slew (droop
+bench, run E, design notes 11.2).
+
+The curves below come from run E. DNL and INL are taken from the DC
 thresholds of the extracted array at each process corner at its own supply
 and temperature.
 
@@ -410,9 +442,10 @@ below.
 
 The rising edge of CLK samples VIN. At slow_cold the clock buffer's CLKL
 reaches the latches about 0.33 ns after the CLK edge at the pin, and each
-slice sees VIN from 0.29 ns to 0.56 ns before its CLKL edge (section 4,
-aperture). The latch decides and sets its SR output, and CLKD, which
-follows CLKL by 0.17 ns at slow_cold, registers THERM one period later. The binary code
+slice sees a slow VIN 0.29 ns to 0.56 ns before its CLKL edge, and a
+50 mV/ns droop 0.6 ns to 0.9 ns before it (section 4). The latch decides
+and sets its SR output, and CLKD, which follows CLKL by 0.17 ns at
+slow_cold, registers THERM one period later. The binary code
 appears after the CLKD edge that follows, two periods after its sampling
 edge. The encoder's timing figures are listed below.
 
@@ -426,7 +459,7 @@ edge. The encoder's timing figures are listed below.
      - 2 periods of CLKD
      - encoder_tb, ramp
    * - Latest THERM change after CLKD, 0.5 LSB overdrive
-     - 0.665 ns (T(29), slow_cold, 125 C)
+     - 0.665 ns (T(29), slow_cold, 125 C), 0.662 ns in run E
      - decision bench (delay_clkd_ns), flow/therm_timing.tcl
    * - Earliest THERM change after CLKD, full-scale steps
      - 0.120 ns (fast_hot, -40 C)
@@ -481,7 +514,7 @@ schematic in netgen, and is simulated from Magic's extraction in every
 converter bench. The latches, the clock buffer and the routes from the
 array to the latches are not drawn yet, and their wiring is estimated
 (cir/kf_array_wiring.inc). The encoder was placed and routed in the stock
-flow with 249 standard cells and 4052 um2 of cell area.
+flow with 281 standard cells and 4378 um2 of cell area (run E).
 
 .. image:: kf_array_layout.png
    :width: 100 %
@@ -506,7 +539,7 @@ The limitations below are known and stand open.
   over 30 samples at typical (project row mismatch_dnl_converter, unmet
   against 0.75 LSB), because the gain at the latch inputs is low.
 - The latch's input equalizer swings every preamplifier output once a
-  period, and the ladder taps are still up to 1.34 mV off at the next
+  period, and the ladder taps are still up to 1.33 mV off at the next
   sampling edge (project row tap_kickback, unmet against 0.625 mV). The
   thresholds that the agreement bench measures on the whole converter
   include this kick.
@@ -533,22 +566,19 @@ Every figure names the run that made it. The runs are listed below.
 
    * - Run
      - Command and state
-   * - A
-     - `signoff run signoff/keaflash.toml --release` in the working copy,
-       started on commit 2155a8d. The agreement runs and the later model
-       runs took the code of commit e46888d, which only runs the agreement
-       staircase in two windows side by side and the model's block runs
-       beside its whole-converter run. SIGNOFF FAIL for the release, with
-       settle, droop_decisions and tap_kickback open; 30 of 33 spec items
-       passed.
    * - B
-     - `signoff run signoff/keaflash_array.toml --release` after run A:
-       the drawn array on its own (DRC, LVS, extraction, array_dnl).
-   * - C
-     - `.ci/run` repeats runs A and B on each commit, in a fresh clone with
-       an empty HOME, without the release bars.
-   * - D
-     - `signoff sim signoff/keaflash.toml model_mismatch --corner typical
-       --samples 30` on the working tree before commit 4a96cc1, whose
-       mismatch path (DC thresholds and latch offsets) is unchanged since
-       (`make model-mismatch` runs it).
+     - `signoff run signoff/keaflash_array.toml --release` on commit
+       2155a8d: the drawn array on its own (DRC, LVS, extraction,
+       array_dnl). The array has not changed since, and its configuration
+       now runs at a relative tolerance of 1e-3, which left every
+       array_dnl point the same to four decimals (design notes 10.2).
+   * - E
+     - Each bench of signoff/keaflash.toml run once at every corner of its
+       rows, `/usr/bin/time signoff sim signoff/keaflash.toml BENCH -j 1`,
+       seven benches at a time on eight cores, on commit 659fbf8 with the
+       offset search in nine steps (design notes 10.6). The datasheet's
+       curves come from its run folders (`make plots`).
+   * - CI
+     - `.ci/run` on each commit, in a fresh clone with an empty HOME: the
+       build, the unit tests and `signoff run` of both configurations,
+       faults included, without the release bars.

@@ -1894,7 +1894,80 @@ measurement in 10.6.
 10.6 CPU of the sign-off, bench by bench
 ----------------------------------------
 
-To be written from the measurement of each bench.
+Each bench of signoff/keaflash.toml was run once at every corner of its
+rows, as the sign-off runs it, with `/usr/bin/time signoff sim
+signoff/keaflash.toml BENCH -j 1`, seven benches at a time on the eight
+cores (run E, commit 659fbf8 with comment edits only). The load stayed
+between 8 and 10 for the first 35 minutes and fell to 1 to 2 for the last
+30, when only the ramp and offset runs were left. The table below gives
+the user and system time of each bench.
+
+==============  ===========================  ===========  ==========
+Bench           Runs                         CPU          Wall
+==============  ===========================  ===========  ==========
+ramp            3 corners                    3021.6 s     3281.4 s
+offset          30 samples at 2 corners      2983.1 s     3223.1 s
+model_mismatch  30 samples at typical        2683.0 s     1648.4 s
+agreement       3 corners                    2189.4 s     1394.7 s
+settle          3 corners                    1423.1 s     1666.9 s
+droop           slow_cold, -40 C and 125 C   1165.1 s     832.9 s
+model           slow_cold, -40 C and 125 C   701.1 s      579.6 s
+stress          fast_hot, -40 C and 125 C    554.7 s      634.7 s
+kickback        3 corners                    507.9 s      525.6 s
+therm_delay     5 runs                       366.5 s      406.6 s
+decision        slow_cold, -40 C and 125 C   244.5 s      259.6 s
+thresholds      45 points, 60 samples        213.3 s      220.5 s
+headroom        47 points                    167.8 s      170.1 s
+encoder_flow    one flow                     141.2 s      121.0 s
+cin             typical                      4.4 s        4.2 s
+encoder_tb      one run                      3.1 s        2.9 s
+encoder_reset   one run                      1.3 s        1.1 s
+all             17 benches                   16371.2 s    
+==============  ===========================  ===========  ==========
+
+The sum, 272.9 CPU-minutes, stands for a loaded machine. The samples of
+the model_mismatch bench took 69 CPU-s to 108 CPU-s each here, against
+60 CPU-s to 63 CPU-s in a two-sample run on a quiet machine (8.9), and the
+settle runs about 470 CPU-s a corner, against 314 CPU-s to 346 CPU-s in the
+trials of 10.5, so the loaded figures lie about 1.4 times above quiet ones.
+Every figure of run E that a run without the KLU solver in its deck also
+gave is the same to the digits printed: sinad_db 30.868 and 30.835 dB and
+unresolved 0 and 1 (signoff sim of the model bench before commit
+659fbf8), offset sigma 1.9098 mV and 1.5635 mV (f_n_g3, 10.4),
+transition_error_lsb 0.1571, 0.097 and 0.0878 (agreement runs on commit
+7da0b99), dnl_droop_lsb 0.842 and 0.7429 and mismatch_dnl_converter
+0.9004 LSB (the CI of commit 7da0b99), and the ramp's 6.454 mW (gear3,
+10.2). Under this load the runs do not resolve the CPU saving of KLU
+itself.
+
+The offset search then went from nine steps to seven. The votes of run E's
+60 samples give the figure of a shorter search exactly, since a search of
+n steps makes the same first n decisions in the same transient. The table
+below gives the sigma of 30 samples at T(29) for each step count.
+
+=====  ===========  ===========
+Steps  typical      slow_cold
+=====  ===========  ===========
+5      1.8718 mV    1.5308 mV
+6      1.9065 mV    1.5595 mV
+7      1.9058 mV    1.5538 mV
+8      1.9178 mV    1.5703 mV
+9      1.9098 mV    1.5635 mV
+=====  ===========  ===========
+
+Seven steps move the figure by 0.004 mV and 0.010 mV, against tenths of
+0.059 mV and 0.094 mV, and leave 0.25 mV of the window. Every sample saw
+both outcomes within seven steps. A run of the seven-step deck at typical
+with two samples gave the offsets that the nine-step votes predict,
+-0.1338 mV and 1.8517 mV (signoff sim on commit de70d47). The search costs
+eight conversions instead of ten.
+
+A 100 ps step limit in the droop deck, instead of 20 ps, was tried and
+left out. It took 1062 CPU-s against 1165 CPU-s for both temperatures, but
+moved T(18) at -40 C and T(13) at 125 C by one case (0.78 mV), so
+dnl_droop at 125 C fell from 0.743 LSB to 0.680 LSB, more than a tenth of
+its distance to the limit (scratch worktree of commit 659fbf8, signoff sim
+of the droop bench).
 
 11 Converter under a fast droop
 ===============================

@@ -19,31 +19,31 @@ CLK ─► kf_clkbuf ─► CLKL, CLKD               THERM[30:0] ─► kf_encod
 
 ## Results
 
-The tables below give every row with its figure from run A: `signoff run signoff/keaflash.toml --release` in the working copy, started on commit 2155a8d, with the agreement and later model runs on the code of commit e46888d (which only changes how those runs are scheduled). The release verdict was SIGNOFF FAIL, because the rows settle, droop_decisions and tap_kickback stay open; without the release bars these are the pending rows of SIGNOFF OPEN. Every transistor bench simulates the extracted array, reduced by layout/reduce_extraction.py (fingers merged, floating resistor bodies removed, design notes 6.1), with the latches, the clock buffer and the estimated routes to the array's ports (cir/kf_array_wiring.inc) from their schematics. Model figures come from the behavioural model (keaflash/model.py), whose parameters the model bench takes from block runs at the same corner. doc/datasheet.rst gives the same figures with the datasheet's curves.
+The tables below give every row with its figure from run E: each bench of signoff/keaflash.toml run once at every corner of its rows with `signoff sim` on commit 659fbf8, seven benches at a time on eight cores (design notes 10.6). The offset search there took nine steps; commit de70d47 takes seven, which give the same sigma within 0.01 mV over the same 60 samples. Every transistor bench simulates the extracted array, reduced by layout/reduce_extraction.py (fingers merged, floating resistor bodies removed, design notes 6.1), with the latches, the clock buffer and the estimated routes to the array's ports (cir/kf_array_wiring.inc) from their schematics. Model figures come from the behavioural model (keaflash/model.py), whose parameters the model bench takes from block runs at the same corner. doc/datasheet.rst gives the same figures with the datasheet's curves.
 
 | Row | Limit | Typical | Worst (where) | Source | Status |
 |---|---|---|---|---|---|
 | ramp_codes_typical, ramp_codes | 32 codes | 32 | 32 (slow_cold, fast_hot) | extracted | met |
 | ramp_bad_steps_typical, ramp_bad_steps | 0 steps | 0 | 0 (slow_cold, fast_hot) | extracted | met |
-| power | 14 mW | 6.46 mW | 8.14 mW at fast_hot (no row there) | extracted | met |
+| power | 14 mW | 6.45 mW | 8.14 mW at fast_hot (no row there) | extracted | met |
 | dnl | 0.5 LSB | 0.120 LSB | 0.123 LSB (cross_slow, 125 C, 1.32 V) | extracted array | met |
 | inl | 0.5 LSB | 0.120 LSB | 0.123 LSB (cross_slow, 125 C, 1.32 V) | extracted array | met |
 | dnl_mismatch, 30 samples | 0.75 LSB | | 0.310 LSB (typical, sample 3) | extracted array | met |
-| offset_sigma, 30 samples, worst slice T(29) | 2.5 mV | 2.14 mV | 1.84 mV (slow_cold); T(30) 2.15, T(31) 1.79, T(16) 1.85 mV at typical by signoff sim (design notes 5.8) | extracted | met |
-| decision, T(29) | 1.0 ns | | 0.835 ns (slow_cold, 125 C), 0.669 ns at -40 C | extracted | met |
-| decision_stretch | 0.7 ns | | 0.835 ns (slow_cold, 125 C) | extracted | missed, stretch |
+| offset_sigma, 30 samples, worst slice T(29) | 2.5 mV | 1.91 mV | 1.56 mV at slow_cold | extracted | met |
+| decision, T(29) | 1.0 ns | | 0.831 ns (slow_cold, 125 C), 0.665 ns at -40 C | extracted | met |
+| decision_stretch | 0.7 ns | | 0.831 ns (slow_cold, 125 C) | extracted | missed, stretch |
 | tail_headroom, every tail | 0 mV | | 74.2 mV (P0, slow_cold) | extracted array | met |
 | pair_headroom, every pair | 0 mV | 290.5 mV | 22.7 mV (P7, cross_fast, 125 C, 1.08 V) | extracted array | met |
 | cin | 1.0 pF | 0.858 pF | | extracted array | met |
-| sinad | 28 dB | | 30.64 dB (slow_cold, -40 C), 30.67 dB at 125 C | model | met |
-| model_agreement | 0.25 LSB | 0.092 LSB | 0.198 LSB (fast_hot), 0.191 LSB at slow_cold | model against extracted | met |
-| encoder_mismatches, encoder_vectors | 0, 1000 | 0 of 3948 vectors | | Icarus | met |
+| sinad | 28 dB | | 30.84 dB (slow_cold, 125 C), 30.87 dB at -40 C | model | met |
+| model_agreement | 0.25 LSB | 0.157 LSB | 0.157 LSB (typical); slow_cold 0.097, fast_hot 0.088 | model against extracted | met |
+| encoder_mismatches, encoder_vectors | 0, 1000 | 0 of 3949 vectors | | Icarus | met |
 | encoder_reset | 0 bits | 0 | | Icarus | met |
 | encoder_period, encoder_derate | 2.5 ns, 5 % | 2.5 ns, 5 % | | routed encoder | met |
-| encoder_setup_slack, encoder_hold_slack | 0 ns | | 0.528 ns and 0.123 ns over the slow and fast libraries | routed encoder | met |
+| encoder_setup_slack, encoder_hold_slack | 0 ns | | 0.618 ns and 0.125 ns over the slow and fast libraries | routed encoder | met |
 | encoder_route_violations | 0 | 0 | | routed encoder | met |
 
-The drawn array is judged on its own by `signoff run signoff/keaflash_array.toml` (run B, after run A): DRC clean in the kit's KLayout deck, LVS matched in netgen with 183 devices and 68 ports, 2253 fF of extracted wiring, and the rows below.
+The drawn array is judged on its own by `signoff run signoff/keaflash_array.toml` (run B of the datasheet): DRC clean in the kit's KLayout deck, LVS matched in netgen with 183 devices and 68 ports, 2253 fF of extracted wiring, and the rows below.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
@@ -51,34 +51,37 @@ The drawn array is judged on its own by `signoff run signoff/keaflash_array.toml
 | lu_b | 0 | 0 | met |
 | wide_space | 0 | 0 | met |
 
-The project adds rows of its own, which follow from the design reviews and from the design notes. Their figures come from run A.
+The project adds rows of its own, which follow from the design reviews and from the design notes. Their figures come from run E.
 
 | Row | Limit | Typical | Worst (where) | Source | Status |
 |---|---|---|---|---|---|
 | threshold_error | 6.25 mV | 4.30 mV | 4.62 mV (cross_slow, -40 C, 1.32 V) | extracted array | met |
-| therm_hold | 0 ns | | 0.120 ns (fast_hot, -40 C) | extracted | met |
+| therm_hold | 0 ns | | 0.121 ns (fast_hot, -40 C) | extracted | met |
 | step_decisions | 0 bits | 0 | 0 (slow_cold, fast_hot) | extracted | met |
-| stress_terminal | 1.6 V | | 1.530 V (fast_hot, -40 C) | extracted | met |
-| stress_rail | 300 mV | | 217 mV (fast_hot, -40 C) | extracted | met |
+| stress_terminal | 1.6 V | | 1.529 V (fast_hot, -40 C) | extracted | met |
+| stress_rail | 300 mV | | 215 mV (fast_hot, -40 C) | extracted | met |
 | encoder_valid | 0 samples | 0 | | Icarus | met |
-| model_unresolved | 0 decisions | | 0 (slow_cold, -40 C and 125 C) | model | met |
-| tap_kickback, every inner tap, three VIN levels | 0.625 mV | 1.34 mV | 1.34 mV (typical); slow_cold 1.16, fast_hot 1.33 | extracted | unmet, pending |
+| droop_agreement | 0.25 LSB | | 0.107 LSB (slow_cold, -40 C), 0.104 LSB at 125 C | model against extracted | met |
+| model_unresolved | 0 decisions | | 1 (slow_cold, 125 C), 0 at -40 C | model | unmet, pending |
+| dnl_droop, 50 mV/ns droop | 0.5 LSB | | 0.842 LSB (slow_cold, -40 C), 0.743 LSB at 125 C | extracted | unmet, pending |
+| mismatch_dnl_converter, 30 samples | 0.75 LSB | | 0.900 LSB (typical, sample 17) | model | unmet, pending |
+| tap_kickback, every inner tap, three VIN levels | 0.625 mV | 1.33 mV | 1.33 mV (typical); slow_cold 1.16, fast_hot 1.29 | extracted | unmet, pending |
 | settle | 1.25 ns | 1.262 ns | 1.263 ns (slow_cold); fast_hot 1.261 | extracted | unmet, pending |
 | droop_decisions | 0 bits | 0 bits | 3 bits (slow_cold); fast_hot 0 | extracted | unmet, pending |
 
-The model's noise is an estimate from ngspice .noise of the preamplifier outputs and the latch input stage, since ngspice has no periodic noise analysis: at most 168 uV rms input-referred at slow_cold, -40 C, and 340 uV at 125 C (run A). With each latch's offset added over its slice's DC gain, the model gives the whole converter a mismatch DNL of 0.756 LSB at worst over 30 samples at typical (mean 0.403 LSB), against 0.310 LSB for the array alone (`signoff sim` of the model_mismatch bench, `make model-mismatch`, on the working tree before commit 4a96cc1). That figure is the model's, and no row reads it.
+The model's noise is an estimate from ngspice .noise of the preamplifier outputs and the latch input stage, since ngspice has no periodic noise analysis: at most 168 uV rms input-referred at slow_cold, -40 C, and 340 uV at 125 C (run E). The model's deadline is the circuit's own, the latest decision that the SR latch still takes (1.484 ns after the latch clock edge at slow_cold, -40 C, and 1.433 ns at 125 C), and every slice has its own aperture at the droop slew (direct slices 621 ps and interpolated ones 805 ps before the edge on average at -40 C).
 
 The slice benches were also run once at cross_fast and cross_slow on the extracted array with graded strings (`make crossings`, design notes 7): the rows met at the process corners are met there too, and tap kickback (2.18 mV at cross_fast) and the settle rows miss there as they do at the process corners.
 
-The references must have 10 ohm or less of source resistance each, which every bench uses. The planted faults are a preamplifier wired to the wrong tap in the schematic and the layout alike (row dnl), a bubble window off by one in the encoder (row encoder_mismatches), a load length typed with a slipped decimal in the layout script (LVS of the array), and the encoder clock's last inverter wired to CLKL, which the model sees as unresolved decisions (row model_unresolved).
+The references must have 10 ohm or less of source resistance each, which every bench uses. The planted faults are a preamplifier wired to the wrong tap in the schematic and the layout alike (row dnl), a bubble window off by one in the encoder (row encoder_mismatches), a load length typed with a slipped decimal in the layout script (LVS of the array), and the encoder clock's last inverter wired to CLKL, which the model sees as unresolved decisions (row model_unresolved). The last one is pending beside its row, which misses without the fault too.
 
 ## Known limitations
 
 The following findings are not closed.
 
 - Interpolated slices 1.5 LSB from VIN read wrong after an in-range step at slow_cold, even when the step arrives half a period before sampling, because neither the interpolated node nor the latch input stage is reset (rows settle and droop_decisions, pending).
-- The latch's input equalizer swings every preamplifier output once a period, which reaches the ladder taps through the pairs' Cgd and leaves them 1.34 mV off at the next sampling edge at typical (row tap_kickback, pending; 0.41 mV without the equalizer in a scratch run on the extracted array, where step_decisions then counts 25 wrong bits after full-scale steps, design notes 5.6 and 5.8).
-- Under a 50 mV/ns droop the interpolated slices lag VIN about 0.2 ns more than the direct ones (0.62 ns and 0.82 ns at slow_cold, -40 C), so the droop DNL reaches 0.84 LSB (row dnl_droop, pending), and the reading trails a fast droop by about 2.5 LSB.
+- The latch's input equalizer swings every preamplifier output once a period, which reaches the ladder taps through the pairs' Cgd and leaves them 1.33 mV off at the next sampling edge at typical (row tap_kickback, pending; 0.41 mV without the equalizer in a scratch run on the extracted array, where step_decisions then counts 25 wrong bits after full-scale steps, design notes 5.6 and 5.8).
+- Under a 50 mV/ns droop the interpolated slices lag VIN about 0.2 ns more than the direct ones (0.62 ns and 0.82 ns at slow_cold, -40 C), so the droop DNL reaches 0.84 LSB (row dnl_droop, pending), and the reading trails a fast droop by 2.5 LSB to 3.6 LSB.
 - The slowest latch misses the circuit's own deadline, the CLKL falling edge at the latch pins, once over the model's sine at slow_cold, 125 C (row model_unresolved, pending), so the planted encoder clock fault, which moves that figure, can catch nothing until the row is met.
 - The model puts the whole converter's mismatch DNL at 0.900 LSB at worst over 30 samples at typical against 0.75 LSB, because the gain at the latch inputs is low and each latch's offset counts nearly in full (row mismatch_dnl_converter, pending).
 - The latch input stage takes its tail current from a device whose gate is at VDDA, so its current follows process, supply and temperature (15 uA to 58 uA) instead of the bench's bias.
@@ -104,7 +107,7 @@ make crossings      # slice benches once at cross_fast and cross_slow
 make startup        # whole converter from zero supplies at slow_cold, IBIAS with the supplies and last (2.5 CPU-hours)
 ```
 
-The ramp of `make typ` takes about 20 minutes of one core on the extracted array (1199 CPU-s in a signoff sim of the ramp at typical, commit 15e6b99). A model bench run takes about 10 CPU-minutes, most of it in the whole-converter run that gives the thresholds at the latch clock edge, and an agreement run about 35 CPU-minutes. `make hist` gives the thresholds and the endpoint DNL and INL table at typical, and `make sizing` writes the gm/ID and delay tables of every corner into build/sizing/. `make therm-delay` runs the THERM timing bench at fast_hot at both temperature ends.
+The ramp of `make typ` takes about a quarter of an hour of one core on the extracted array. In run E a model bench run took about 6 CPU-minutes a temperature, an agreement run about 12 CPU-minutes a corner and the droop bench about 10 a temperature, on a loaded machine (design notes 10.6). `make hist` gives the thresholds and the endpoint DNL and INL table at typical, and `make sizing` writes the gm/ID and delay tables of every corner into build/sizing/. `make therm-delay` runs the THERM timing bench at fast_hot at both temperature ends.
 
 ## Tools
 
@@ -123,7 +126,7 @@ The project needs the tools below.
 
 `signoff run signoff/keaflash.toml` runs every bench at its corners and judges each figure against the specification's limits. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints. Every package named by the specification was served.
 
-The kit is found under PDK_ROOT (default /opt/pdk). .ci/run installs make and python3-venv where they are missing, builds a virtual environment from requirements.txt, builds the encoder and the array layout and calls `make test`.
+The kit is found under PDK_ROOT (default /opt/pdk). The Makefile builds a virtual environment in .venv from requirements.txt for every target that runs Python, so `make typ` and `make test` work on a fresh clone. .ci/run installs make, python3-venv and Icarus Verilog where they are missing, builds the encoder and the array layout, calls `make test`, and prints the wall and CPU time of each stage and the CPU-minutes in all on its last line.
 
 ## Layout of the repository
 
