@@ -581,4 +581,8 @@ Every figure names the run that made it. The runs are listed below.
    * - CI
      - `.ci/run` on each commit, in a fresh clone with an empty HOME: the
        build, the unit tests and `signoff run` of both configurations,
-       faults included, without the release bars.
+       faults included, without the release bars. Held to two cores on
+       commit de70d47 it passed in 133 min 13 s with 262.4 CPU-minutes
+       (SIGNOFF OPEN for the converter, PASS for the array; design notes
+       10.7), and gave the offset sigma of the seven-step search, 1.906 mV
+       at typical and 1.554 mV at slow_cold, and array_dnl 0.122 LSB.

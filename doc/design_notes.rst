@@ -1925,11 +1925,12 @@ encoder_reset   one run                      1.3 s        1.1 s
 all             17 benches                   16371.2 s    
 ==============  ===========================  ===========  ==========
 
-The sum, 272.9 CPU-minutes, stands for a loaded machine. The samples of
-the model_mismatch bench took 69 CPU-s to 108 CPU-s each here, against
-60 CPU-s to 63 CPU-s in a two-sample run on a quiet machine (8.9), and the
-settle runs about 470 CPU-s a corner, against 314 CPU-s to 346 CPU-s in the
-trials of 10.5, so the loaded figures lie about 1.4 times above quiet ones.
+The sum is 272.9 CPU-minutes. The load of run E raised it little: the
+two-core CI of 10.7, on an otherwise idle machine, took 1040 s of wall
+time on one core for the ramp at typical (1007 CPU-s a corner in run E)
+and 68 CPU-s to 100 CPU-s of block runs for each mismatch sample (69 CPU-s
+to 108 CPU-s here). Neither run reproduces the 60 CPU-s to 63 CPU-s a
+sample of the two-sample run of 8.9.
 Every figure of run E that a run without the KLU solver in its deck also
 gave is the same to the digits printed: sinad_db 30.868 and 30.835 dB and
 unresolved 0 and 1 (signoff sim of the model bench before commit
@@ -1968,6 +1969,42 @@ moved T(18) at -40 C and T(13) at 125 C by one case (0.78 mV), so
 dnl_droop at 125 C fell from 0.743 LSB to 0.680 LSB, more than a tenth of
 its distance to the limit (scratch worktree of commit 659fbf8, signoff sim
 of the droop bench).
+
+10.7 Two-core CI of commit de70d47
+----------------------------------
+
+The whole of .ci/run ran once on commit de70d47 in a fresh clone with an
+empty HOME, held to two cores (`taskset -c 0,1 bash .ci/run`) on an
+otherwise idle machine, where only documents were edited meanwhile. It
+passed (exit 0): SIGNOFF OPEN for keaflash, with every failing row and
+fault on the pending list, and SIGNOFF PASS for keaflash_array. The table
+below gives its stages.
+
+=====================================  ==========  ===========================
+Stage                                  Wall        CPU of children
+=====================================  ==========  ===========================
+tools                                  0 s         0.2 s
+build (encoder image, layout, Magic)   38 s        37.2 s
+unit tests                             28 s        in make test
+keaflash, spec check                   7364 s      in make test
+keaflash, faults                       370 s       in make test
+keaflash_array, all checks             225 s       in make test
+make test in all                       7955 s      15704 s
+all                                    7993 s      15741 s (262.4 minutes)
+=====================================  ==========  ===========================
+
+Both bounds of the budget are missed: 262.4 CPU-minutes against 180, and
+133 min 13 s on two cores against the 120 minutes at which CI stops. The
+CPU comes down from 396 CPU-minutes for the CI of commit c0f0364 on eight
+cores and 307 for that of commit 7da0b99, while the droop, model_mismatch
+and agreement benches were added. Four benches take 181 of the 273
+CPU-minutes of run E: the three 128-conversion ramps, the 60 offset
+samples (ten conversions each in run E, eight now), the 30 mismatch
+samples and the three agreement staircases, whose conversions are what
+their rows name. A whole-converter conversion costs 8 to 10 CPU-s, set by
+the device evaluations of about 1120 PSP transistors (10.5). The slice
+redesign of the next issue changes every one of these runs, and the
+budget is carried there.
 
 11 Converter under a fast droop
 ===============================

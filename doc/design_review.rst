@@ -332,5 +332,6 @@ list are marked so.
      - The model's parameters from block runs, the sign-off's solver at a
        relative tolerance of 1e-3, the KLU solver in every transient deck,
        bisection in one transient, and longer step limits where the figures
-       held. .ci/run prints its CPU-minutes.
-     - .ci/run, last line (design notes 10)
+       held. .ci/run prints its CPU-minutes. Open: the two-core run
+       still takes 262 CPU-minutes and 133 minutes.
+     - .ci/run, last line; the two-core CI run of design notes 10.7

@@ -88,6 +88,7 @@ The following findings are not closed.
 - The largest VIN source impedance is not specified yet. The converter benches drive VIN through 25 ohm and 2 pF, the slice benches through 10 ohm.
 - The routes from the array's ports to the latches and from the VIN pin are not drawn; cir/kf_array_wiring.inc holds estimates that also count the array's own port wiring, on the safe side.
 - In P12 to P16 the shorted dummies of the six-finger pairs sit on OUTN, which carries about 11 fF more than OUTP in the extracted array.
+- The sign-off takes 262 CPU-minutes, and 133 minutes on two cores, against a budget of 180 CPU-minutes and the 120 minutes at which CI stops; the CI of commit 7da0b99 took 43 minutes on eight cores (design notes 10.6 and 10.7).
 
 ## Use
 
@@ -126,7 +127,7 @@ The project needs the tools below.
 
 `signoff run signoff/keaflash.toml` runs every bench at its corners and judges each figure against the specification's limits. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints. Every package named by the specification was served.
 
-The kit is found under PDK_ROOT (default /opt/pdk). The Makefile builds a virtual environment in .venv from requirements.txt for every target that runs Python, so `make typ` and `make test` work on a fresh clone. .ci/run installs make, python3-venv and Icarus Verilog where they are missing, builds the encoder and the array layout, calls `make test`, and prints the wall and CPU time of each stage and the CPU-minutes in all on its last line.
+The kit is found under PDK_ROOT (default /opt/pdk). The Makefile builds a virtual environment in .venv from requirements.txt for every target that runs Python, so `make typ` and `make test` work on a fresh clone. .ci/run installs make, python3-venv and Icarus Verilog where they are missing, builds the encoder and the array layout, calls `make test`, and prints the wall and CPU time of each stage and the CPU-minutes in all on its last line. Held to two cores (`taskset -c 0,1 bash .ci/run`) in a fresh clone with an empty HOME on an otherwise idle machine, .ci/run of commit de70d47 passed in 133 min 13 s and 262.4 CPU-minutes, over the sign-off's budget of 120 minutes and 180 CPU-minutes (design notes 10.7).
 
 ## Layout of the repository
 
