@@ -2006,6 +2006,18 @@ the device evaluations of about 1120 PSP transistors (10.5). The slice
 redesign of the next issue changes every one of these runs, and the
 budget is carried there.
 
+The CPU time of one run moves with the machine's state. After run F, `make
+typ` on a fresh clone with an empty HOME (virtual environment, layout,
+extraction and the ramp at typical) took 772 CPU-s and 770 s of wall time
+beside three other ngspice runs, with the same 32 codes, no bad step and
+6.4544 mW, against about 1040 s for the same ramp inside run F. A ramp
+deck with a 100 ps step limit instead of 50 ps gave 32 codes and no bad
+step at the three corners and 6.4538 mW at typical, within a tenth of
+every margin, in 2204 CPU-s for the three corners run side by side
+(scratch worktree of commit de70d47). No run of the 50 ps deck was made
+beside it under the same load, so its saving is not measured, and the
+deck keeps 50 ps.
+
 11 Converter under a fast droop
 ===============================
 
