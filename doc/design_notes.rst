@@ -2014,9 +2014,10 @@ beside three other ngspice runs, with the same 32 codes, no bad step and
 deck with a 100 ps step limit instead of 50 ps gave 32 codes and no bad
 step at the three corners and 6.4538 mW at typical, within a tenth of
 every margin, in 2204 CPU-s for the three corners run side by side
-(scratch worktree of commit de70d47). No run of the 50 ps deck was made
-beside it under the same load, so its saving is not measured, and the
-deck keeps 50 ps.
+(scratch worktree of commit de70d47). Run side by side under the same
+load, at typical and slow_cold, the 50 ps deck took 1474 CPU-s and the
+100 ps deck 1490 CPU-s, with the same codes, so the ramp's steps are set
+by its tolerance and not by the limit, and the deck keeps 50 ps.
 
 11 Converter under a fast droop
 ===============================
