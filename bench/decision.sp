@@ -31,9 +31,7 @@ rin      VINS   VIN    10
 * conversion not judged, on nominal devices, so the window is 8 mV either
 * side of the nominal place and eight steps leave 0.0625 mV of it.
 
-* The KLU solver cut the matrix factor time of a whole-converter deck from
-* 11 s to 3 s of 74 s. It breaks .noise, so each deck without one sets it
-* (design notes 10.5).
+* KLU solver, set deck by deck since it breaks .noise (design notes 10.5)
 .options klu
 
 .control

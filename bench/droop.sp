@@ -14,9 +14,7 @@
 * trial fall, replaced by the cases
 vdroop   STIM   0  pwl(0 1.0 4n 1.0 6n 0.9)
 
-* The KLU solver cut the matrix factor time of a whole-converter deck from
-* 11 s to 3 s of 74 s. It breaks .noise, so each deck without one sets it
-* (design notes 10.5).
+* KLU solver, set deck by deck since it breaks .noise (design notes 10.5)
 .options klu
 
 .control

@@ -266,9 +266,7 @@ cwq30  Q30  VSSA  10f
 * decision set a boundary that no later decision came back to. The latch input at each clock
 * edge and the SR outputs are written out.
 
-* The KLU solver cut the matrix factor time of a whole-converter deck from
-* 11 s to 3 s of 74 s. It breaks .noise, so each deck without one sets it
-* (design notes 10.5).
+* KLU solver, set deck by deck since it breaks .noise (design notes 10.5)
 .options klu
 
 .control

@@ -35,9 +35,7 @@ rin      VINS    VIN    10
 * level and clears the breakpoint before it resumes. Under the droop the
 * overdrive grows after the edge, so a decision is far along by then.
 
-* The KLU solver cut the matrix factor time of a whole-converter deck from
-* 11 s to 3 s of 74 s. It breaks .noise, so each deck without one sets it
-* (design notes 10.5).
+* KLU solver, set deck by deck since it breaks .noise (design notes 10.5)
 .options klu
 
 .control

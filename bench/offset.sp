@@ -46,9 +46,7 @@ rin      VINS   VIN    10
 * (design notes 10.6). The nominal place is the midpoint of the two taps
 * around T(k), or the tap itself for even k.
 
-* The KLU solver cut the matrix factor time of a whole-converter deck from
-* 11 s to 3 s of 74 s. It breaks .noise, so each deck without one sets it
-* (design notes 10.5).
+* KLU solver, set deck by deck since it breaks .noise (design notes 10.5)
 .options klu
 
 .control
@@ -83,9 +81,10 @@ alter vin dc = $&mid
 * latch inputs hold their DC values, well above what they reach before any
 * later sampling edge. A 100 ps step limit made the same decisions as 20 ps
 * on nominal devices and over five seeds at typical (design notes 10.3).
-* The run ends after the lead-in and the steps, at most steps + 2 periods.
+* The run ends after the lead-in and the steps.
+let tstop = 0.3n + (steps + 2) * 2.5n
 stop when time > 0.9n
-tran 20p 22.8n 0 100p
+tran 20p $&tstop 0 100p
 delete all
 let half = v(vssa)[0] + (v(vdda)[0] - v(vssa)[0]) / 2
 meas tran edge when v(clkm)=$&half rise=1

@@ -20,9 +20,7 @@ ramp: whole converter with the encoder, 128-conversion ramp
 
 vramp    STIM 0  pwl(0 {vstart} {tramp} {vstart} {tramp + 128 * period} {vstart + 128 * step})
 
-* The KLU solver cut the matrix factor time of a whole-converter deck from
-* 11 s to 3 s of 74 s. It breaks .noise, so each deck without one sets it
-* (design notes 10.5).
+* KLU solver, set deck by deck since it breaks .noise (design notes 10.5)
 .options klu
 
 .control

@@ -2006,6 +2006,13 @@ the device evaluations of about 1120 PSP transistors (10.5). The slice
 redesign of the next issue changes every one of these runs, and the
 budget is carried there.
 
+The CI of commit 7da0b99 failed (exit 2 after 2608 s on eight cores)
+because the rows that this issue added and that miss, mismatch_dnl_converter,
+model_unresolved and dnl_droop, and the fault clkbuf_encoder_phase were not
+on the pending list, so the sign-off ended in SIGNOFF FAIL instead of OPEN.
+Fix: each stands in signoff/pending with its figure and reason (commit
+659fbf8), and run F ended in SIGNOFF OPEN.
+
 The CPU time of one run moves with the machine's state. After run F, `make
 typ` on a fresh clone with an empty HOME (virtual environment, layout,
 extraction and the ramp at typical) took 772 CPU-s and 770 s of wall time
