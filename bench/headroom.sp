@@ -268,6 +268,18 @@ end
 echo "worst pair P$&pair_worst, worst tail P$&tail_worst"
 echo "pair_margin_mv = $&pair_margin_mv"
 echo "tail_margin_mv = $&tail_margin_mv"
+
+* top pair over the whole input range
+* Below the top tap P16 is fully steered, and its reference device carries
+* the whole tail current through one load while its gate sits at VREFP.
+let outside = (v(vin) lt 0.65) + (v(vin) gt 1.05)
+let input_side = v(xdut.nend16) - v(xdut.xp16.tail) - @n.xinput16.nsg13_lv_nmos[vdss]
+let reference_side = v(xdut.pend16) - v(xdut.xp16.tail) - @n.xreference16.nsg13_lv_nmos[vdss]
+let input_mv = 1000 * vecmin(input_side + outside)
+let reference_mv = 1000 * vecmin(reference_side + outside)
+let top_pair_range_mv = (input_mv le reference_mv) * input_mv + (input_mv gt reference_mv) * reference_mv
+echo "P16 over 0.65 V to 1.05 V: input $&input_mv mV, reference $&reference_mv mV"
+echo "top_pair_range_mv = $&top_pair_range_mv"
 .endc
 
 .end
