@@ -49,8 +49,8 @@ xdut  VDDA 0 VIN VREFP VREFN IBIAS OP30 OP29 OP28 OP27 OP26 OP25 OP24 OP23 OP22 
 * length, with its gate, drain and source held at the real device's voltages
 * and its bulk at VSSA. The copy's vdss is the real device's at that bias.
 * A copy has its own mismatch draw, so the bench is run without mismatch.
-* Pair fingers are 5 um by 0.4 um and tail fingers 5 um by 0.5 um, as in
-* kf_preamp.
+* Pair fingers are 5 um by 0.4 um (0.2 um in P16) and tail fingers 5 um by
+* 0.5 um, as in kf_array.
 egatein      GATE_INPUT          0  VIN             0  1
 egatebias    GATE_BIAS           0  IBIAS           0  1
 
@@ -203,8 +203,8 @@ esource16    SOURCE16            0  xdut.xp16.tail  0  1
 einput16     DRAIN_INPUT16       0  xdut.nend16     0  1
 ereference16 DRAIN_REFERENCE16   0  xdut.pend16     0  1
 egate16      GATE_REFERENCE16    0  VREFP           0  1
-xinput16     DRAIN_INPUT16       GATE_INPUT          SOURCE16  0  sg13_lv_nmos  w=5u  l=0.4u
-xreference16 DRAIN_REFERENCE16   GATE_REFERENCE16    SOURCE16  0  sg13_lv_nmos  w=5u  l=0.4u
+xinput16     DRAIN_INPUT16       GATE_INPUT          SOURCE16  0  sg13_lv_nmos  w=5u  l=0.2u
+xreference16 DRAIN_REFERENCE16   GATE_REFERENCE16    SOURCE16  0  sg13_lv_nmos  w=5u  l=0.2u
 xtail16      SOURCE16            GATE_BIAS           0         0  sg13_lv_nmos  w=5u  l=0.5u
 
 * ------------------------------------------------------------------------------

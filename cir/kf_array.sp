@@ -33,14 +33,23 @@ xmbias   IBIAS IBIAS VSSA  VSSA  sg13_lv_nmos  w=20u  l=0.5u  ng=4
 * ------------------------------------------------------------------------------
 
 * P0 and P16 only terminate the strings and make no decision of their own.
-* Loads shrink by 0.895 per tap from P8 up, so every pair stays 22 mV or more
-* above vdss within 1 LSB of its own tap at ff, 1.08 V, 125 C with wcs rppd
-* (P7, the last full load, is the closest). Equal neighbour ratios keep the
-* interpolated thresholds within 0.06 LSB of their place.
-* Note that the grading costs gain at the top, so P12 to P16 have a 30 um
+* Loads shrink by 0.895 per tap from P8 to P15, so every pair stays 22 mV or
+* more above vdss within 1 LSB of its own tap at ff, 1.08 V, 125 C with wcs
+* rppd (P7, the last full load, is the closest). Equal neighbour ratios keep
+* the interpolated thresholds within 0.06 LSB of their place.
+* Note that the grading costs gain at the top, so P12 to P15 have a 30 um
 * pair (12 um2): gain 1.98 against 1.76 at T(30) and 1.74 mV against 2.07 mV
 * of array offset there (DC runs at tt), for 26 mV or more of pair margin at
 * ff, 1.08 V, 125 C and 0.06 pF more input capacitance at mid-scale.
+* With VIN well below VREFP, P16 is fully steered, and its reference device
+* carries the whole tail through one load with its gate at VREFP. Its pair
+* is twice as wide at half the length: gm/ID 18.1 against 13.1 with the tail
+* shared (sizing tables, cross_fast), and VGS - vdss at full tail 0.193 V
+* against 0.184 V, since the kit's threshold rises at short length. A 15 um
+* by 4 um load then leaves 24 mV of margin at ff, 1.08 V, 125 C over the
+* whole input range, at 0.92 of the gain at T(31). Its pair offset is
+* 2.1 mV against 1.5 mV, because the kit draws a length error for each
+* instance.
 xp0    VDDA  VSSA  VIN  VREFN  PEND0   NEND0   IBIAS  kf_preamp
 xp1    VDDA  VSSA  VIN  TAP1   OP1     ON1     IBIAS  kf_preamp
 xp2    VDDA  VSSA  VIN  TAP2   OP3     ON3     IBIAS  kf_preamp
@@ -57,7 +66,7 @@ xp12   VDDA  VSSA  VIN  TAP12  OP23    ON23    IBIAS  kf_preamp  load=22.69u   l
 xp13   VDDA  VSSA  VIN  TAP13  OP25    ON25    IBIAS  kf_preamp  load=21.46u   loadw=2.79u   pairw=30u     fingers=6
 xp14   VDDA  VSSA  VIN  TAP14  OP27    ON27    IBIAS  kf_preamp  load=20.26u   loadw=2.96u   pairw=30u     fingers=6
 xp15   VDDA  VSSA  VIN  TAP15  OP29    ON29    IBIAS  kf_preamp  load=19.17u   loadw=3.12u   pairw=30u     fingers=6
-xp16   VDDA  VSSA  VIN  VREFP  PEND16  NEND16  IBIAS  kf_preamp  load=18.13u   loadw=3.3u    pairw=30u     fingers=6
+xp16   VDDA  VSSA  VIN  VREFP  PEND16  NEND16  IBIAS  kf_preamp  load=15u      loadw=4u      pairw=60u     fingers=12  pairl=0.2u
 
 * ------------------------------------------------------------------------------
 * Interpolation strings
@@ -65,8 +74,9 @@ xp16   VDDA  VSSA  VIN  VREFP  PEND16  NEND16  IBIAS  kf_preamp  load=18.13u   l
 
 * Each half of a segment is four times the load on either side (the geometric
 * mean of the two): 15.6 kohm from P0 to P7, falling with the graded loads to
-* 6.1 kohm between P15 and P16, so the one-sided ends move T(1) and T(31) by
-* about 0.1 LSB. With 15.6 kohm everywhere the interpolated nodes of the top
+* 6.1 kohm between P15 and P16, so the one-sided end moves T(1) by about
+* 0.1 LSB. The top segment is split 13.6 um to 10.0 um toward P16's smaller
+* load, which puts T(31) in line with T(29) and T(30). With 15.6 kohm everywhere the interpolated nodes of the top
 * slices settled with a time constant near 1.1 ns after the latch equalizer
 * let go, and T(29) saw 1.39 of its DC gain of 2.06 at the sampling edge
 * (slice fixture, extracted array, tt); graded, the figure is 1.72.
@@ -101,8 +111,8 @@ xsp26a   OP25    OP26    VSSA  rppd  w=0.5u  l=14.75u  b=0
 xsp26b   OP26    OP27    VSSA  rppd  w=0.5u  l=14.75u  b=0
 xsp28a   OP27    OP28    VSSA  rppd  w=0.5u  l=13.19u  b=0
 xsp28b   OP28    OP29    VSSA  rppd  w=0.5u  l=13.19u  b=0
-xsp30a   OP29    OP30    VSSA  rppd  w=0.5u  l=11.81u  b=0
-xsp30b   OP30    PEND16  VSSA  rppd  w=0.5u  l=11.81u  b=0
+xsp30a   OP29    OP30    VSSA  rppd  w=0.5u  l=13.6u   b=0
+xsp30b   OP30    PEND16  VSSA  rppd  w=0.5u  l=10.0u   b=0
 
 xsn0a    NEND0   ON0     VSSA  rppd  w=0.5u  l=30.5u  b=0
 xsn0b    ON0     ON1     VSSA  rppd  w=0.5u  l=30.5u  b=0
@@ -134,7 +144,7 @@ xsn26a   ON25    ON26    VSSA  rppd  w=0.5u  l=14.75u  b=0
 xsn26b   ON26    ON27    VSSA  rppd  w=0.5u  l=14.75u  b=0
 xsn28a   ON27    ON28    VSSA  rppd  w=0.5u  l=13.19u  b=0
 xsn28b   ON28    ON29    VSSA  rppd  w=0.5u  l=13.19u  b=0
-xsn30a   ON29    ON30    VSSA  rppd  w=0.5u  l=11.81u  b=0
-xsn30b   ON30    NEND16  VSSA  rppd  w=0.5u  l=11.81u  b=0
+xsn30a   ON29    ON30    VSSA  rppd  w=0.5u  l=13.6u   b=0
+xsn30b   ON30    NEND16  VSSA  rppd  w=0.5u  l=10.0u   b=0
 
 .ends kf_array

@@ -2144,3 +2144,161 @@ at the top of the range, because the latches' kick moves VIN by up to
 looked for each level within a quarter step. Fix: the bench looks for each
 inner level within half a step, which still tells the pair's two levels
 apart, and a unit test places a pair 0.43 mV off its level.
+
+
+12 Top pair at full steering
+============================
+
+12.1 Reference device of P16 in triode
+--------------------------------------
+
+The headroom bench judged each pair only with VIN within 1 LSB of its own
+tap. With VIN well below the top tap, P16 is fully steered, and its
+reference device carries the whole tail current through one load while its
+gate sits at VREFP. At ff, 1.08 V and 125 C its drain then fell to 0.787 V
+and its source sat 0.400 V under VREFP, which left 0.145 V of drain-source
+voltage against a vdss of 0.210 V with VIN at 0.65 V (scratch DC probe of
+the headroom deck, cross_fast). The project row top_pair_range now holds
+both devices of P16 over the whole converted range, 0.65 V to 1.05 V, at
+every corner, supply and temperature. On commit a1463e2 it gave -64.2 mV
+at cross_fast, 1.08 V, 125 C, -15.3 mV at fast_hot, 1.08 V, 125 C and
+12.5 mV at typical, 1.08 V, 125 C (signoff sim of the headroom bench,
+extracted array). The schematic gives the same DC figures.
+
+12.2 Trials on P16
+------------------
+
+The full-steering margin is VDDA - VREFP - I R_L + (VGS - vdss), and the
+gain of P16 is gm R_L. At one margin the gain is therefore set by gm/ID,
+and by VGS - vdss at full tail. A shorter pair helps both in this kit,
+because its threshold rises at short length. Each trial below was run on a
+scratch copy with the schematic array: the headroom bench at ff, 1.08 V,
+125 C with both passives, the thresholds bench at every corner with 1.08 V
+and 1.32 V at both temperature ends, and the offset bench at T(31) at
+typical with the row's 30 seeds where the trial came close. The gain is
+the DC slope of T(31) at typical, -40 C, 1.08 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 14 16
+
+   * - P16 (pair, load, top string halves)
+     - Margin, cross_fast (mV)
+     - T(31) gain
+     - Worst DNL (LSB)
+     - Worst threshold error (mV)
+     - T(31) offset sigma (mV)
+   * - 30 um at L 0.4 um, 18.13 um by 3.3 um, 11.81 um each (as landed)
+     - -64.2
+     - 2.160
+     - 0.123
+     - 4.62
+     - 2.09
+   * - load 15.3 um by 3.92 um
+     - 8.7
+     - 1.882
+     - 0.223
+     - 6.41
+     - not run
+   * - tail of 8 fingers in place of 11
+     - -11.5
+     - 1.981
+     - 0.199
+     - 5.90
+     - not run
+   * - 60 um at L 0.2 um, load as landed
+     - -54.2
+     - 2.364
+     - 0.089
+     - 3.96
+     - not run
+   * - 60 um at L 0.2 um, load 15 um by 4 um
+     - 24.0
+     - 2.021
+     - 0.149
+     - 5.14
+     - 2.26
+   * - 60 um at L 0.3 um, load 14 um by 4.29 um, halves 14.6 um and 9.0 um
+     - 20.9
+     - 1.858
+     - 0.089
+     - 3.96
+     - 2.31
+   * - 60 um at L 0.2 um, load 15 um by 4 um, halves 13.6 um and 10.0 um (kept)
+     - 24.0
+     - 1.992
+     - 0.089
+     - 3.96
+     - 2.27
+
+A smaller load or tail alone buys the margin with gain, which pulls T(31)
+down toward T(30) and takes the threshold error past its 6.25 mV limit.
+A single pair's offset in the kit's mismatch model is 1.47 mV at 30 um by
+0.4 um, 2.10 mV at 60 um by 0.2 um and 1.31 mV at 60 um by 0.3 um (scratch
+runs of one pair with 168 uA of tail at tt, 150 draws each), because the
+model draws a length error for each instance, which weighs more at short
+length. The L 0.2 um pair still gave the lower T(31) offset, since it
+keeps more gain at T(31) to divide the latch's offset.
+
+12.3 The change
+---------------
+
+P16's pair is now 60 um at L 0.2 um in 12 fingers a device, with a load
+of 15 um by 4 um, and the top string segment is split 13.6 um (OP29 to
+OP30) to 10.0 um (OP30 to PEND16), so that T(31) lies in line with T(29)
+and T(30). The pair's poly bars are at least 0.3 um wide to enclose their
+contacts, which the first drawing at L 0.2 um missed (Cnt.d, four
+errors at P16's dummies). The array was redrawn and extracted again, and
+`signoff run signoff/keaflash_array.toml` ended in SIGNOFF PASS, with
+array_dnl 0.087 LSB at worst. On the extracted array (signoff sim of each
+bench at the corners of its rows, on the working tree of the change):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Row
+     - Before
+     - After
+   * - top_pair_range
+     - -64.2 mV
+     - 24.0 mV (cross_fast, 125 C, 1.08 V)
+   * - pair_headroom
+     - 22.7 mV (P7)
+     - 22.7 mV (P7)
+   * - dnl, inl
+     - 0.123 LSB, 0.123 LSB
+     - 0.089 LSB, 0.121 LSB
+   * - threshold_error
+     - 4.62 mV
+     - 3.96 mV
+   * - cin
+     - 0.858 pF
+     - 0.870 pF
+   * - offset_sigma, T(29)
+     - 1.91 mV, 1.55 mV
+     - 2.12 mV, 1.87 mV
+   * - decision, T(29), 125 C
+     - 0.831 ns
+     - 0.830 ns
+   * - dnl_droop
+     - 0.842 LSB, 0.743 LSB
+     - 0.842 LSB, 0.743 LSB
+   * - mismatch_dnl_converter
+     - 0.900 LSB
+     - 0.841 LSB
+   * - tap_kickback
+     - 1.326 mV
+     - 1.325 mV
+   * - settle, droop_decisions
+     - 1.263 ns, 3 bits
+     - 1.263 ns, 3 bits
+   * - model_unresolved
+     - 1 at 125 C
+     - 1 at 125 C
+
+The offset of T(29) rose by 11 % at typical and 21 % at slow_cold. Note
+that the extraction numbers its devices anew after any change of the
+layout, so the same seeds give every device a different draw, and the
+mismatch rows of the extracted array are new samples of 30 (design notes
+10.4). A 30-sample sigma is known to about 13 %.

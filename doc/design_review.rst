@@ -335,3 +335,26 @@ list are marked so.
        held. .ci/run prints its CPU-minutes. Open: the two-core run
        still takes 262 CPU-minutes and 133 minutes.
      - .ci/run, last line; the two-core CI run of design notes 10.7
+
+5 Findings after the reviews
+============================
+
+The finding below was made after the reviews, by the headroom bench run
+over the whole input range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T9
+     - P16's reference device leaves saturation at ff, 1.08 V, 125 C, VIN
+       well below VREFP.
+     - moderate
+     - P16's pair 60 um at L 0.2 um, load 15 by 4 um, top string
+       rebalanced.
+     - headroom bench, row top_pair_range, design notes 12

@@ -20,19 +20,19 @@ import gdstk
 # Device sizes (um), as in cir/kf_preamp.sp, cir/kf_array.sp, cir/kf_ladder.sp
 # ------------------------------------------------------------------------------
 
-PAIR_L                           = 0.4
 TAIL_W,   TAIL_L,   TAIL_FINGERS = 55.0, 0.5, 11
 BIAS_W,   BIAS_L,   BIAS_FINGERS = 20.0, 0.5, 4
 STRING_W, STRING_L               = 0.5, 30.5
 LADDER_W, LADDER_L               = 20.0, 7.4
 CAP_SIDE                         = 16.3
 
-# length of both halves of each string segment, P k to P k+1, k = 0 to 15
-SEGMENT_L = [30.5] * 7 + [28.82, 25.78, 23.09, 20.65, 18.47, 16.53, 14.75, 13.19, 11.81]
+# lower and upper half of each string segment, P k to P k+1, k = 0 to 15
+SEGMENT_L = [(length, length) for length in
+             [30.5] * 7 + [28.82, 25.78, 23.09, 20.65, 18.47, 16.53, 14.75, 13.19]] + [(13.6, 10.0)]
 
-Preamp = namedtuple("Preamp", "pair_width fingers load_length load_width")
+Preamp = namedtuple("Preamp", "pair_width fingers load_length load_width pair_length", defaults=[0.4])
 
-# pair width and fingers, load length and width
+# pair width and fingers, load length and width, pair length where not 0.4
 SIZES = [
     Preamp(20.0, 4, 30.0,  2.0),     # P0
     Preamp(20.0, 4, 30.0,  2.0),     # P1
@@ -50,7 +50,7 @@ SIZES = [
     Preamp(30.0, 6, 21.46, 2.79),    # P13
     Preamp(30.0, 6, 20.26, 2.96),    # P14
     Preamp(30.0, 6, 19.17, 3.12),    # P15
-    Preamp(30.0, 6, 18.13, 3.3),     # P16
+    Preamp(60.0, 12, 15.0, 4.0, 0.2),  # P16
 ]
 
 # ------------------------------------------------------------------------------
@@ -231,7 +231,9 @@ class Row:
     def bar(self, cell, first, last, below):
         """Poly bar joining gates first to last beyond the row's edge; returns its centre."""
         y0, y1 = (self.y0 - 0.70, self.y0 - 0.18) if below else (self.top + 0.18, self.top + 0.70)
-        box(cell, GATPOLY, self.gate(first) - self.length / 2, y0, self.gate(last) + self.length / 2, y1)
+        # at least 0.3 um wide, to enclose a poly contact by 0.07 um (Cnt.d)
+        half = max(self.length / 2, 0.15)
+        box(cell, GATPOLY, self.gate(first) - half, y0, self.gate(last) + half, y1)
         return (y0 + y1) / 2
 
     def strap(self, cell, strips, y):
@@ -318,7 +320,7 @@ def groups(order, device):
     return runs
 
 
-def pair(kit, cell, x, width, fingers):
+def pair(kit, cell, x, width, fingers, length):
     """Common-centroid pair with a dummy at each end; A takes VIN and OUTN, B the tap and OUTP.
 
     Returns the row, its source diffusions, and the y of the TAIL strap, the
@@ -327,7 +329,7 @@ def pair(kit, cell, x, width, fingers):
     order = finger_order(fingers)
     last = len(order)
     units = [b - a + 1 for a, b in sorted(groups(order, "A") + groups(order, "B"))]
-    row = Row(kit, cell, x + PITCH / 2, PAIR_Y, width / fingers, PAIR_L, units)
+    row = Row(kit, cell, x + PITCH / 2, PAIR_Y, width / fingers, length, units)
 
     # Fingers of A and B meet only on a source, so a finger-by-finger order
     # puts drains of A on both ends, and each dummy on the A drain beside it.
@@ -398,7 +400,8 @@ def preamplifier(kit, cell, index):
         bias_half(kit, cell, x + 1.0, False)
         bias_half(kit, cell, x + PITCH - 1.0, True)
     size = SIZES[index]
-    pair_row, sources, pair_tail_y, vin_y, tap_y = pair(kit, cell, x, size.pair_width, size.fingers)
+    pair_row, sources, pair_tail_y, vin_y, tap_y = pair(kit, cell, x, size.pair_width, size.fingers,
+                                                        size.pair_length)
 
     # TAIL from the tail's drains up to the pair's outer sources
     ends = (min(sources), max(sources))
@@ -427,7 +430,8 @@ def strings(kit, cell):
 
     Each cell holds four segments: the P and N segments rising from the
     interpolated node on its left and those falling to the one on its right.
-    The outer slots of P0 and P16 hold dummies shorted to the end node.
+    The outer slots of P0 and P16 hold dummies shorted to the end node, as
+    long as the cell's other pair.
     Every resistor starts at the interpolated end, and a shorter one reaches
     its direct node on Metal1.
     """
@@ -437,14 +441,14 @@ def strings(kit, cell):
         for slot, sx in enumerate(STRING_X):
             cx = x + sx
             segment = min(max(index - (slot < 2), 0), PREAMPS - 2)
-            length = SEGMENT_L[segment]
+            dummy = (index == 0 and slot < 2) or (index == PREAMPS - 1 and slot >= 2)
+            length = SEGMENT_L[segment][(slot < 2) != dummy]
             resistor = kit.cell("rppd", w=STRING_W, l=length, b=0)
             top_head = STRING_Y + length + HEAD
             cell.add(gdstk.Reference(resistor, (cx - STRING_W / 2, STRING_Y)))
             top = TOP_OP_Y if slot % 2 == 0 else TOP_ON_Y
             box(cell, METAL[1], cx - PAD1, top_head - PAD1, cx + PAD1, top + PAD1)
             via(cell, cx, top, 1, 2)
-            dummy = (index == 0 and slot < 2) or (index == PREAMPS - 1 and slot >= 2)
             if dummy:
                 box(cell, METAL[1], cx - PAD1, bottom_head - PAD1, cx + PAD1, top_head)
             else:
