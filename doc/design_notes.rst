@@ -2251,7 +2251,7 @@ contacts, which the first drawing at L 0.2 um missed (Cnt.d, four
 errors at P16's dummies). The array was redrawn and extracted again, and
 `signoff run signoff/keaflash_array.toml` ended in SIGNOFF PASS, with
 array_dnl 0.087 LSB at worst. On the extracted array (signoff sim of each
-bench at the corners of its rows, on the working tree of the change):
+bench at the corners of its rows, on the tree of commit 4582e8f):
 
 .. list-table::
    :header-rows: 1
@@ -2297,8 +2297,37 @@ bench at the corners of its rows, on the working tree of the change):
      - 1 at 125 C
      - 1 at 125 C
 
-The offset of T(29) rose by 11 % at typical and 21 % at slow_cold. Note
-that the extraction numbers its devices anew after any change of the
-layout, so the same seeds give every device a different draw, and the
-mismatch rows of the extracted array are new samples of 30 (design notes
-10.4). A 30-sample sigma is known to about 13 %.
+The offset of T(29) rose by 11 % at typical and 21 % at slow_cold on the
+extracted array. Note that the extraction numbers its devices anew after
+any change of the layout, so the same seeds give every device a different
+draw there, and the mismatch rows of the extracted array are new samples
+of 30. The schematic keeps each device's draw, and on it the offset bench
+with the row's 30 seeds gave the figures below (signoff sim offset
+--schematic at typical and slow_cold, the landed circuit on a scratch copy
+and commit 4582e8f). T(29) is unchanged there, and the change costs T(31)
+0.18 mV at typical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Slice
+     - Before, typical (mV)
+     - After, typical (mV)
+     - Before, slow_cold (mV)
+     - After, slow_cold (mV)
+   * - T(29)
+     - 2.38
+     - 2.37
+     - 2.11
+     - 2.09
+   * - T(30)
+     - not run
+     - 2.26
+     - not run
+     - 2.02
+   * - T(31)
+     - 2.09
+     - 2.27
+     - not run
+     - 1.96
