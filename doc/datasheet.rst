@@ -135,7 +135,7 @@ typical and worst figure and where the worst lies. Source says whether the
 figure comes from the model, from the whole converter with the extracted
 array (extracted), or from a bench of the array alone. The latches and the
 clock buffer are always simulated from their schematics. Unless named
-otherwise, every figure comes from run E (section 9).
+otherwise, every figure comes from run G (section 9).
 
 .. list-table::
    :header-rows: 1
@@ -167,38 +167,38 @@ otherwise, every figure comes from run E (section 9).
      - met
    * - dnl, every corner, supply and temperature
      - 0.5 LSB
-     - 0.120 LSB
-     - 0.123 LSB (cross_slow, 125 C, 1.32 V)
+     - 0.085 LSB
+     - 0.089 LSB (cross_slow, 125 C, 1.32 V)
      - extracted array
      - met
    * - inl, same
      - 0.5 LSB
-     - 0.120 LSB
-     - 0.123 LSB (cross_slow, 125 C, 1.32 V)
+     - 0.092 LSB
+     - 0.121 LSB (cross_slow, 125 C, 1.32 V)
      - extracted array
      - met
    * - dnl_mismatch, 30 samples
      - 0.75 LSB
      -
-     - 0.310 LSB (typical, sample 3)
+     - 0.291 LSB (typical, sample 28)
      - extracted array
      - met
-   * - offset_sigma, 30 samples, worst slice T(29)
+   * - offset_sigma, 30 samples, T(29) on the extracted array
      - 2.5 mV
-     - 1.91 mV
-     - 1.56 mV at slow_cold
+     - 2.12 mV
+     - 1.87 mV at slow_cold
      - extracted
-     - met
+     - met, small margin (see below)
    * - decision, T(29), 0.5 LSB overdrive
      - 1.0 ns
      -
-     - 0.831 ns (slow_cold, 125 C), 0.665 ns at -40 C
+     - 0.830 ns (slow_cold, 125 C), 0.669 ns at -40 C
      - extracted
      - met
    * - decision_stretch
      - 0.7 ns
      -
-     - 0.831 ns (slow_cold, 125 C)
+     - 0.830 ns (slow_cold, 125 C)
      - extracted
      - missed, stretch
    * - tail_headroom, every tail
@@ -207,28 +207,28 @@ otherwise, every figure comes from run E (section 9).
      - 74.2 mV (P0, slow_cold)
      - extracted array
      - met
-   * - pair_headroom, every pair
+   * - pair_headroom, each pair with VIN within 1 LSB of its tap
      - 0 mV
-     - 290.5 mV
+     - 305.2 mV
      - 22.7 mV (P7, cross_fast, 125 C, 1.08 V)
      - extracted array
      - met
    * - cin, mid-scale
      - 1.0 pF
-     - 0.858 pF
+     - 0.870 pF
      -
      - extracted array
      - met
    * - sinad, 10.06 MHz, 4096 points
      - 28 dB
      -
-     - 30.84 dB (slow_cold, 125 C), 30.87 dB at -40 C
+     - 30.92 dB (slow_cold, 125 C), 30.93 dB at -40 C
      - model
      - met
    * - model_agreement
      - 0.25 LSB
      - 0.157 LSB
-     - 0.157 LSB (typical); 0.097 LSB slow_cold, 0.088 LSB fast_hot
+     - 0.157 LSB (typical); 0.098 LSB slow_cold, 0.088 LSB fast_hot
      - model and extracted
      - met
    * - encoder_mismatches, encoder_vectors
@@ -262,6 +262,14 @@ otherwise, every figure comes from run E (section 9).
      - routed encoder
      - met
 
+The offset_sigma figures come from T(29) on the extracted array, while the
+specification's row names the schematic. On the schematic the same bench
+with the same 30 seeds gives 2.37 mV at T(29), 2.26 mV at T(30) and
+2.27 mV at T(31) at typical, and 2.09 mV, 2.02 mV and 1.96 mV at slow_cold
+(design notes 12.3). T(29) to T(31) lie close together, and any of them
+can be the worst for a given set of draws. A 30-sample sigma is known to
+about 13 %, so the margin to 2.5 mV is small.
+
 The project holds further rows of its own, from the design reviews and
 the design notes, on the same run.
 
@@ -277,8 +285,14 @@ the design notes, on the same run.
      - Status
    * - threshold_error
      - 6.25 mV
-     - 4.30 mV
-     - 4.62 mV (cross_slow, -40 C, 1.32 V)
+     - 3.64 mV
+     - 3.96 mV (cross_slow, -40 C, 1.32 V)
+     - extracted array
+     - met
+   * - top_pair_range, both devices of P16 over VIN 0.65 V to 1.05 V
+     - 0 mV
+     - 304.7 mV
+     - 24.0 mV (cross_fast, 125 C, 1.08 V)
      - extracted array
      - met
    * - therm_hold
@@ -314,7 +328,7 @@ the design notes, on the same run.
    * - droop_agreement, 50 mV/ns droop
      - 0.25 LSB
      -
-     - 0.107 LSB (slow_cold, -40 C), 0.104 LSB at 125 C
+     - 0.108 LSB (slow_cold, -40 C), 0.105 LSB at 125 C
      - model and extracted
      - met
    * - model_unresolved
@@ -332,13 +346,13 @@ the design notes, on the same run.
    * - mismatch_dnl_converter, 30 samples
      - 0.75 LSB
      -
-     - 0.900 LSB (typical, sample 17)
+     - 0.841 LSB (typical, sample 17)
      - model
      - unmet
    * - tap_kickback
      - 0.625 mV
      - 1.33 mV
-     - 1.33 mV (typical); 1.16 mV slow_cold, 1.29 mV fast_hot
+     - 1.33 mV (typical); 1.16 mV slow_cold, 1.28 mV fast_hot
      - extracted
      - unmet
    * - settle
@@ -353,6 +367,12 @@ the design notes, on the same run.
      - 3 bits (slow_cold); 0 at fast_hot
      - extracted
      - unmet
+
+Pairs P0 to P15 leave saturation when VIN lies far from their own tap and
+they are fully steered (P0 -316 mV at cross_fast, 1.08 V, 125 C, in a
+scratch copy of the headroom deck that judges every pair over the whole
+range), which no requirement forbids. The top pair is held over the whole
+range by top_pair_range.
 
 The model gives the further figures below at slow_cold, -40 C and 125 C,
 from the same run. Its noise is an estimate from ngspice .noise of the
@@ -370,43 +390,43 @@ latch still took in the latch run at that corner.
      - -40 C
      - 125 C
    * - SNR, SFDR
-     - 32.30 dB, 40.94 dB
-     - 32.35 dB, 40.98 dB
+     - 32.28 dB, 40.64 dB
+     - 32.33 dB, 40.67 dB
    * - ENOB
+     - 4.85 bits
      - 4.84 bits
-     - 4.83 bits
    * - Input-referred comparator noise, largest slice (estimate from .noise)
-     - 168 uV rms
-     - 340 uV rms
+     - 170 uV rms
+     - 352 uV rms
    * - Aperture before the latch clock edge under the droop, mean of the
        direct, interpolated and top slices
-     - 621, 805, 606 ps
-     - 684, 847, 654 ps
+     - 621, 805, 595 ps
+     - 684, 847, 640 ps
    * - Largest aperture step between neighbouring slices
      - 206 ps
      - 189 ps
    * - Decision delay at 6.25 mV at the latch input (t0) and regeneration
        time constant
-     - 0.790 ns, 47.9 ps
-     - 0.794 ns, 87.4 ps
+     - 0.790 ns, 48.0 ps
+     - 0.795 ns, 87.5 ps
    * - Latch deadline after the latch clock edge (CLKD edge less setup)
-     - 1.484 ns (2.469 ns)
+     - 1.483 ns (2.469 ns)
      - 1.433 ns (2.471 ns)
 
 With each latch's offset in the same mismatch sample, measured behind its
 source resistance at its common level, added over its slice's gain at the
 latch clock edge, the model gives the whole converter a mismatch DNL of
-0.472 LSB mean and 0.131 LSB sigma over 30 samples at typical, 0.900 LSB
-at worst (sample 17), against 0.310 LSB at worst for the array alone
-(run E, project row mismatch_dnl_converter, unmet).
+0.478 LSB mean and 0.125 LSB sigma over 30 samples at typical, 0.841 LSB
+at worst (sample 17), against 0.291 LSB at worst for the array alone
+(run G, project row mismatch_dnl_converter, unmet).
 
 Under a 50 mV/ns droop the reading lags VIN. The direct slices decide on
 VIN as it was 0.62 ns before the sampling edge at slow_cold, -40 C
 (0.70 ns at 125 C) and the interpolated slices 0.82 ns to 0.89 ns before
 it, so a falling rail reads 2.5 LSB to 3.6 LSB high at that slew (droop
-bench, run E, design notes 11.2).
+bench, run G, design notes 11.2).
 
-The curves below come from run E. DNL and INL are taken from the DC
+The curves below come from run G. DNL and INL are taken from the DC
 thresholds of the extracted array at each process corner at its own supply
 and temperature.
 
@@ -459,7 +479,7 @@ edge. The encoder's timing figures are listed below.
      - 2 periods of CLKD
      - encoder_tb, ramp
    * - Latest THERM change after CLKD, 0.5 LSB overdrive
-     - 0.665 ns (T(29), slow_cold, 125 C), 0.662 ns in run E
+     - 0.661 ns (T(29), slow_cold, 125 C)
      - decision bench (delay_clkd_ns), flow/therm_timing.tcl
    * - Earliest THERM change after CLKD, full-scale steps
      - 0.120 ns (fast_hot, -40 C)
@@ -514,7 +534,7 @@ schematic in netgen, and is simulated from Magic's extraction in every
 converter bench. The latches, the clock buffer and the routes from the
 array to the latches are not drawn yet, and their wiring is estimated
 (cir/kf_array_wiring.inc). The encoder was placed and routed in the stock
-flow with 281 standard cells and 4378 um2 of cell area (run E).
+flow with 281 standard cells and 4378 um2 of cell area (run G).
 
 .. image:: kf_array_layout.png
    :width: 100 %
@@ -535,7 +555,7 @@ The limitations below are known and stand open.
 - The slowest latch decision misses the CLKL falling edge once over the
   model's sine at slow_cold, 125 C, and the SR latch then holds the
   previous bit (project row model_unresolved, unmet).
-- The model puts the whole converter's mismatch DNL at 0.900 LSB at worst
+- The model puts the whole converter's mismatch DNL at 0.841 LSB at worst
   over 30 samples at typical (project row mismatch_dnl_converter, unmet
   against 0.75 LSB), because the gain at the latch inputs is low.
 - The latch's input equalizer swings every preamplifier output once a
@@ -552,7 +572,7 @@ The limitations below are known and stand open.
   10 ohm.
 - The latches, the clock buffer and the routes from the array are not
   drawn, and their wiring is estimated.
-- In P12 to P16 the shorted dummies of the six-finger pairs sit on OUTN,
+- In P12 to P15 the shorted dummies of the six-finger pairs sit on OUTN,
   which carries about 11 fF more than OUTP in the extracted array.
 
 9 Runs
@@ -566,23 +586,23 @@ Every figure names the run that made it. The runs are listed below.
 
    * - Run
      - Command and state
-   * - B
-     - `signoff run signoff/keaflash_array.toml --release` on commit
-       2155a8d: the drawn array on its own (DRC, LVS, extraction,
-       array_dnl). The array has not changed since, and its configuration
-       now runs at a relative tolerance of 1e-3, which left every
-       array_dnl point the same to four decimals (design notes 10.2).
    * - E
      - Each bench of signoff/keaflash.toml run once at every corner of its
        rows, `/usr/bin/time signoff sim signoff/keaflash.toml BENCH -j 1`,
-       seven benches at a time on eight cores, on commit 659fbf8 with the
-       offset search in nine steps (design notes 10.6). The datasheet's
-       curves come from its run folders (`make plots`).
+       seven benches at a time on eight cores, on commit 659fbf8, before
+       the change of P16 (design notes 10.6 and 12). Only the CPU figures
+       of the README come from it now.
+   * - G
+     - `.ci/run` of commit 41e94ba in a fresh clone with an empty HOME on
+       eight cores: the build, the unit tests (306 passed) and `signoff
+       run` of both configurations, faults included. It passed in 31 min
+       9 s with 219.4 CPU-minutes, with SIGNOFF OPEN for the converter
+       (every failing row and fault on the pending list) and SIGNOFF PASS
+       for the drawn array. The datasheet's curves come from its run
+       folders (`make plots`).
    * - CI
      - `.ci/run` on each commit, in a fresh clone with an empty HOME: the
        build, the unit tests and `signoff run` of both configurations,
        faults included, without the release bars. Held to two cores on
-       commit de70d47 it passed in 133 min 13 s with 262.4 CPU-minutes
-       (SIGNOFF OPEN for the converter, PASS for the array; design notes
-       10.7), and gave the offset sigma of the seven-step search, 1.906 mV
-       at typical and 1.554 mV at slow_cold, and array_dnl 0.122 LSB.
+       commit de70d47, before the change of P16, it passed in 133 min 13 s
+       with 262.4 CPU-minutes (design notes 10.7).

@@ -2305,7 +2305,8 @@ of 30. The schematic keeps each device's draw, and on it the offset bench
 with the row's 30 seeds gave the figures below (signoff sim offset
 --schematic at typical and slow_cold, the landed circuit on a scratch copy
 and commit 4582e8f). T(29) is unchanged there, and the change costs T(31)
-0.18 mV at typical.
+0.18 mV at typical. The .ci/run of commit 41e94ba, on eight cores, gave
+every figure of the extracted array above again.
 
 .. list-table::
    :header-rows: 1

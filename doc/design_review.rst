@@ -314,7 +314,7 @@ list are marked so.
        and a project row on the model's mismatch DNL. Raising the gain at
        the latch inputs is left to the slice redesign.
      - model_mismatch bench, project row mismatch_dnl_converter at typical,
-       pending (0.900 LSB); offset bench (design notes 8.9 and 10.4)
+       pending (0.841 LSB); offset bench (design notes 8.9 and 10.4)
    * - T6
      - The latch input stage takes its current from a gate tied to VDDA.
      - moderate
