@@ -76,10 +76,11 @@ xp16   VDDA  VSSA  VIN  VREFP  PEND16  NEND16  IBIAS  kf_preamp  load=15u      l
 * mean of the two): 15.6 kohm from P0 to P7, falling with the graded loads to
 * 6.1 kohm between P15 and P16, so the one-sided end moves T(1) by about
 * 0.1 LSB. The top segment is split 13.6 um to 10.0 um toward P16's smaller
-* load, which puts T(31) in line with T(29) and T(30). With 15.6 kohm everywhere the interpolated nodes of the top
-* slices settled with a time constant near 1.1 ns after the latch equalizer
-* let go, and T(29) saw 1.39 of its DC gain of 2.06 at the sampling edge
-* (slice fixture, extracted array, tt); graded, the figure is 1.72.
+* load, which puts T(31) in line with T(29) and T(30). With 15.6 kohm
+* everywhere the interpolated nodes of the top slices settled with a time
+* constant near 1.1 ns after the latch equalizer let go, and T(29) saw 1.39
+* of its DC gain of 2.06 at the sampling edge (slice fixture, extracted
+* array, tt); graded, the figure is 1.72.
 * Minimum width keeps the string's own capacitance off the interpolated nodes.
 xsp0a    PEND0   OP0     VSSA  rppd  w=0.5u  l=30.5u  b=0
 xsp0b    OP0     OP1     VSSA  rppd  w=0.5u  l=30.5u  b=0

@@ -6,7 +6,7 @@
 * Load and pair sizes are parameters because the upper preamplifiers of the
 * array run a smaller load drop to keep their pair saturated near the top
 * tap, the top five a wider pair to win back gain and matching there, and
-* the top one a shorter pair for its source level.
+* the top one a shorter pair to stay saturated when fully steered.
 .subckt kf_preamp VDDA VSSA INP INN OUTP OUTN NBIAS load=30u loadw=2u pairw=20u fingers=4 pairl=0.4u
 
 * loads
