@@ -2332,3 +2332,18 @@ every figure of the extracted array above again.
      - 2.27
      - not run
      - 1.96
+
+12.4 Replica length in the headroom deck
+----------------------------------------
+
+The headroom deck reads vdss from a one-finger copy of each device, whose
+size is typed into the deck. In the first trials of 12.2 the copies of P16
+kept L 0.4 um while the pair was drawn at L 0.2 um, so the deck judged the
+pair against the wrong vdss (-65.6 mV in place of -37.4 mV for a 40 um
+pair at L 0.2 um, scratch runs at cross_fast, 1.08 V, 125 C), and nothing
+flagged it. Those trials were run again with the copies at L 0.2 um, and
+the table of 12.2 holds only the second runs. Fix: the deck's copies of P16
+are at L 0.2 um, and a unit test (tests/test_headroom_replicas.py) checks
+that every copy in the deck is one finger of its pair or tail in
+cir/kf_preamp.sp and cir/kf_array.sp, with a stale length planted in a
+copy of the deck text to show that it is found.
